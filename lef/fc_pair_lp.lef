@@ -1,0 +1,69 @@
+# fc_pair_lp abstract, written by lerk-sizer (lerk_sizer/lef.py) from the drawn GDS
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO fc_pair_lp
+  CLASS BLOCK ;
+  FOREIGN fc_pair_lp 0.000 0.000 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 30.340 BY 21.100 ;
+  SYMMETRY X Y ;
+  PIN inp
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 9.650 0.800 10.050 ;
+    END
+  END inp
+  PIN inn
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 10.350 0.800 10.750 ;
+    END
+  END inn
+  PIN dp
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 25.240 20.300 25.840 21.100 ;
+    END
+  END dp
+  PIN dn
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 26.340 20.300 26.940 21.100 ;
+    END
+  END dn
+  PIN tail
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 4.100 20.300 4.700 21.100 ;
+    END
+  END tail
+  PIN vss
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 14.520 0.400 16.520 0.900 ;
+    END
+  END vss
+  OBS
+    LAYER Metal1 ;
+      RECT 1.100 0.400 29.940 20.000 ;
+    LAYER Metal2 ;
+      RECT 0.000 4.285 28.040 16.115 ;
+    LAYER Metal3 ;
+      RECT 4.100 4.285 26.940 21.100 ;
+  END
+END fc_pair_lp
+
+END LIBRARY

@@ -1,0 +1,7 @@
+# lerk-sizer entry point
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,116 @@
+# lerk-sizer
+
+lerk-sizer takes the specification of a delta-sigma modulator's first-integrator OTA to a signed-off fully differential folded-cascode OTA on IHP SG13G2, built from the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.3 V. It builds the netlists, the layout around the kit's own PCells and the hand-over views, and hands them to `signoff`.
+
+Two designs are carried. `fc_ota` drives 2 pF per side and `fc_ota_lp` is the low-power variant for 1 pF per side. Every cell of the low-power variant carries the suffix `_lp`.
+
+The first cell that travels the whole path is the input pair `fc_pair`. The folding sinks, cascodes, sources, bias mirrors, the switched-capacitor CMFB and the top cell are not drawn yet, and `signoff/pending` lists them.
+
+## The input pair
+
+`fc_pair` is the PMOS input pair of the folded cascode. Each device is split into four units of sg13_hv_pmos, drawn as the kit's `pmosHV` PCell. The units sit in two rows, ABBA over BAAB, so the two devices share one centroid and each row is cross-coupled with the other. A one-finger dummy closes each row end. The pair's n-well is tied to the common source `tail` through a closed n-tap ring, and a closed p-tap ring to `vss` surrounds the well.
+
+| Port | Direction | Metal | Meaning |
+|---|---|---|---|
+| inp | input | Metal2 | gate of device A |
+| inn | input | Metal2 | gate of device B |
+| dp | output | Metal3 | drain of device A |
+| dn | output | Metal3 | drain of device B |
+| tail | inout | Metal3 | common source, tied to the pair's n-well |
+| vss | inout | Metal1 | substrate ring |
+
+The sizes come from `first_cut/DESIGN.toml` until the sizing stage replaces them.
+
+| Design | W/L per device (um) | Units x fingers x finger width | Drain current (uA) | gm (mS) | gm/ID (1/V) | Offset sigma, pair only (mV) |
+|---|---|---|---|---|---|---|
+| fc_ota | 160 / 0.45 | 4 x 8 x 5 um | 100 | 1.206 | 12.06 | 0.75 |
+| fc_ota_lp | 80 / 0.45 | 4 x 4 x 5 um | 40 | 0.520 | 13.00 | 1.06 |
+
+The figures in this table come from `make pair-sweep` on 2026-12-25, at tt and 27 C with 1.5 V across source and drain and the well tied to the source. The offset sigma is computed from the kit's sg13_hv_pmos mismatch coefficients in the model library, for threshold and current factor of both devices.
+
+### How the first size was chosen
+
+The target for `fc_ota` was about 1.2 mS at 100 uA per side and a pair-only offset sigma near 1.2 mV. `make pair-sweep` also prints an exploration over L and W at 100 uA with 5 um fingers, and these rows of its run on 2026-12-25 decided the size.
+
+| L (um) | W (um) | gm (mS) | gm/ID (1/V) | Offset sigma (mV) |
+|---|---|---|---|---|
+| 0.45 | 80 | 0.936 | 9.36 | 1.07 |
+| 0.45 | 160 | 1.206 | 12.06 | 0.75 |
+| 0.6 | 160 | 1.081 | 10.81 | 0.65 |
+| 1 | 240 | 1.026 | 10.26 | 0.41 |
+
+The thick-oxide PMOS reaches 1.2 mS at 100 uA only near the shortest length the models cover, and only with about 160 um of width, whose gate area already gives 0.75 mV. A sigma near 1.2 mV would take about 60 um and then deliver less than 0.9 mS. The two targets can't both be met, so the size meets the transconductance and lands below the offset target, which leaves room in the offset budget for the folding sinks and the PMOS sources.
+
+For `fc_ota_lp` the transconductance scales with load and bandwidth to about 0.4 mS, and the current budget allows about 40 uA per side. Half the width of `fc_ota` gives 0.52 mS and 1.06 mV, which stays near the offset target.
+
+Every device is drawn with 5 um fingers, one of the finger widths the layout generator draws (`FINGER_WIDTHS_UM` in `lerk_sizer/design.py`), because output conductance per unit current depends on the finger width.
+
+## Setting up
+
+You need the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, specification rows and planted faults |
+| ngspice 45 | device sweeps |
+| KLayout | the kit's PCells, in batch (`klayout -zz -r`) |
+| Magic and Netgen | run by `signoff` for LVS and extraction |
+| Python 3.11, make, patch | the tool itself and the planted faults |
+
+The Python packages are numpy, scipy, jinja2, gdstk, klayout and pytest, all served by PyPI at the versions in `requirements.txt`. The Makefile installs them on first use, so on a fresh machine two commands do all set-up and work.
+
+```sh
+make          # build both designs and sign them off
+make check    # run the tests, build both designs and sign both off whole
+```
+
+`signoff` is a tool this project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While items are still open, a run ends with `SIGNOFF OPEN`, which means that everything that failed is a row of `signoff/pending`. `make` and `make check` fail on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Stages
+
+Each stage reads the files of the one before it and writes its own under `build/DESIGN/`, so you can rerun a stage alone. `DESIGNS=fc_ota` narrows any target to one design.
+
+| Target | Writes | Command |
+|---|---|---|
+| `make sizing` | `build/DESIGN/sizing.json` | `python3 -m lerk_sizer size DESIGN` |
+| `make netlists` | `build/DESIGN/netlist/fc_pair.spice` from `templates/fc_pair.spice.j2` | `python3 -m lerk_sizer netlist DESIGN` |
+| `make layout` | `build/DESIGN/gds/fc_pair.gds` | `python3 -m lerk_sizer layout DESIGN` |
+| `make lef` | `build/DESIGN/lef/fc_pair.lef` | `python3 -m lerk_sizer lef DESIGN` |
+| `make ring-check` | nothing; prints PASS or FAIL with the place of a gap | `python3 -m lerk_sizer check-ring DESIGN` |
+| `make signoff` | `build/signoff/DESIGN/`, `build/logs/signoff-DESIGN.txt` | `signoff run signoff/DESIGN.toml` |
+| `make test` | nothing | `python3 -m pytest -v tests` |
+| `make pair-sweep` | prints the pair's table above | `python3 -m lerk_sizer.pair_sweep` |
+
+The layout stage runs the kit's `pmosHV` PCell in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed `lef/fc_pair.lef` and `lef/fc_pair_lp.lef` must equal the built ones, which sign-off's `rebuilt` check holds.
+
+## The guard-ring check
+
+`make ring-check` proves with klayout.db that the pair's gates sit inside a closed ring of n-tap diffusion and that this ring sits inside a closed ring of p-tap diffusion. Every stretch of each ring must lie within 1 um of a contact under Metal1. A gap, a missing ring, a bare stretch, a missing GDS or an unreadable one fails, and the message gives the place in the cell's own um. The checks that `signoff` makes (DRC, LVS, extraction and the LEF) are not repeated here.
+
+## Planted faults
+
+A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project. Its header says that it is a deliberate test bug and records what it printed when it was written. The same list runs on both designs.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| missing guard ring | `missing_pair_guard_ring.patch` removes both rings in the pair's generator | `make ring-check`, which must print `no n-tap ring` |
+
+The other faults of the plan are rows of `signoff/pending` until their parts exist.
+
+## Open items
+
+`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the cells and views not drawn yet, the faults not built yet, the kit's own KLayout LVS deck, the cases of the second review in `doc/design_review.rst`, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
+
+`docs/review.md` follows each finding of the design review to the test or run that covers it.
+
+## CI
+
+`.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
+
+| Stage | All 8 cores | `taskset -c 0,1` | Budget on 2 cores |
+|---|---|---|---|
+| package install | | | 3 min |
+| build of both designs | | | 3 min |
+| pytest | | | 5 min |
+| sign-off of both designs, with faults | | | 40 min |
+| total `.ci/run` | | | 56 min |
