@@ -42,7 +42,7 @@ test: $(PACKAGES)
 
 # Sign off every design side by side, passing only on a PASS or OPEN verdict
 signoff:
-	$(MAKE) --no-print-directory -j2 $(DESIGNS:%=signoff-%)
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=signoff-%)
 
 $(DESIGNS:%=signoff-%): signoff-%:
 	@mkdir -p build/logs

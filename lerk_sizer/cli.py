@@ -6,6 +6,7 @@ import sys
 
 from . import design, kit, lef, netlist
 from .checks import guard_ring
+from .layout import pair
 
 BUILD = pathlib.Path("build")
 FIRST_CUT = pathlib.Path("first_cut")
@@ -24,8 +25,6 @@ def stage_netlist(name):
 
 
 def stage_layout(name):
-    from .layout import pair
-
     path = pair.write(design.load_sizing(name, BUILD), BUILD / name / "gds")
     print(f"layout {name}: {path}")
 

@@ -11,18 +11,21 @@ cd "$work/clone"
 export HOME="$work/home"
 mkdir -p "$HOME"
 
+count=0
 stage() {
     local name=$1
     shift
+    count=$((count + 1))
+    local log="$work/stage$count.txt"
     echo "timing $name" >&2
     local start end
     start=$(date +%s.%N)
-    $prefix "$@" > "$work/$name.txt" 2>&1 || { echo "$name failed, see $work/$name.txt" >&2; exit 1; }
+    $prefix "$@" > "$log" 2>&1 || { echo "$name failed, see $log" >&2; exit 1; }
     end=$(date +%s.%N)
     printf "| %s | %.1f s |\n" "$name" "$(echo "$end - $start" | bc)"
 }
 
-echo "| stage | time ($(nproc) cores visible, prefix '${prefix:-none}') |"
+echo "| stage | time ($($prefix nproc) cores, prefix '${prefix:-none}') |"
 echo "|---|---|"
 stage "package install" python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 stage "build of both designs" make build

@@ -6,12 +6,7 @@ import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+from ..layout.layers import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD
 
 # A ring stretch farther than this from a contact under metal counts as uncontacted
 CONTACT_REACH_UM = 1.0

@@ -24,15 +24,19 @@ PSD_OVER_DEVICE_SIDE = 0.18
 PSD_OVER_DEVICE_END = 0.40
 OXIDE_OVER_RING = 0.40
 PIN_LENGTH = 0.80
+PIN_BEYOND_RING = 1.10
+LANDING_HALF = 0.145
+TAIL_ZONE = 2.00
+DRAIN_ZONE = 3.10
+TAIL_STRAP_OFFSET = 1.40
+DRAIN_STRAP_OFFSETS = {"dp": 0.80, "dn": 1.90}
 
 NETS = {"A": ("inp", "dp"), "B": ("inn", "dn")}
 
 
 class Row:
-    def __init__(self, pattern, unit, dummy, mirrored, origin_y, finger_width):
+    def __init__(self, pattern, mirrored, origin_y, finger_width):
         self.pattern = pattern
-        self.unit = unit
-        self.dummy = dummy
         self.mirrored = mirrored
         self.origin_y = origin_y
         self.finger_width = finger_width
@@ -49,9 +53,7 @@ class Row:
 
 def device_geometry(cell):
     activ = max(shapes_on(cell, layers.ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
-    strips = [box for box in shapes_on(cell, layers.METAL1)]
-    fingers = [box for box in shapes_on(cell, layers.GATPOLY)]
-    return {"activ": activ, "strips": strips, "fingers": fingers}
+    return {"activ": activ, "strips": shapes_on(cell, layers.METAL1), "fingers": shapes_on(cell, layers.GATPOLY)}
 
 
 def build(sizing, work_folder):
@@ -61,6 +63,8 @@ def build(sizing, work_folder):
     finger_width = pair["finger_width_um"]
     length = pair["length_um"]
     fingers = pair["fingers_per_unit"]
+    if finger_width < 4:
+        raise RuntimeError(f"the pair's three buses need fingers of at least 4 um, not {finger_width:g} um")
 
     unit_name = f"{name}_unit"
     dummy_name = f"{name}_dummy"
@@ -82,7 +86,7 @@ def build(sizing, work_folder):
     unit_width = unit["activ"][2] - unit["activ"][0]
     dummy_width = dummy["activ"][2] - dummy["activ"][0]
     row_origin = [0.0, snap(finger_width + 2 * CHANNEL_HALF)]
-    rows = [Row(ROWS[index], unit, dummy, index == 1, row_origin[index], finger_width) for index in range(2)]
+    rows = [Row(ROWS[index], index == 1, row_origin[index], finger_width) for index in range(2)]
 
     placements = []
     for row in rows:
@@ -112,10 +116,8 @@ def build(sizing, work_folder):
         low, high = row.span(-PSD_OVER_DEVICE_END, finger_width + PSD_OVER_DEVICE_END)
         draw.rect(layers.PSD, array_x0 - PSD_OVER_DEVICE_SIDE, low, array_x1 + PSD_OVER_DEVICE_SIDE, high)
 
-    # Bus heights within each row, measured from the gate side of the diffusion
+    # Bus heights above each row's outer diffusion edge
     bus_centre = {"dp": finger_width * 5 / 6, "dn": finger_width / 2, "tail": finger_width / 6}
-    if finger_width < 4:
-        raise RuntimeError("the pair's three buses need fingers of at least 4 um")
 
     def bus(row, net):
         return row.span(bus_centre[net] - BUS_WIDTH / 2, bus_centre[net] + BUS_WIDTH / 2)
@@ -157,19 +159,17 @@ def build(sizing, work_folder):
         line_low, line_high = gate_line[gate_net]
         via_low = snap((line_low + line_high) / 2 - layers.VIA1_SIZE / 2 - layers.VIA_METAL_END)
         via_high = snap(via_low + layers.VIA1_SIZE + 2 * layers.VIA_METAL_END)
-        stub_x0, stub_x1 = stub_x - 0.145, stub_x + 0.145
+        stub_x0, stub_x1 = stub_x - LANDING_HALF, stub_x + LANDING_HALF
         draw.rect(layers.METAL1, stub_x0, min(metal_low, via_low), stub_x1, max(metal_high, via_high))
         draw.via1(stub_x0, via_low, stub_x1, via_high)
 
     # Rings around the array, the straps beside it and the pins
-    left_zone = 2.0
-    right_zone = 3.1
-    ring_inner = (array_x0 - left_zone, -DEVICE_TO_RING,
-                  array_x1 + right_zone, rows[1].origin_y + finger_width + DEVICE_TO_RING)
+    ring_inner = (array_x0 - TAIL_ZONE, -DEVICE_TO_RING,
+                  array_x1 + DRAIN_ZONE, rows[1].origin_y + finger_width + DEVICE_TO_RING)
 
-    tail_strap = (array_x0 - 1.4, array_x0 - 1.4 + STRAP_WIDTH)
-    drain_strap = {"dp": (array_x1 + 0.8, array_x1 + 0.8 + STRAP_WIDTH),
-                   "dn": (array_x1 + 1.9, array_x1 + 1.9 + STRAP_WIDTH)}
+    tail_strap = (array_x0 - TAIL_STRAP_OFFSET, array_x0 - TAIL_STRAP_OFFSET + STRAP_WIDTH)
+    drain_strap = {net: (array_x1 + offset, array_x1 + offset + STRAP_WIDTH)
+                   for net, offset in DRAIN_STRAP_OFFSETS.items()}
 
     rings = ring_boxes(ring_inner)
     for row in rows:
@@ -182,16 +182,16 @@ def build(sizing, work_folder):
             draw.via2(drain_strap[net][0], low, drain_strap[net][1], high)
 
     for net, (low, high) in gate_line.items():
-        draw.rect(layers.METAL2, rings["p_tap"][0] - 1.1, low, array_x1, high)
+        draw.rect(layers.METAL2, rings["p_tap"][0] - PIN_BEYOND_RING, low, array_x1, high)
 
     draw.rect(layers.NWELL, *rings["well"])
     draw_rings(draw, rings, [bus(row, "tail") for row in rows])
 
     # Pins: gates on the left edge, drains and tail on the top edge, vss on the substrate ring
-    edge_left = rings["p_tap"][0] - 1.1
+    edge_left = rings["p_tap"][0] - PIN_BEYOND_RING
     for net, (low, high) in gate_line.items():
         draw.pin(net, "Metal2", edge_left, low, edge_left + PIN_LENGTH, high)
-    edge_top = rings["p_tap"][3] + 1.1
+    edge_top = rings["p_tap"][3] + PIN_BEYOND_RING
     strap_bottom = bus(rows[0], "tail")[0]
     draw.rect(layers.METAL3, tail_strap[0], strap_bottom, tail_strap[1], edge_top)
     draw.pin("tail", "Metal3", tail_strap[0], edge_top - PIN_LENGTH, tail_strap[1], edge_top)
@@ -216,7 +216,7 @@ def build(sizing, work_folder):
 def landing(draw, strip, span):
     # Land a diffusion strip on a Metal2 bus through a widened Metal1 pad
     centre = (strip[0] + strip[1]) / 2
-    draw.via1(centre - 0.145, span[0], centre + 0.145, span[1])
+    draw.via1(centre - LANDING_HALF, span[0], centre + LANDING_HALF, span[1])
 
 
 def grow(box, distance):
@@ -228,7 +228,7 @@ def ring_boxes(inner):
     n_tap = grow(inner, RING_WIDTH)
     well = grow(n_tap, RING_TO_WELL_EDGE)
     p_tap = grow(well, RING_TO_WELL_EDGE + RING_WIDTH)
-    return {"inner": inner, "n_tap": n_tap, "well": well, "p_tap": p_tap}
+    return {"n_tap": n_tap, "well": well, "p_tap": p_tap}
 
 
 def draw_rings(draw, rings, tail_buses):

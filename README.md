@@ -107,10 +107,12 @@ The other faults of the plan are rows of `signoff/pending` until their parts exi
 
 `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
+The times below come from `scripts/time_stages.sh` and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. A fresh install into an empty virtual environment took 15 s on all cores. No device tables are built yet, so there is no row for them.
+
 | Stage | All 8 cores | `taskset -c 0,1` | Budget on 2 cores |
 |---|---|---|---|
-| package install | | | 3 min |
-| build of both designs | | | 3 min |
-| pytest | | | 5 min |
-| sign-off of both designs, with faults | | | 40 min |
-| total `.ci/run` | | | 56 min |
+| package install | 2.0 s | 2.0 s | 3 min |
+| build of both designs | 12.5 s | 11.8 s | 3 min |
+| pytest | 9.0 s | 9.9 s | 5 min |
+| sign-off of both designs, with faults | 16.5 s | 24.7 s | 40 min |
+| total `.ci/run` | 41.8 s | 53.1 s | 56 min |
