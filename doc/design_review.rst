@@ -1,7 +1,7 @@
-Second review of the plan
-=========================
+Second design review
+====================
 
-The cases below came from reading the plan and the specification. Each held for the plan. None of the parts they concern is built yet, so each case is a row of ``signoff/pending`` and carries the rule that its part must follow when it is built.
+The cases below came from reading the architecture and the specification. Each held for the design as planned. None of the parts they concern is built yet, so each case is a row of ``signoff/pending`` and carries the rule that its part must follow when it is built.
 
 S1. The switched CMFB loads the outputs
 ---------------------------------------

@@ -48,18 +48,17 @@ class Drawing:
         return self.cut_array(layers.CONT, layers.CONT_SIZE, layers.CONT_SPACE, x0, y0, x1, y1)
 
     def via1(self, x0, y0, x1, y1):
-        # Via1 with its Metal1 and Metal2 landing, the box being the landing
-        self.rect(layers.METAL1, x0, y0, x1, y1)
-        self.rect(layers.METAL2, x0, y0, x1, y1)
-        margin = layers.VIA_METAL_END
-        return self.cut_array(layers.VIA1, layers.VIA1_SIZE, layers.VIA1_SPACE,
-                              x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+        return self.via(layers.METAL1, layers.VIA1, layers.METAL2, x0, y0, x1, y1)
 
     def via2(self, x0, y0, x1, y1):
-        self.rect(layers.METAL2, x0, y0, x1, y1)
-        self.rect(layers.METAL3, x0, y0, x1, y1)
+        return self.via(layers.METAL2, layers.VIA2, layers.METAL3, x0, y0, x1, y1)
+
+    def via(self, below, cut, above, x0, y0, x1, y1):
+        # Draw the cuts with their landing on both metals, the box being the landing
+        self.rect(below, x0, y0, x1, y1)
+        self.rect(above, x0, y0, x1, y1)
         margin = layers.VIA_METAL_END
-        return self.cut_array(layers.VIA2, layers.VIA2_SIZE, layers.VIA2_SPACE,
+        return self.cut_array(cut, layers.VIA_SIZE, layers.VIA_SPACE,
                               x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
     def pin(self, name, metal, x0, y0, x1, y1):

@@ -157,8 +157,8 @@ def build(sizing, work_folder):
         fraction = 0.25 if not row.mirrored else 0.75
         stub_x = snap(poly_x0 + (poly_x1 - poly_x0) * fraction)
         line_low, line_high = gate_line[gate_net]
-        via_low = snap((line_low + line_high) / 2 - layers.VIA1_SIZE / 2 - layers.VIA_METAL_END)
-        via_high = snap(via_low + layers.VIA1_SIZE + 2 * layers.VIA_METAL_END)
+        via_low = snap((line_low + line_high) / 2 - layers.VIA_SIZE / 2 - layers.VIA_METAL_END)
+        via_high = snap(via_low + layers.VIA_SIZE + 2 * layers.VIA_METAL_END)
         stub_x0, stub_x1 = stub_x - LANDING_HALF, stub_x + LANDING_HALF
         draw.rect(layers.METAL1, stub_x0, min(metal_low, via_low), stub_x1, max(metal_high, via_high))
         draw.via1(stub_x0, via_low, stub_x1, via_high)

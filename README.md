@@ -95,7 +95,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 |---|---|---|
 | missing guard ring | `missing_pair_guard_ring.patch` removes both rings in the pair's generator | `make ring-check`, which must print `no n-tap ring` |
 
-The other faults of the plan are rows of `signoff/pending` until their parts exist.
+The other planted faults of the block are rows of `signoff/pending` until their parts exist.
 
 ## Open items
 

@@ -1,6 +1,6 @@
 # Design review findings and their coverage
 
-This table follows each finding of the design review of the plan to the test or run in this repository that covers it. A finding whose stage is not built yet is marked open, with the stage that will cover it. The open ones are also rows of `signoff/pending` or of the open issues.
+This table follows each finding of the design review of the architecture to the test or run in this repository that covers it. A finding whose stage is not built yet is marked open, with the stage that will cover it. The open ones are also rows of `signoff/pending` or of the open issues.
 
 | ID | Finding | Status | Covered by |
 |---|---|---|---|
