@@ -11,7 +11,7 @@ import pytest
 
 from lerk_sizer import design, lef, netlist
 from lerk_sizer.checks import guard_ring
-from lerk_sizer.layout import layers, pair
+from lerk_sizer.layout import devices, layers, pair
 
 PORTS = ["inp", "inn", "dp", "dn", "tail", "vss"]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -118,3 +118,12 @@ def test_fault_patches_apply_and_say_so(tmp_path):
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_pcell_run_has_its_own_temporary_folder(tmp_path, kit_available):
+    # The kit's PCell library writes fixed-name files to the temporary folder, so a shared
+    # one lets two runs that start together break each other
+    print("temporary folder of a PCell run")
+    devices.make([devices.pmos_hv("unit", 5.0, 0.45, 2)], tmp_path / "run")
+    log = (tmp_path / "run" / "klayout.txt").read_text()
+    assert f"temporary folder {(tmp_path / 'run' / 'tmp').resolve()}" in log

@@ -33,8 +33,12 @@ def make(devices, work_folder):
     if output.exists():
         output.unlink()
 
-    # Run the kit's PCells in batch KLayout, which only loads SG13_dev from KLAYOUT_PATH
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_folder()))
+    # Run the kit's PCells in batch KLayout, which only loads SG13_dev from KLAYOUT_PATH.
+    # The PCell library writes and deletes fixed-name modules in the temporary folder as it
+    # loads, so two runs that share one folder break each other; give each run its own.
+    private_tmp = work_folder / "tmp"
+    private_tmp.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_folder()), TMPDIR=str(private_tmp.resolve()))
     command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"request={request}", "-rd", f"output={output}"]
     result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
     (work_folder / "klayout.txt").write_text(result.stdout + result.stderr)

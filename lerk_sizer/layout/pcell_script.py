@@ -2,6 +2,7 @@
 
 import json
 import sys
+import tempfile
 
 import pya
 
@@ -12,6 +13,8 @@ library = pya.Library.library_by_name("SG13_dev")
 if library is None:
     print("error: the SG13_dev PCell library is not loaded; check KLAYOUT_PATH", file=sys.stderr)
     sys.exit(1)
+
+print(f"temporary folder {tempfile.gettempdir()}")
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
