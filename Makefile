@@ -8,14 +8,14 @@ DESIGNS ?= fc_ota fc_ota_lp
 LERK := $(PYTHON) -m lerk_sizer
 PACKAGES := build/.packages
 
-.PHONY: all build sizing netlists layout lef ring-check test signoff check pair-sweep clean \
-	$(DESIGNS:%=signoff-%)
+.PHONY: all build sizing netlists layout lef ring-check test signoff check pair-sweep tables plots \
+	clean $(DESIGNS:%=signoff-%)
 
 all:
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory signoff
 
-build: sizing netlists layout lef
+build: tables sizing netlists layout lef
 
 # Install the Python packages once, so that a fresh clone needs no other set-up
 $(PACKAGES): requirements.txt
@@ -50,6 +50,7 @@ $(DESIGNS:%=signoff-%): signoff-%:
 	@tail -n 1 build/logs/signoff-$*.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 check:
+	$(MAKE) --no-print-directory tables
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory ring-check
@@ -57,6 +58,12 @@ check:
 
 pair-sweep: $(PACKAGES)
 	$(PYTHON) -m lerk_sizer.pair_sweep
+
+tables: $(PACKAGES)
+	$(LERK) tables
+
+plots: tables
+	$(PYTHON) -m lerk_sizer.plots
 
 clean:
 	rm -rf build

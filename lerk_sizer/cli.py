@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from . import design, kit, lef, netlist
+from . import design, kit, lef, netlist, tables
 from .checks import guard_ring
 from .layout import pair
 
@@ -48,15 +48,31 @@ STAGES = {
 }
 
 
+def stage_tables(arguments):
+    tables.build(arguments.folder, devices=arguments.device, corners=arguments.corner,
+                 temperatures=arguments.temperature, workers=arguments.workers)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lerk-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
     for stage in list(STAGES) + ["build", "check-ring"]:
         command = commands.add_parser(stage)
         command.add_argument("designs", nargs="+", metavar="DESIGN", choices=design.DESIGNS)
+
+    # Device tables belong to the kit, not to a design
+    command = commands.add_parser("tables")
+    command.add_argument("--device", nargs="+", default=list(tables.DEVICES))
+    command.add_argument("--corner", nargs="+", default=list(tables.CORNERS))
+    command.add_argument("--temperature", nargs="+", type=float, default=list(tables.TEMPERATURES_C))
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--folder", type=pathlib.Path, default=tables.FOLDER)
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.command == "tables":
+            return stage_tables(arguments)
         status = 0
         for name in arguments.designs:
             if arguments.command == "check-ring":
@@ -67,7 +83,7 @@ def main(argv=None):
             else:
                 STAGES[arguments.command](name)
         return status
-    except (design.DesignError, kit.KitError, lef.LefError, RuntimeError) as error:
+    except (design.DesignError, kit.KitError, lef.LefError, tables.TableError, RuntimeError) as error:
         print(f"lerk-sizer: error: {error}", file=sys.stderr)
         return 1
 

@@ -28,6 +28,7 @@ stage() {
 echo "| stage | time ($($prefix nproc) cores, prefix '${prefix:-none}') |"
 echo "|---|---|"
 stage "package install" python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+stage "device tables" make tables
 stage "build of both designs" make build
 stage "pytest" make test
 stage "sign-off of both designs, with faults" make signoff

@@ -57,7 +57,7 @@ You need the tools below on PATH and `PDK_ROOT` pointing at the folder that hold
 | Magic and Netgen | run by `signoff` for LVS and extraction |
 | Python 3.11, make, patch | the tool itself and the planted faults |
 
-The Python packages are numpy, scipy, jinja2, gdstk, klayout and pytest, all served by PyPI at the versions in `requirements.txt`. The Makefile installs them on first use, so on a fresh machine two commands do all set-up and work.
+The Python packages are numpy, scipy, jinja2, gdstk, klayout, matplotlib, pillow and pytest, all served by PyPI at the versions in `requirements.txt`. The Makefile installs them on first use, so on a fresh machine two commands do all set-up and work.
 
 ```sh
 make          # build both designs and sign them off
@@ -68,10 +68,11 @@ make check    # run the tests, build both designs and sign both off whole
 
 ## Stages
 
-Each stage reads the files of the one before it and writes its own under `build/DESIGN/`, so you can rerun a stage alone. `DESIGNS=fc_ota` narrows any target to one design.
+Each stage reads the files of the one before it and writes its own under `build/DESIGN/`, so you can rerun a stage alone. The device tables belong to the kit rather than to a design, so `make tables` writes under `build/tables/` and serves both. `DESIGNS=fc_ota` narrows any other target to one design.
 
 | Target | Writes | Command |
 |---|---|---|
+| `make tables` | `build/tables/*.npz`, the device tables of both devices at every corner and temperature | `python3 -m lerk_sizer tables` |
 | `make sizing` | `build/DESIGN/sizing.json` | `python3 -m lerk_sizer size DESIGN` |
 | `make netlists` | `build/DESIGN/netlist/fc_pair.spice` from `templates/fc_pair.spice.j2` | `python3 -m lerk_sizer netlist DESIGN` |
 | `make layout` | `build/DESIGN/gds/fc_pair.gds` | `python3 -m lerk_sizer layout DESIGN` |
@@ -80,8 +81,116 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make signoff` | `build/signoff/DESIGN/`, `build/logs/signoff-DESIGN.txt` | `signoff run signoff/DESIGN.toml` |
 | `make test` | nothing | `python3 -m pytest -v tests` |
 | `make pair-sweep` | prints the pair's table above | `python3 -m lerk_sizer.pair_sweep` |
+| `make plots` | `docs/gm_id_sg13_hv_nmos.png`, `docs/gm_id_sg13_hv_pmos.png` | `python3 -m lerk_sizer.plots` |
 
 The layout stage runs the kit's `pmosHV` PCell in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed `lef/fc_pair.lef` and `lef/fc_pair_lp.lef` must equal the built ones, which sign-off's `rebuilt` check holds.
+
+## Device tables
+
+The sizing reads its gm/ID and intrinsic-gain figures from tables that the tool builds itself from the kit's models. There is one table for each device, corner and temperature, 30 in all, and each holds the small-signal quantities of one finger on a grid of L, VGS, VDS and VSB. The tables are rebuilt in CI and never committed.
+
+```sh
+make tables                                                    # build what is missing or stale
+python3 -m lerk_sizer tables --device sg13_hv_pmos --corner ss # one device at one corner, all temperatures
+```
+
+`make tables` prints one line as each sweep finishes and leaves every table that is up to date alone. The command takes `--device`, `--corner` and `--temperature` to narrow the set, `--workers` to set the number of ngspice processes, which is at most and by default the number of cores the process may use, and `--folder`, which defaults to `build/tables/`.
+
+### Grid
+
+| Axis | Values |
+|---|---|
+| device | sg13_hv_nmos, sg13_hv_pmos |
+| corner | tt, ss, ff, sf, fs, the sections `mos_tt` to `mos_fs` of `cornerMOShv.lib` |
+| temperature | -40, 27 and 125 C |
+| L | 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 1, 1.3, 1.8, 2.5, 3.5, 5.5 and 10 um |
+| finger width | 2 and 5 um at one finger, the widths in `FINGER_WIDTHS_UM` that the layout draws |
+| VGS, VDS | 0 to 3.3 V in 50 mV steps |
+| VSB | 0 to 1.5 V in 0.3 V steps |
+
+For sg13_hv_pmos every voltage is a magnitude, so the same positive grid serves both devices. The steps differ from the architecture's suggestion of 25 mV in VGS, 100 mV in VDS and 0.5 V in VSB. The lengths are closest together below 1 um, where gds changes fastest with L, and the steps on the voltage axes are equal. The accuracy that this grid gives is measured below, and the whole grid builds within the CI budget.
+
+### Quantities
+
+The tables keep PSP 103's own names. It has no `id` or `vdsat`, and a deck that asks for either gets an empty vector from ngspice without an error. Before the first sweep of a build, the names below are compared with the model's `show` list, and a name that the model lacks stops the build.
+
+| Quantity | Meaning | Unit |
+|---|---|---|
+| ids | drain current | A |
+| gm, gds, gmb | gate, output and bulk transconductance | S |
+| cgg, cgs, cgd, cdd | gate and drain capacitances, overlap included | F |
+| cgsol, cgdol, lp_cgbov | gate-source, gate-drain and gate-bulk overlap | F |
+| cjs, cjd | source and drain junction capacitance | F |
+| vth, vdss | threshold and saturation voltage | V |
+| sid, sfl | thermal and flicker noise density of the drain current | A^2/Hz |
+
+PSP reports cgg, cgs, cgd and cdd without the overlap capacitances. The writer adds cgsol and cgdol into them as the circuit sees them, and the gate-bulk overlap `lp_cgbov` into cgg.
+
+### How a table is built
+
+Each length of a table is one job, a nested DC sweep of VGS inside VDS over one instance for each finger width and VSB, run by batch ngspice with `PDK=ihp-sg13g2` and the raw file written in binary. Every job runs in its own folder under a copy of the kit's `.spiceinit` with `set num_threads=1` added, since ngspice 45 ignores `OMP_NUM_THREADS` and otherwise runs two threads.
+
+A job fails the whole build when ngspice exits non-zero, prints an error, "no such vector", "no such parameter" or a zero-length warning, or leaves fewer points in the raw file than the grid asks for. ngspice exits with 0 after most of these, so its exit code alone is never trusted. The message names the deck and quotes ngspice's last lines. Jobs already started run to their end, and no table of that build is renamed into place.
+
+### Store
+
+A table is one float32 `.npz` file named `build/tables/DEVICE_CORNER_TEMPERATUREC.npz`, for example `sg13_hv_nmos_tt_27C.npz`, of about 44 MB. It is written as `.npz.partial` and renamed once every job of the build has passed, so an interrupted build never leaves a table that loads.
+
+Each table carries a key, a hash of the kit's model files and `.spiceinit`, the ngspice version, the grid, the quantities and the table format. A table whose key differs from the current one, or which can't be read, is rebuilt by `make tables` and refused by the lookup with a message that names the file.
+
+### Lookup
+
+`lerk_sizer/lookup.py` reads a table and interpolates any quantity of one finger at (L, VGS, VDS, VSB). It runs `scipy.interpolate.RegularGridInterpolator` with cubic pieces over the four nodes around each point on every axis. The quantities that span many decades, ids, gm, gds, gmb, sid and sfl, are interpolated on a signed logarithm. A point outside the grid, an unknown quantity and a finger width that is not tabled are errors, never an extrapolation.
+
+```python
+from lerk_sizer import lookup
+
+table = lookup.load("sg13_hv_nmos", "tt", 27)
+gm = table.at("gm", 1.0, 1.1, 1.5, vsb=0.0, finger_width_um=5)  # S of one 5 um finger
+view = table.gm_id_view(1.0, vds=1.5)
+density = view.at("current_density", 12)                        # A/um at gm/ID 12 1/V
+```
+
+The gm/ID view holds these columns against gm/ID at one L, VDS, VSB and finger width. It keeps the branch from the peak of gm/ID upwards in VGS, through moderate and strong inversion.
+
+| Column | Meaning | Unit |
+|---|---|---|
+| vgs | gate-source voltage | V |
+| gm_id | gm/ID | 1/V |
+| current_density | ID/W | A/um |
+| gm_gds | intrinsic gain | none |
+| transit_frequency | gm / (2 pi cgg) | Hz |
+| cgg_per_width, cgs_per_width, cgd_per_width, cdd_per_width | capacitances over W | F/um |
+| thermal_noise_factor | sid / (4 k T gm) | none |
+| flicker_noise_area | sfl W L / gm^2 | V^2 um^2/Hz |
+
+`docs/plots.md` shows the gm/ID view of both devices at tt and 27 C, and `make plots` regenerates its PNG files.
+
+### Accuracy
+
+`python3 scripts/table_accuracy.py` compares the lookup with ngspice operating points at random off-grid points of tt at 27 C, seed 7. Each device gets 200 points in saturation, 50 mV to 0.6 V above threshold with at least 0.2 V of VDS margin, and 100 points drawn over the whole grid. The figures below come from its run on 2026-12-25.
+
+| Device | Region | Largest error of ids, gm, gds (%) | 90th percentile, worst of the three (%) |
+|---|---|---|---|
+| NMOS | saturation | 0.40, 0.26, 1.18 | 0.087 |
+| PMOS | saturation | 0.10, 0.06, 0.33 | 0.126 |
+| NMOS | whole grid | 0.95, 0.93, 1.60 | 0.256 |
+| PMOS | whole grid | 2.5, 72.5, 1.3 | 0.346 |
+
+The largest NMOS gds error in saturation lies at L 0.771 um and VDS 0.842 V, close to the edge of saturation, and the 72.5 percent of the PMOS lies at a point in deep subthreshold, with VGS 0.554 V and VSB 1.441 V, where gm is near zero. Both are rows of `signoff/pending`. The sizing reads the gm/ID view, which starts above the peak of gm/ID and so never reads that deep.
+
+### Speed
+
+`python3 scripts/benchmark_tables.py` times one nested sweep against a loop of `alter` and `op` over 200 of its points in one ngspice run, and then the whole grid on all cores and under `taskset -c 0,1`. The figures below come from its run on 2026-12-25, on a machine with 8 cores and no other load.
+
+| Run | Device points | Cores | Time (s) | Points per second |
+|---|---|---|---|---|
+| One nested DC sweep at L 1 um | 53868 | 1 | 0.98 | 54700 |
+| Loop of `alter` and `op` | 200 | 1 | 0.13 | 1570 |
+| Whole grid, 420 sweeps | 22624560 | 8 | 53 | 427000 |
+| Whole grid under `taskset -c 0,1` | 22624560 | 2 | 177 | 128000 |
+
+The sweep and the loop agree to within 6e-8 relative in ids, gm and gds at the 200 points. The loop's time includes ngspice's start and the model load, which the sweep pays as well.
 
 ## The guard-ring check
 
