@@ -216,12 +216,13 @@ The other planted faults of the block are rows of `signoff/pending` until their 
 
 `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. A fresh install into an empty virtual environment took 15 s on all cores. No device tables are built yet, so there is no row for them.
+The times below come from `scripts/time_stages.sh` and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. A fresh install into an empty virtual environment took 15 s on all cores. The tables row builds all 30 device tables from nothing, and the total row includes a second build of them, since the run empties `build/` before it.
 
-| Stage | All 8 cores | `taskset -c 0,1` | Budget on 2 cores |
-|---|---|---|---|
-| package install | 2.0 s | 2.0 s | 3 min |
-| build of both designs | 12.5 s | 11.8 s | 3 min |
-| pytest | 9.0 s | 9.9 s | 5 min |
-| sign-off of both designs, with faults | 16.5 s | 24.7 s | 40 min |
-| total `.ci/run` | 41.8 s | 53.1 s | 56 min |
+| Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
+|---|---|---|---|---|
+| package install | 1.3 s | 3 min | 2.2 s | 3 min |
+| device tables | 51.2 s | 1.5 min | 243.0 s | 5 min |
+| build of both designs | 6.8 s | 2 min | 10.0 s | 3 min |
+| pytest | 20.7 s | 3 min | 34.6 s | 5 min |
+| sign-off of both designs, with faults | 13.5 s | 15 min | 26.1 s | 40 min |
+| total `.ci/run` | 98.0 s | 25 min | 358.9 s | 56 min |
