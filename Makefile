@@ -8,7 +8,7 @@ DESIGNS ?= fc_ota fc_ota_lp
 LERK := $(PYTHON) -m lerk_sizer
 PACKAGES := build/.packages
 
-.PHONY: all build sizing netlists layout lef ring-check test signoff check pair-sweep tables plots \
+.PHONY: all build sizing netlists layout lef ring-check test signoff check pair-sweep tables plots squarelaw-report \
 	clean $(DESIGNS:%=signoff-%)
 
 all:
@@ -64,6 +64,9 @@ tables: $(PACKAGES)
 
 plots: tables
 	$(PYTHON) -m lerk_sizer.plots
+
+squarelaw-report: tables
+	$(PYTHON) -m lerk_sizer.squarelaw_report
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ import time
 
 import numpy as np
 
-from lerk_sizer import kit, lookup, spice, tables
+from lerk_sizer import kit, lookup, operating, spice, tables
 
 CORNER = "tt"
 TEMPERATURE_C = 27
@@ -119,48 +119,6 @@ def table_values(table, points):
     return found
 
 
-# ngspice
-
-def operating_deck(device, points, start, stop):
-    # Give every instance its own sources, so that one op solves the whole deck
-    sign = -1.0 if device == "sg13_hv_pmos" else 1.0
-    lines = [f"* {device} mos_{CORNER} {TEMPERATURE_C} C, points {start} to {stop - 1}",
-             f".lib cornerMOShv.lib mos_{CORNER}",
-             f".temp {TEMPERATURE_C}"]
-    for index in range(start, stop):
-        lines += [f"vgate{index} gate{index} 0 {sign * points['vgs'][index]:g}",
-                  f"vdrain{index} drain{index} 0 {sign * points['vds'][index]:g}",
-                  f"vbulk{index} bulk{index} 0 {-sign * points['vsb'][index]:g}",
-                  f"{tables.instance(index)} drain{index} gate{index} 0 bulk{index} {device} "
-                  f"w={points['finger_width_um'][index]:g}u l={points['length_um'][index]:g}u ng=1"]
-
-    lines += [".control", "set numdgt=12", "op"]
-    for index in range(start, stop):
-        for quantity in COMPARED:
-            lines.append(f"let {quantity}{index} = {tables.vector(index, device, quantity)}")
-        lines.append("print " + " ".join(f"{quantity}{index}" for quantity in COMPARED))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def spice_values(device, points, folder, block):
-    count = len(points["vgs"])
-    found = {quantity: np.full(count, np.nan) for quantity in COMPARED}
-    decks = (count + DECK_SIZE - 1) // DECK_SIZE
-    for deck_index, start in enumerate(range(0, count, DECK_SIZE), start=1):
-        stop = min(start + DECK_SIZE, count)
-        begun = time.monotonic()
-        output = spice.run(operating_deck(device, points, start, stop), folder,
-                           name=f"{device}_{block.replace(' ', '_')}_{deck_index}")
-        printed = spice.values(output, [f"{quantity}{index}" for quantity in COMPARED
-                                        for index in range(start, stop)])
-        for quantity in COMPARED:
-            found[quantity][start:stop] = [printed[f"{quantity}{index}"] for index in range(start, stop)]
-        report(f"{device} {block} deck {deck_index} of {decks}, {stop - start} points, "
-               f"{time.monotonic() - begun:.1f} s")
-    return found
-
-
 # Comparison
 
 def compare(device, block, points, expected, table, folder):
@@ -172,7 +130,8 @@ def compare(device, block, points, expected, table, folder):
     begun = time.monotonic()
     looked_up = table_values(table, points)
     report(f"{device} {block} lookup of {count} points, {time.monotonic() - begun:.1f} s")
-    simulated = spice_values(device, points, folder, block)
+    simulated = operating.simulate(device, CORNER, TEMPERATURE_C, points, folder, block, COMPARED,
+                                   DECK_SIZE, report)
 
     rows = []
     for quantity in COMPARED:

@@ -82,6 +82,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make test` | nothing | `python3 -m pytest -v tests` |
 | `make pair-sweep` | prints the pair's table above | `python3 -m lerk_sizer.pair_sweep` |
 | `make plots` | `docs/gm_id_sg13_hv_nmos.png`, `docs/gm_id_sg13_hv_pmos.png` | `python3 -m lerk_sizer.plots` |
+| `make squarelaw-report` | `docs/square-law.md` | `python3 -m lerk_sizer.squarelaw_report` |
 
 The layout stage runs the kit's `pmosHV` PCell in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed `lef/fc_pair.lef` and `lef/fc_pair_lp.lef` must equal the built ones, which sign-off's `rebuilt` check holds.
 
@@ -192,6 +193,37 @@ The largest NMOS gds error in saturation lies at L 0.771 um and VDS 0.842 V, clo
 
 The sweep and the loop agree to within 6e-8 relative in ids, gm and gds at the 200 points. The loop's time includes ngspice's start and the model load, which the sweep pays as well.
 
+## Square-law path
+
+The old hand flow sized devices from a square law fitted to a few DC points. The tool keeps that path as a first cut and as a yardstick, so that you can see how far it lands from the kit's models. `lerk_sizer/squarelaw.py` solves Id = 0.5 K (W/L) (VGS - Vth)^2 (1 + lambda VDS) in closed form from the drain currents at two gate voltages and two drain voltages. Lambda comes from the two drain voltages at the lower gate voltage, Vth from the square-root ratio of the currents at the lower drain voltage, and K from the lowest point. Equal gate or drain voltages, a current that does not rise with the gate, a current that is not a positive number and a missing point each stop the fit with a message naming the point.
+
+```sh
+make squarelaw-report    # fits, distances from ngspice and the tables, first cut of the pair
+```
+
+The report needs the device tables, and `make` builds them first. It writes `docs/square-law.md`, which names the date and the ngspice version of the run that made it.
+
+### The thesis's measurements
+
+The solver is proved on the drain currents that "Design of a Folded-Cascode Operational Amplifier (thesis)" prints in its sections "NMOS threshold measurement results" and "PMOS threshold measurement results". `python3 scripts/extract_threshold_tables.py` copies both tables from the thesis's text in the shared references into `tests/fixtures/thesis_nmos_threshold.toml` and `tests/fixtures/thesis_pmos_threshold.toml`, whose headers name the section and the command. The PMOS columns are headed by gate voltages of 2.0 V and 1.8 V. The fit reads them as source-gate voltages of 1.3 V and 1.5 V from the 3.3 V supply, since only then does it land near the published threshold.
+
+| Device | Figure | Fitted | Published |
+|---|---|---|---|
+| NMOS | Vth | 0.742 V | 0.742 V |
+| NMOS | lambda | 0.01944 1/V | 0.01944 1/V |
+| NMOS | K | 1.15e-4 A/V^2 | 1.15e-4 A/V^2 |
+| PMOS | Vth | 0.617 V | 0.617 V |
+| PMOS | lambda | 0.01575 1/V | 0.01564 1/V |
+| PMOS | K | 2.83e-5 A/V^2 | 2.83e-5 A/V^2 |
+
+The PMOS lambda misses, and it stays a row of `signoff/pending`. Three ways of taking lambda from the printed currents were tried. The closed form at the lower gate voltage gives 0.01575, the same form at the higher gate voltage gives 0.01659, and the first-order slope (I2 - I1) / (I1 (V2 - V1)) at the lower gate voltage gives 0.01551. The published figure follows from the closed form only if the current at 1.5 V is 13.5173 uA, where the thesis prints 13.518 uA.
+
+### Distance from ngspice
+
+The report fits the square law to four ngspice operating points of one 2 um finger, at the thesis's 1 um and at the lengths of the OTA's devices, at every corner and 27 C. It then compares the fit's Id, gm and gds with ngspice and with the device tables at gm/ID from 6 to 15 1/V and VDS from 0.5 V to 1.5 V, in saturation. In the run of 2026-12-25 the square law was off by a median of 5 to 57 percent in Id, 4 to 24 percent in gm and 36 to 86 percent in gds, depending on device and length, while the tables stayed within 0.03 percent of ngspice at the same points. The 3 um NMOS of the sinks fares worst. Its fit puts Vth at 0.629 V at tt, and at gm/ID of 15 1/V the tables bias it at 0.643 V, so the square law sees almost no overdrive and gives almost no current.
+
+The first cut sizes the PMOS input pair of each design for the gm that puts the unity-gain bandwidth row's limit into the tt load, at the pair's drain current. In that run the square-law pair came out 3.3 percent short of its gm in ngspice for `fc_ota` and 1.0 percent short for `fc_ota_lp`, and the pair sized from the gm/ID tables 0.7 and 0.4 percent short. The square law does well here only because it was fitted at the pair's own length and near its bias, and the tables above show how quickly that goes at other lengths and biases.
+
 ## The guard-ring check
 
 `make ring-check` proves with klayout.db that the pair's gates sit inside a closed ring of n-tap diffusion and that this ring sits inside a closed ring of p-tap diffusion. Every stretch of each ring must lie within 1 um of a contact under Metal1. A gap, a missing ring, a bare stretch, a missing GDS or an unreadable one fails, and the message gives the place in the cell's own um. The checks that `signoff` makes (DRC, LVS, extraction and the LEF) are not repeated here.
@@ -208,7 +240,7 @@ The other planted faults of the block are rows of `signoff/pending` until their 
 
 ## Open items
 
-`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the cells and views not drawn yet, the faults not built yet, the kit's own KLayout LVS deck, the cases of the second review in `doc/design_review.rst`, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
+`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the cells and views not drawn yet, the faults not built yet, the misses of the project's own checks, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
 
 `docs/review.md` follows each finding of the design review to the test or run that covers it.
 
