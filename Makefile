@@ -4,26 +4,37 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 PYTHON ?= python3
-DESIGNS ?= fc_ota fc_ota_lp
+# Every specification under specs/ is a design
+DESIGNS ?= $(sort $(basename $(notdir $(wildcard specs/*.toml))))
 LERK := $(PYTHON) -m lerk_sizer
 PACKAGES := build/.packages
 
-.PHONY: all build sizing netlists layout lef ring-check test signoff check pair-sweep tables plots squarelaw-report \
-	clean $(DESIGNS:%=signoff-%)
+.PHONY: all build limits sizing prediction netlists layout lef ring-check operating-check test signoff check \
+	pair-sweep tables plots squarelaw-report clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%)
 
 all:
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory signoff
 
-build: tables sizing netlists layout lef
+build: tables sizing prediction netlists layout lef
 
 # Install the Python packages once, so that a fresh clone needs no other set-up
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-sizing: $(PACKAGES)
-	$(LERK) size $(DESIGNS)
+limits: $(PACKAGES)
+	$(LERK) limits $(DESIGNS)
+
+# Size the designs side by side, one process each
+sizing: tables
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=size-%)
+
+$(DESIGNS:%=size-%): size-%:
+	$(LERK) size $*
+
+prediction: sizing
+	$(LERK) predict $(DESIGNS)
 
 netlists: sizing
 	$(LERK) netlist $(DESIGNS)
@@ -36,6 +47,9 @@ lef: layout
 
 ring-check:
 	$(LERK) check-ring $(DESIGNS)
+
+operating-check:
+	$(LERK) operating-check $(DESIGNS)
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -v tests
@@ -54,9 +68,10 @@ check:
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory ring-check
+	$(MAKE) --no-print-directory operating-check
 	$(MAKE) --no-print-directory signoff
 
-pair-sweep: $(PACKAGES)
+pair-sweep: sizing
 	$(PYTHON) -m lerk_sizer.pair_sweep
 
 tables: $(PACKAGES)
@@ -65,7 +80,7 @@ tables: $(PACKAGES)
 plots: tables
 	$(PYTHON) -m lerk_sizer.plots
 
-squarelaw-report: tables
+squarelaw-report: sizing
 	$(PYTHON) -m lerk_sizer.squarelaw_report
 
 clean:

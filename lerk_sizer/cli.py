@@ -4,44 +4,70 @@ import argparse
 import pathlib
 import sys
 
-from . import design, kit, lef, netlist, tables
+from . import kit, lef, netlist, operating_check, prediction, sizing, specification, spice, tables
 from .checks import guard_ring
 from .layout import pair
 
 BUILD = pathlib.Path("build")
-FIRST_CUT = pathlib.Path("first_cut")
 
 
 def stage_size(name):
-    sizing = design.size(name, FIRST_CUT, BUILD)
-    pair = sizing["pair"]
-    print(f"size {name}: pair W/L = {pair['width_um']:g}/{pair['length_um']:g} um "
-          f"in {design.PAIR_UNITS} units of {pair['fingers_per_unit']} fingers, from {sizing['source']}")
+    spec = specification.read(name)
+    chosen, misses = sizing.search(spec)
+    path = sizing.write(sizing.annotate(chosen, spec), BUILD)
+    currents = chosen["currents_a"]
+    capacitors = chosen["capacitors_f"]
+    print(f"size {name}: pair {currents['pair'] * 1e6:.0f} uA a side, tail {currents['tail'] * 1e6:.0f} uA, "
+          f"refresh {capacitors['refresh'] * 1e15:.1f} fF, sense {capacitors['sense'] * 1e15:.0f} fF, into {path}")
+    for row, figure, value, aim in misses:
+        print(f"size {name}: short of {row}, {figure} {value:.3g} against the sizing's aim of {aim:.3g}")
+
+
+def stage_predict(name):
+    spec = specification.read(name)
+    chosen = sizing.load(name, BUILD)
+    print(f"predict {name}: worst of both CMFB phases at each corner")
+    header = ("corner", "dc_gain_db", "ugb_mhz", "pm_deg", "vn_1mhz_nv", "sr_v_us", "vpp_diff", "idd_ma",
+              "vos_sigma_mv")
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+
+    def show(corner, worst):
+        print(f"| {corner} | " + " | ".join(f"{worst[figure]:.3g}" for figure in header[1:]) + " |", flush=True)
+
+    results = prediction.predict(chosen, spec.corners, report=show)
+    path = prediction.write(BUILD / name / "prediction.json", name, results)
+    print(f"predict {name}: {path}")
 
 
 def stage_netlist(name):
-    path = netlist.write_pair(design.load_sizing(name, BUILD), BUILD / name / "netlist")
-    print(f"netlist {name}: {path}")
+    for path in netlist.write_all(sizing.load(name, BUILD), BUILD / name / "netlist"):
+        print(f"netlist {name}: {path}")
 
 
 def stage_layout(name):
-    path = pair.write(design.load_sizing(name, BUILD), BUILD / name / "gds")
+    path = pair.write(sizing.load(name, BUILD), BUILD / name / "gds")
     print(f"layout {name}: {path}")
 
 
 def stage_lef(name):
-    cell = design.cell_name(name, "fc_pair")
+    cell = netlist.cell_name(sizing.load(name, BUILD), "fc_pair")
     path = lef.write(BUILD / name / "gds" / f"{cell}.gds", "fc_pair", BUILD / name / "lef")
     print(f"lef {name}: {path}")
 
 
 def stage_check_ring(name):
-    cell = design.cell_name(name, "fc_pair")
+    cell = netlist.cell_name(sizing.load(name, BUILD), "fc_pair")
     return guard_ring.main([str(BUILD / name / "gds" / f"{cell}.gds"), "--cell", cell])
+
+
+def stage_operating_check(name):
+    return operating_check.main(name, BUILD)
 
 
 STAGES = {
     "size": stage_size,
+    "predict": stage_predict,
     "netlist": stage_netlist,
     "layout": stage_layout,
     "lef": stage_lef,
@@ -57,9 +83,9 @@ def stage_tables(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lerk-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    for stage in list(STAGES) + ["build", "check-ring"]:
+    for stage in list(STAGES) + ["build", "check-ring", "operating-check", "limits"]:
         command = commands.add_parser(stage)
-        command.add_argument("designs", nargs="+", metavar="DESIGN", choices=design.DESIGNS)
+        command.add_argument("designs", nargs="+", metavar="DESIGN")
 
     # Device tables belong to the kit, not to a design
     command = commands.add_parser("tables")
@@ -75,15 +101,20 @@ def main(argv=None):
             return stage_tables(arguments)
         status = 0
         for name in arguments.designs:
-            if arguments.command == "check-ring":
+            if arguments.command == "limits":
+                status |= specification.main_limits(name)
+            elif arguments.command == "check-ring":
                 status |= stage_check_ring(name)
+            elif arguments.command == "operating-check":
+                status |= stage_operating_check(name)
             elif arguments.command == "build":
                 for stage in STAGES.values():
                     stage(name)
             else:
                 STAGES[arguments.command](name)
         return status
-    except (design.DesignError, kit.KitError, lef.LefError, tables.TableError, RuntimeError) as error:
+    except (specification.SpecificationError, sizing.SizingError, prediction.PredictionError, kit.KitError,
+            lef.LefError, tables.TableError, spice.SpiceError, RuntimeError) as error:
         print(f"lerk-sizer: error: {error}", file=sys.stderr)
         return 1
 

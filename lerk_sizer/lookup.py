@@ -25,6 +25,9 @@ NODES = 4
 SPANNING = ("ids", "gm", "gds", "gmb", "sid", "sfl")
 FLOOR = 1e-12
 
+# The gm/ID view ignores currents below this density, where the interpolated gm/ID is noise, in A/um
+LEAST_DENSITY = 1e-10
+
 
 @functools.lru_cache(maxsize=None)
 def models_digest(kit_name=kit.KIT):
@@ -137,9 +140,10 @@ class Table:
         # Size-free figures of one finger against gm/ID over the tabled VGS, in moderate and strong inversion
         vgs = self.axes["vgs"]
         quantities = {name: self.at(name, length_um, vgs, vds, vsb, finger_width_um)
-                      for name in ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")}
+                      for name in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjs", "cjd", "vdss", "sid",
+                                   "sfl")}
         ids, gm = quantities["ids"], quantities["gm"]
-        usable = (ids > 0) & (gm > 0)
+        usable = (ids > LEAST_DENSITY * finger_width_um) & (gm > 0)
         if not usable.any():
             raise TableError(f"{self.device} conducts nowhere at L {length_um:g} um, VDS {vds:g} V")
         gm_id = np.where(usable, gm / np.where(usable, ids, 1.0), 0.0)
@@ -163,6 +167,10 @@ class Table:
             "cgs_per_width": quantities["cgs"][keep] / width,
             "cgd_per_width": quantities["cgd"][keep] / width,
             "cdd_per_width": quantities["cdd"][keep] / width,
+            "cjs_per_width": quantities["cjs"][keep] / width,
+            "cjd_per_width": quantities["cjd"][keep] / width,
+            "gmb_gm": quantities["gmb"][keep] / gm[keep],
+            "vdss": quantities["vdss"][keep],
             "thermal_noise_factor": quantities["sid"][keep] / (4 * kT * gm[keep]),
             "flicker_noise_area": quantities["sfl"][keep] * width * length_um / gm[keep] ** 2,
         }

@@ -8,6 +8,12 @@ from .layout.pair import NETS, ROWS
 
 TEMPLATES = pathlib.Path(__file__).resolve().parent.parent / "templates"
 
+CELLS = ("fc_pair", "fc_core", "sc_cmfb", "fc_ota")
+
+# Devices of the core and the CMFB that the templates size
+DEVICE_ROLES = ("tail", "source", "pcascode", "ncascode", "sink", "sink_cmc", "bias_n", "bias_ncascode", "bias_p",
+                "bias_pcascode", "diode_n", "diode_p", "switch_n", "switch_p")
+
 
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -24,19 +30,46 @@ def pair_units():
     return sorted(units, key=lambda unit: unit["name"])
 
 
-def write_pair(sizing, folder):
-    pair = sizing["pair"]
-    cell = "fc_pair" + sizing["suffix"]
-    text = environment().get_template("fc_pair.spice.j2").render(
-        cell=cell,
-        units=pair_units(),
-        unit_width_um=f"{pair['finger_width_um'] * pair['fingers_per_unit']:g}",
-        length_um=f"{pair['length_um']:g}",
-        finger_width_um=f"{pair['finger_width_um']:g}",
-        fingers_per_unit=pair["fingers_per_unit"],
-    )
+def cell_name(sizing, base):
+    return base + sizing["suffix"]
+
+
+def device_text(size):
+    return f"w={size['w_um']:g}u l={size['l_um']:g}u ng={size['fingers']}"
+
+
+def capacitor_text(side):
+    return f"w={side:g}u l={side:g}u"
+
+
+def render(template, folder, cell, **values):
+    text = environment().get_template(template).render(cell=cell, **values)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.spice"
     path.write_text(text)
     return path
+
+
+def write_pair(sizing, folder):
+    pair = sizing["pair"]
+    return render("fc_pair.spice.j2", folder, cell_name(sizing, "fc_pair"),
+                  units=pair_units(),
+                  unit_width_um=f"{pair['finger_width_um'] * pair['fingers_per_unit']:g}",
+                  length_um=f"{pair['length_um']:g}",
+                  finger_width_um=f"{pair['finger_width_um']:g}",
+                  fingers_per_unit=pair["fingers_per_unit"])
+
+
+def write_all(sizing, folder):
+    # Every cell of the design, the pair first
+    sizes = {role: device_text(sizing["devices"][role]) for role in DEVICE_ROLES}
+    sides = sizing["capacitor_sides_um"]
+    sizes |= {name: capacitor_text(side) for name, side in sides.items()}
+    paths = [write_pair(sizing, folder)]
+    paths.append(render("fc_core.spice.j2", folder, cell_name(sizing, "fc_core"), size=sizes,
+                        pair_cell=cell_name(sizing, "fc_pair")))
+    paths.append(render("sc_cmfb.spice.j2", folder, cell_name(sizing, "sc_cmfb"), size=sizes))
+    paths.append(render("fc_ota.spice.j2", folder, cell_name(sizing, "fc_ota"),
+                        core_cell=cell_name(sizing, "fc_core"), cmfb_cell=cell_name(sizing, "sc_cmfb")))
+    return paths

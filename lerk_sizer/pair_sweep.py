@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from . import design, kit, spice
+from . import kit, sizing, specification, spice
 
 # Source-to-drain voltage of a pair device, with the tail near 2.35 V and the folding node near 0.85 V
 SOURCE_DRAIN_V = 1.5
@@ -65,8 +65,8 @@ def device_point(width, length, fingers, current, folder):
 
 
 def measure(name, folder):
-    pair = design.read_first_cut(pathlib.Path("first_cut") / f"{name}.toml")
-    fingers = pair["fingers_per_unit"] * design.PAIR_UNITS
+    pair = sizing.load(name, pathlib.Path("build"))["pair"]
+    fingers = pair["fingers_per_unit"] * pair["units"]
     width = pair["finger_width_um"] * fingers
     current = pair["drain_current_ua"] * 1e-6
     found = device_point(width, pair["length_um"], fingers, current, pathlib.Path(folder) / name)
@@ -107,7 +107,7 @@ def main():
     print(f"pair sweep at tt, 27 C, VSD = {SOURCE_DRAIN_V} V, VSB = 0")
     print("| design | W/L (um) | ID (uA) | VSG (V) | gm (mS) | gm/ID (1/V) | offset sigma (mV) |")
     print("|---|---|---|---|---|---|---|")
-    for name in design.DESIGNS:
+    for name in specification.designs():
         row = measure(name, pathlib.Path("build") / "pair_sweep")
         print(f"| {name} | {row['width_um']:g}/{row['length_um']:g} | {row['current_ua']:g} | "
               f"{row['vsg_v']:.3f} | {row['sweep_gm_ms']:.3f} | {row['gm_over_id']:.2f} | {row['sigma_mv']:.2f} |")

@@ -64,5 +64,8 @@ def values(output, names):
         matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
         if len(matches) != 1:
             raise SpiceError(f"expected one value of {name} in the ngspice output, found {len(matches)}")
-        found[name] = float(matches[0])
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise SpiceError(f"the ngspice output gives {name} as {matches[0]!r}, which is not a number") from None
     return found

@@ -10,7 +10,7 @@ import tomllib
 
 import numpy as np
 
-from . import design, kit, lookup, operating, spice, squarelaw, tables
+from . import kit, lookup, operating, sizing, specification, spice, squarelaw, tables
 
 REPORT = pathlib.Path("docs") / "square-law.md"
 FIXTURES = pathlib.Path("tests") / "fixtures"
@@ -22,15 +22,6 @@ FIT_GATES = {"sg13_hv_nmos": (1.4, 1.6), "sg13_hv_pmos": (1.3, 1.5)}
 FIT_DRAINS = (1.0, 1.5)
 FIT_WIDTH_UM = 2.0
 THESIS_LENGTH_UM = 1.0
-
-# Lengths of the hand-sized point of the feasibility study, until the sizing stage chooses its own
-ROLES = (
-    ("input pair", "sg13_hv_pmos", 0.45),
-    ("PMOS cascodes", "sg13_hv_pmos", 0.6),
-    ("PMOS sources and tail", "sg13_hv_pmos", 2.0),
-    ("NMOS cascodes", "sg13_hv_nmos", 1.0),
-    ("NMOS sinks", "sg13_hv_nmos", 3.0),
-)
 
 CORNERS = tables.CORNERS
 TEMPERATURE_C = 27
@@ -56,9 +47,13 @@ def report(text):
     print(f"squarelaw: {text}", flush=True)
 
 
-def lengths(device):
-    found = {THESIS_LENGTH_UM} | {length for _, role_device, length in ROLES if role_device == device}
-    return tuple(sorted(found))
+def sized_lengths():
+    # Lengths of every transistor the sizing stage chose, by device, for all designs
+    found = {device: {THESIS_LENGTH_UM} for device in tables.DEVICES}
+    for name in specification.designs():
+        for size in sizing.load(name, pathlib.Path("build"))["devices"].values():
+            found[size["device"]].add(size["l_um"])
+    return {device: tuple(sorted(values)) for device, values in found.items()}
 
 
 # Errors
@@ -87,20 +82,20 @@ def summarise(errors, what):
 
 # Fits to ngspice
 
-def fit_points(device):
-    rows = [(length, gate, drain) for length in lengths(device)
+def fit_points(device, fit_lengths):
+    rows = [(length, gate, drain) for length in fit_lengths
             for gate in FIT_GATES[device] for drain in FIT_DRAINS]
     length, vgs, vds = (np.array(column, dtype=float) for column in zip(*rows))
     return {"length_um": length, "finger_width_um": np.full(len(rows), FIT_WIDTH_UM), "vgs": vgs, "vds": vds,
             "vsb": np.zeros(len(rows))}
 
 
-def fit_ngspice(device, corner, folder):
-    points = fit_points(device)
+def fit_ngspice(device, corner, folder, fit_lengths=(THESIS_LENGTH_UM,)):
+    points = fit_points(device, fit_lengths)
     simulated = operating.simulate(device, corner, TEMPERATURE_C, points, folder, f"fit {corner}", ("ids",),
                                    report=report)
     fits = {}
-    for length in lengths(device):
+    for length in fit_lengths:
         chosen = points["length_um"] == length
         currents = {(gate, drain): abs(current) for gate, drain, current in
                     zip(points["vgs"][chosen], points["vds"][chosen], simulated["ids"][chosen])}
@@ -161,7 +156,7 @@ def compare(device, corner, fits, folder, table_folder):
 # First cut of the input pair
 
 def pair_target(name):
-    # Take gm from the unity-gain bandwidth row and the tt load, and the current from the design's first cut
+    # Take gm from the unity-gain bandwidth row and the tt load, and the current from the design's sizing
     limits = tomllib.loads(pathlib.Path(f"signoff/{name}.limits.toml").read_text())
     bandwidth = [row for row in limits["spec"] if row["name"] == "unity_gain_bandwidth"]
     typical = [corner for corner in limits["corner"] if corner["name"] == "tt"]
@@ -169,7 +164,7 @@ def pair_target(name):
         raise ReportError(f"signoff/{name}.limits.toml: expected one unity_gain_bandwidth row and one tt corner")
     load = typical[0]["params"]["cload"]
     gm = 2 * math.pi * bandwidth[0]["min"] * 1e6 * load
-    pair = design.read_first_cut(pathlib.Path("first_cut") / f"{name}.toml")
+    pair = sizing.load(name, pathlib.Path("build"))["pair"]
     return {"design": name, "gm": gm, "ids": pair["drain_current_ua"] * 1e-6, "length_um": pair["length_um"],
             "bandwidth_mhz": bandwidth[0]["min"], "load_pf": load * 1e12}
 
@@ -269,8 +264,8 @@ def fits_section(rows):
              f"Each fit takes four ngspice operating points of one {FIT_WIDTH_UM:g} um finger at "
              f"{TEMPERATURE_C} C, at gate voltages of 1.4 V and 1.6 V for the NMOS and 1.3 V and 1.5 V for the "
              f"PMOS and drain voltages of {FIT_DRAINS[0]:g} V and {FIT_DRAINS[1]:g} V, all magnitudes. The thesis's "
-             f"length of {THESIS_LENGTH_UM:g} um is fitted with the lengths of the OTA's devices, which are those of "
-             f"the hand-sized point in the feasibility study until the sizing stage chooses its own.", "",
+             f"length of {THESIS_LENGTH_UM:g} um is fitted with every length that the sizing stage chose for the "
+             f"OTA's transistors.", "",
              "| Device | L (um) | Corner | Vth (V) | lambda (1/V) | K (A/V^2) |", "|---|---|---|---|---|---|"]
     for row in rows:
         fit = row["fit"]
@@ -309,7 +304,7 @@ def distance_section(rows):
 def first_cut_section(results):
     lines = ["## First cut of the input pair", "",
              f"Both paths size the {PAIR_DEVICE} input pair for the gm that gives the unity-gain bandwidth row's "
-             f"limit into the tt load, gm = 2 pi UGB CL, at the drain current of the design's first cut, with "
+             f"limit into the tt load, gm = 2 pi UGB CL, at the pair's drain current from the sizing stage, with "
              f"|VDS| at {PAIR_VDS:g} V and the bulk on the source. The square law uses the fit at the pair's length "
              f"and tt, and the gm/ID path reads the current density of {PAIR_FINGER_WIDTH_UM:g} um fingers from "
              f"the tt table. Each device is then simulated in ngspice at the target current, and its gm is compared "
@@ -353,18 +348,19 @@ def main(path=REPORT, table_folder=tables.FOLDER):
             report(f"thesis {device}: Vth {fit.vth:.4f} V, lambda {fit.lam:.5f}, K {fit.kn:.4e}")
 
         # Fits and distances at every corner
+        role_lengths = sized_lengths()
         rows = []
         fits = {}
         for device in tables.DEVICES:
             for corner in CORNERS:
-                fits[(device, corner)] = fit_ngspice(device, corner, scratch)
+                fits[(device, corner)] = fit_ngspice(device, corner, scratch, role_lengths[device])
                 rows += compare(device, corner, fits[(device, corner)], scratch, table_folder)
         rows.sort(key=lambda row: (row["device"], row["length"], CORNERS.index(row["corner"])))
 
         # Pair first cut of each design
         results = []
         table = lookup.load(PAIR_DEVICE, "tt", TEMPERATURE_C, folder=table_folder)
-        for name in design.DESIGNS:
+        for name in specification.designs():
             target = pair_target(name)
             fit = fit_ngspice_at(PAIR_DEVICE, target["length_um"], fits)
             sizes = first_cut(fit, table, target, scratch)
@@ -375,7 +371,7 @@ def main(path=REPORT, table_folder=tables.FOLDER):
 
         write(pathlib.Path(path), version, [thesis_section(thesis), fits_section(rows), distance_section(rows),
                                             first_cut_section(results)])
-    except (ReportError, squarelaw.SquareLawError, design.DesignError, tables.TableError, spice.SpiceError,
+    except (ReportError, squarelaw.SquareLawError, sizing.SizingError, specification.SpecificationError, tables.TableError, spice.SpiceError,
             kit.KitError) as error:
         print(f"squarelaw: error: {error}", file=sys.stderr)
         print(f"squarelaw: the decks are kept in {scratch}", file=sys.stderr)

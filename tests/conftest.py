@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 @pytest.fixture(autouse=True)
 def project_root(monkeypatch):
-    # Run every test from the project's root, where the stages find first_cut/ and templates/
+    # Run every test from the project's root, where the stages find specs/ and templates/
     monkeypatch.chdir(ROOT)
     yield ROOT
 

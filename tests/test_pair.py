@@ -17,13 +17,25 @@ PORTS = ["inp", "inn", "dp", "dn", "tail", "vss"]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope="module", params=design.DESIGNS)
+# Pairs at the sizes the sizing stage chose for the committed LEFs. When the sizing changes, the
+# committed LEFs and these fingers per unit change with it.
+PAIRS = {"fc_ota": ("", 21, 274.0), "fc_ota_lp": ("_lp", 8, 102.0)}
+
+
+def pair_sizing(name):
+    suffix, per_unit, current = PAIRS[name]
+    return {"design": name, "suffix": suffix,
+            "pair": {"length_um": 0.45, "finger_width_um": 5.0, "fingers_per_unit": per_unit, "units": 4,
+                     "width_um": 5.0 * per_unit * 4, "drain_current_ua": current}}
+
+
+@pytest.fixture(scope="module", params=sorted(PAIRS))
 def built(request, tmp_path_factory):
     os.chdir(ROOT)
     name = request.param
     print(f"building the pair of {name}")
     folder = tmp_path_factory.mktemp(name)
-    sizing = design.size(name, "first_cut", folder)
+    sizing = pair_sizing(name)
     gds = pair.write(sizing, folder / "gds")
     spice = netlist.write_pair(sizing, folder / "netlist")
     lef_path = lef.write(gds, "fc_pair", folder / "lef")

@@ -1,0 +1,420 @@
+# Small-signal prediction
+
+import math
+
+import numpy as np
+import pytest
+
+from lerk_sizer import operating, prediction
+from lerk_sizer.prediction import PredictionError
+
+POINT_KEYS = ("current", "vgs", "vds", "vsb", "vdss", "gm", "gds", "gmb", "cgg", "cgs", "cdd", "cjs", "cjd",
+              "thermal", "flicker_1hz", "headroom")
+
+VDD = 3.3
+CLOAD = 1e-12
+FEMTO = 1e-15
+
+
+def device_point(**figures):
+    point = dict.fromkeys(POINT_KEYS, 0.0)
+    point.update(figures)
+    return point
+
+
+def half_circuit():
+    # One side of the OTA in round numbers; the cascodes' noise must stay out of the input-referred sum
+    return {
+        "pair": device_point(gm=1e-3, gds=1e-6, cdd=100 * FEMTO, cjd=50 * FEMTO, thermal=4e-24, flicker_1hz=1e-18),
+        "sink": device_point(gm=0.64e-3, gds=2e-6, cdd=60 * FEMTO, cjd=40 * FEMTO, thermal=3e-24, flicker_1hz=2e-18),
+        "sink_cmc": device_point(gm=0.16e-3, gds=1e-6, cdd=15 * FEMTO, cjd=10 * FEMTO, thermal=2e-24,
+                                 flicker_1hz=1e-18),
+        "source": device_point(gm=0.5e-3, gds=1e-6, thermal=2e-24, flicker_1hz=3e-18),
+        "ncascode": device_point(gm=0.9e-3, gmb=0.1e-3, gds=1e-6, cgs=200 * FEMTO, cjs=50 * FEMTO, cdd=30 * FEMTO,
+                                 cjd=20 * FEMTO, vdss=0.2, thermal=7e-24),
+        "pcascode": device_point(gm=0.8e-3, gmb=0.2e-3, gds=2e-6, cdd=40 * FEMTO, cjd=10 * FEMTO, vdss=0.25,
+                                 thermal=7e-24),
+    }
+
+
+def small_sizing():
+    return {
+        "conditions": {"output_common_mode_v": 1.65, "input_common_mode_v": 1.65, "clock_hz": 10e6},
+        "capacitors_f": {"refresh": 20 * FEMTO, "sense": 200 * FEMTO},
+        "currents_a": {"pair": 120e-6, "tail": 240e-6, "output": 100e-6, "sink": 180e-6, "sink_cmc": 40e-6,
+                       "bias": 20e-6, "bias_branches": 80e-6},
+        "devices": {
+            "pair": {"device": prediction.PMOS, "w_um": 200.0, "l_um": 0.5},
+            "sink": {"device": prediction.NMOS, "w_um": 80.0, "l_um": 1.0},
+            "sink_cmc": {"device": prediction.NMOS, "w_um": 20.0, "l_um": 1.0},
+            "source": {"device": prediction.PMOS, "w_um": 100.0, "l_um": 4.0},
+        },
+    }
+
+
+NODES = {"fold": 0.4, "source": 0.3}
+
+# Fold node: 1 / (2 + 1 + 1 uS) = 250 kohm
+FOLD_OHM = 250e3
+
+# NMOS cascode over the fold: ro 1 Mohm, gm + gmb 1 mS, so 1 M + (1 + 1000) 250 k
+LOWER_OHM = 1e6 + 1001 * 250e3
+
+# PMOS cascode over the source: ro 500 kohm, gm + gmb 1 mS, source ro 1 Mohm, so 500 k + (1 + 500) 1 M
+UPPER_OHM = 500e3 + 501 * 1e6
+
+INTRINSIC_OHM = LOWER_OHM * UPPER_OHM / (LOWER_OHM + UPPER_OHM)
+
+# Refresh capacitor switched at 10 MHz: 1 / (10 MHz x 20 fF) = 5 Mohm
+REFRESH_OHM = 1 / (10e6 * 20e-15)
+LOADED_OHM = 1 / (1 / INTRINSIC_OHM + 1 / REFRESH_OHM)
+
+# Cascode input resistance ro / (1 + (gm + gmb) ro) = 1 M / 1001, against the fold's 250 k
+SHARE = 250e3 / (250e3 + 1e6 / 1001)
+
+
+def two_pole_unity(gain, first, second):
+    # |A|^2 = 1 is a quadratic in w^2: w^4 / (p1 p2)^2 + w^2 (1 / p1^2 + 1 / p2^2) + 1 - A^2 = 0
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+# Output resistance
+
+def test_lower_and_upper_resistances():
+    print("output resistance of the NMOS and PMOS cascode stacks by hand")
+    found = prediction.output_resistance(half_circuit(), None)
+    assert found["fold"] == pytest.approx(FOLD_OHM, rel=1e-12)
+    assert found["lower"] == pytest.approx(251.25e6, rel=1e-12)
+    assert found["upper"] == pytest.approx(501.5e6, rel=1e-12)
+
+
+def test_intrinsic_resistance_is_the_parallel_stacks():
+    print("intrinsic output resistance, both stacks in parallel, no refresh load")
+    found = prediction.output_resistance(half_circuit(), None)
+
+    # 251.25 M x 501.5 M / 752.75 M = 167.39 Mohm
+    assert found["intrinsic"] == pytest.approx(167.3887e6, rel=1e-6)
+    assert found["loaded"] == found["intrinsic"]
+
+
+def test_refresh_resistance_loads_the_output():
+    print("output resistance with the 5 Mohm of the switched refresh capacitor in parallel")
+    found = prediction.output_resistance(half_circuit(), REFRESH_OHM)
+
+    # 1 / (1 / 167.39 M + 1 / 5 M) = 4.855 Mohm
+    assert found["loaded"] == pytest.approx(4.85498e6, rel=1e-5)
+    assert found["intrinsic"] == pytest.approx(INTRINSIC_OHM, rel=1e-12)
+
+
+def test_share_of_signal_current():
+    print("share of the pair's signal current that enters the NMOS cascode")
+    found = prediction.output_resistance(half_circuit(), None)
+
+    # 250 k / (250 k + 999 ohm) = 0.99602, times the pair's 1 mS
+    assert SHARE == pytest.approx(0.996019, rel=1e-6)
+    assert found["transconductance"] == pytest.approx(1e-3 * SHARE, rel=1e-12)
+
+
+# Unity-gain frequency
+
+def test_one_pole_unity_gain_is_gain_times_pole():
+    print("unity gain with the second pole far away is gain x first pole")
+    omega = prediction.unity_gain(1e4, 1e3, 1e15)
+    assert omega == pytest.approx(1e4 * 1e3, rel=1e-3)
+
+
+def test_two_pole_unity_gain_against_closed_form():
+    print("unity gain of two poles against the closed-form root of |A(jw)| = 1")
+
+    # Gain x first pole lands on the second pole, so the second pole pulls the crossing down to 0.786 of it
+    omega = prediction.unity_gain(1000, 1e4, 1e7)
+    assert omega == pytest.approx(two_pole_unity(1000, 1e4, 1e7), rel=1e-9)
+    assert omega == pytest.approx(7.862e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.0, 0.5, 1.0])
+def test_gain_of_one_or_less_fails(gain):
+    print(f"unity gain of a DC gain of {gain}")
+    with pytest.raises(PredictionError, match="never reaches unity"):
+        prediction.unity_gain(gain, 1e3, 1e9)
+
+
+def test_gain_just_above_one_passes():
+    print("unity gain of a DC gain of 1.001")
+    omega = prediction.unity_gain(1.001, 1e3, 1e9)
+
+    # |A| = 1 at w = p1 sqrt(1.001^2 - 1) = 0.0447 p1
+    assert omega == pytest.approx(1e3 * math.sqrt(1.001 ** 2 - 1), rel=1e-6)
+
+
+# Figures of one corner
+
+def phase_figures(phase):
+    return prediction.figures(half_circuit(), NODES, small_sizing(), VDD, CLOAD, phase)
+
+
+def output_load(phase):
+    # Load, sense, refresh in phase 2, both cascode drains and the wiring
+    refresh = 20 * FEMTO if phase == 2 else 0.0
+    return CLOAD + 200 * FEMTO + refresh + 50 * FEMTO + 50 * FEMTO + prediction.WIRE_OUTPUT_F
+
+
+# Pair, both sinks, the cascode's source side and the wiring
+FOLD_LOAD = 150 * FEMTO + 100 * FEMTO + 25 * FEMTO + 250 * FEMTO + prediction.WIRE_FOLD_F
+
+
+def test_gains():
+    print("DC gain and intrinsic gain of the hand-made half circuit")
+    found = phase_figures(1)
+
+    # 0.996 mS x 4.855 Mohm = 4836, or 73.69 dB
+    assert found["dc_gain_db"] == pytest.approx(20 * math.log10(1e-3 * SHARE * LOADED_OHM), abs=1e-9)
+    assert found["dc_gain_db"] == pytest.approx(73.689, abs=1e-3)
+    assert found["intrinsic_gain_db"] == pytest.approx(20 * math.log10(1e-3 * SHARE * INTRINSIC_OHM), abs=1e-9)
+    assert found["output_resistance_mohm"] == pytest.approx(LOADED_OHM / 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+def test_bandwidth_and_phase_margin(phase):
+    print(f"UGB, second pole and phase margin in phase {phase}")
+    found = phase_figures(phase)
+    gain = 1e-3 * SHARE * LOADED_OHM
+    first = 1 / (LOADED_OHM * output_load(phase))
+
+    # Cascode gm + gmb over the fold: 1 mS / 545 fF = 1.835 Grad/s
+    second = 1e-3 / FOLD_LOAD
+    assert FOLD_LOAD == pytest.approx(545 * FEMTO, rel=1e-12)
+    omega = two_pole_unity(gain, first, second)
+    assert found["ugb_mhz"] == pytest.approx(omega / (2 * math.pi) / 1e6, rel=1e-6)
+    assert found["second_pole_mhz"] == pytest.approx(second / (2 * math.pi) / 1e6, rel=1e-12)
+    margin = 180 - math.degrees(math.atan(omega / first)) - math.degrees(math.atan(omega / second))
+    assert found["pm_deg"] == pytest.approx(margin, abs=1e-4)
+    assert found["output_load_pf"] == pytest.approx(output_load(phase) * 1e12, rel=1e-12)
+
+
+def test_phase_one_figures_by_hand():
+    print("phase 1 UGB and phase margin against the worked numbers")
+    found = phase_figures(1)
+
+    # 1330 fF on 4.855 Mohm gives p1 = 154.9 krad/s; the crossing is 111.4 MHz at 69.14 degrees
+    assert output_load(1) == pytest.approx(1330 * FEMTO, rel=1e-12)
+    assert found["ugb_mhz"] == pytest.approx(111.366, rel=1e-4)
+    assert found["pm_deg"] == pytest.approx(69.138, abs=1e-3)
+
+
+def test_noise_density():
+    print("input-referred noise at 1 MHz from the pair, both sinks and the source")
+    found = phase_figures(1)
+
+    # Thermal plus flicker / 1 MHz: pair 4 + 1, sink 3 + 2, sink_cmc 2 + 1, source 2 + 3, in 1e-24 A^2/Hz
+    total = (5 + 5 + 3 + 5) * 1e-24
+
+    # sqrt(2 x 18e-24) / 1 mS = 6 nV/rtHz
+    assert math.sqrt(2 * total) / 1e-3 == pytest.approx(6e-9, rel=1e-12)
+    assert found["vn_1mhz_nv"] == pytest.approx(6.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+def test_slew_rate(phase):
+    print(f"slew rate on the output load of phase {phase}")
+    found = phase_figures(phase)
+
+    # The 100 uA output branch is the lesser: 200 uA / 1.33 pF = 150.4 V/us in phase 1
+    assert found["sr_v_us"] == pytest.approx(2 * 100e-6 / output_load(phase) / 1e6, rel=1e-12)
+    if phase == 1:
+        assert found["sr_v_us"] == pytest.approx(150.376, rel=1e-5)
+
+
+def test_slew_rate_takes_the_lesser_current():
+    print("slew rate when the pair carries less than the output branch")
+    sizing = small_sizing()
+    sizing["currents_a"]["pair"] = 80e-6
+    found = prediction.figures(half_circuit(), NODES, sizing, VDD, CLOAD, 1)
+    assert found["sr_v_us"] == pytest.approx(2 * 80e-6 / (1330 * FEMTO) / 1e6, rel=1e-12)
+
+
+def test_output_swing():
+    print("differential swing with both cascodes held in saturation")
+    found = phase_figures(1)
+
+    # Top: 3.3 - 0.3 - 0.25 = 2.75 V, 1.1 V above vcm; bottom: 0.4 + 0.2 = 0.6 V, 1.05 V below vcm
+    assert found["vpp_diff"] == pytest.approx(4 * 1.05, abs=1e-12)
+
+
+def test_output_swing_limited_at_the_top():
+    print("differential swing when the PMOS side runs out first")
+    found = prediction.figures(half_circuit(), NODES, small_sizing(), 3.0, CLOAD, 1)
+
+    # Top: 3.0 - 0.3 - 0.25 = 2.45 V, 0.8 V above vcm
+    assert found["vpp_diff"] == pytest.approx(4 * 0.8, abs=1e-12)
+
+
+def test_supply_current():
+    print("supply current of tail, both output branches, bias branches and bias")
+    found = phase_figures(1)
+
+    # 240 + 2 x 100 + 80 + 20 uA = 0.54 mA
+    assert found["idd_ma"] == pytest.approx(0.54, rel=1e-12)
+
+
+def test_offset_sigma():
+    print("offset sigma of pair, sinks and sources referred to the input")
+    found = phase_figures(1)
+
+    # Pair: 4.5 mV um / sqrt(200 x 0.5) = 0.45 mV
+    pair = 4.5e-3 / math.sqrt(200 * 0.5)
+
+    # Sinks of equal gm per width act as one device of their joint area: 7 mV um / sqrt(100 x 1), x 0.8 mS / 1 mS
+    sinks = 0.8 * 7e-3 / math.sqrt(100 * 1.0)
+
+    # Sources: 4.5 mV um / sqrt(100 x 4), x 0.5 mS / 1 mS
+    sources = 0.5 * 4.5e-3 / math.sqrt(100 * 4.0)
+
+    # sqrt(0.45^2 + 0.56^2 + 0.1125^2) = 0.7272 mV
+    assert found["vos_sigma_mv"] == pytest.approx(math.sqrt(pair ** 2 + sinks ** 2 + sources ** 2) * 1e3, rel=1e-12)
+    assert found["vos_sigma_mv"] == pytest.approx(0.72716, rel=1e-4)
+
+
+def test_offset_sigma_sink_terms_one_by_one():
+    print("offset sigma with the sink and sink_cmc terms taken one by one")
+    found = phase_figures(1)
+
+    # 0.64 mS on 80 um and 0.16 mS on 20 um, each with its own area
+    sink = 0.64 * 7e-3 / math.sqrt(80 * 1.0)
+    sink_cmc = 0.16 * 7e-3 / math.sqrt(20 * 1.0)
+    pair = 4.5e-3 / math.sqrt(100)
+    sources = 0.5 * 4.5e-3 / math.sqrt(400)
+    expected = math.sqrt(pair ** 2 + sink ** 2 + sink_cmc ** 2 + sources ** 2)
+    assert found["vos_sigma_mv"] == pytest.approx(expected * 1e3, rel=1e-9)
+
+
+def test_refresh_capacitor_loads_only_phase_two():
+    print("phase 2 output load is phase 1's plus the refresh capacitor, with no more bandwidth")
+    first, second = phase_figures(1), phase_figures(2)
+    assert second["output_load_pf"] - first["output_load_pf"] == pytest.approx(20e-3, rel=1e-9)
+    assert second["ugb_mhz"] <= first["ugb_mhz"]
+    assert second["dc_gain_db"] == first["dc_gain_db"]
+
+
+# Worst of both phases
+
+def both_phases(first, second):
+    phases = {1: dict.fromkeys(prediction.WORST, 1.0), 2: dict.fromkeys(prediction.WORST, 1.0)}
+    for name, value in first.items():
+        phases[1][name] = value
+    for name, value in second.items():
+        phases[2][name] = value
+    return phases
+
+
+def test_worst_when_phase_one_is_worse():
+    print("worst of both phases, phase 1 worse")
+    worst = prediction.worst_of(both_phases({"ugb_mhz": 40.0, "vn_1mhz_nv": 9.0}, {"ugb_mhz": 50.0, "vn_1mhz_nv": 8.0}))
+    assert worst["ugb_mhz"] == 40.0
+    assert worst["vn_1mhz_nv"] == 9.0
+
+
+def test_worst_when_phase_two_is_worse():
+    print("worst of both phases, phase 2 worse")
+    worst = prediction.worst_of(both_phases({"ugb_mhz": 50.0, "vn_1mhz_nv": 8.0}, {"ugb_mhz": 40.0, "vn_1mhz_nv": 9.0}))
+    assert worst["ugb_mhz"] == 40.0
+    assert worst["vn_1mhz_nv"] == 9.0
+
+
+def test_worst_senses():
+    print("each figure's worst sense: margins and gains low, noise, current, offset and load high")
+    highest = {"vn_1mhz_nv", "idd_ma", "vos_sigma_mv", "output_load_pf"}
+    assert {name for name, pick in prediction.WORST.items() if pick is max} == highest
+    assert set(prediction.WORST) == set(phase_figures(1))
+
+
+def test_worst_of_a_missing_figure_fails():
+    print("worst of phases where one lacks a figure")
+    phases = both_phases({}, {})
+    del phases[2]["pm_deg"]
+    with pytest.raises(KeyError, match="pm_deg"):
+        prediction.worst_of(phases)
+
+
+# Missing and degenerate inputs
+
+@pytest.mark.parametrize("role, key", [("ncascode", "gmb"), ("sink_cmc", "gds"), ("source", "gds"),
+                                       ("pcascode", "gm")])
+def test_missing_key_in_output_resistance_fails(role, key):
+    print(f"output resistance without {role} {key}")
+    points = half_circuit()
+    del points[role][key]
+    with pytest.raises(KeyError, match=key):
+        prediction.output_resistance(points, None)
+
+
+@pytest.mark.parametrize("role, key", [("ncascode", "vdss"), ("pair", "flicker_1hz"), ("pcascode", "cjd"),
+                                       ("sink", "cdd")])
+def test_missing_key_in_figures_fails(role, key):
+    print(f"figures without {role} {key}")
+    points = half_circuit()
+    del points[role][key]
+    with pytest.raises(KeyError, match=key):
+        prediction.figures(points, NODES, small_sizing(), VDD, CLOAD, 1)
+
+
+def test_missing_role_fails():
+    print("figures without a sink_cmc point")
+    points = half_circuit()
+    del points["sink_cmc"]
+    with pytest.raises(KeyError, match="sink_cmc"):
+        prediction.figures(points, NODES, small_sizing(), VDD, CLOAD, 1)
+
+
+def test_zero_gain_fails():
+    print("figures of a pair with no transconductance")
+    points = half_circuit()
+    points["pair"]["gm"] = 0.0
+    with pytest.raises(PredictionError, match="never reaches unity"):
+        prediction.figures(points, NODES, small_sizing(), VDD, CLOAD, 1)
+
+
+# Against ngspice
+
+NMOS_SIZE = {"device": prediction.NMOS, "l_um": 1.0, "finger_width_um": 5.0, "fingers": 10}
+
+
+def single_points(gates, drains, fingers):
+    count = len(gates)
+    return {"length_um": np.full(count, 1.0), "finger_width_um": np.full(count, 5.0), "fingers": np.full(count, fingers),
+            "vgs": np.asarray(gates, dtype=float), "vds": np.asarray(drains, dtype=float), "vsb": np.zeros(count)}
+
+
+def test_small_signal_against_an_operating_point(kit_available, tmp_path):
+    print("small_signal of 10 x 5 um / 1 um NMOS at 100 uA, VDS 1 V, against ngspice's operating point")
+    corner = prediction.Corner("tt", 27)
+    found = prediction.small_signal(corner, NMOS_SIZE, 100e-6, 1.0, 0.0)
+    simulated = operating.simulate(prediction.NMOS, "tt", 27, single_points([found["vgs"]], [1.0], 10), tmp_path,
+                                   "small signal", ("ids", "gm", "gds"))
+    print(f"table gm {found['gm'] * 1e3:.4f} mS, gds {found['gds'] * 1e6:.4f} uS at VGS {found['vgs']:.4f} V; "
+          f"ngspice {simulated['gm'][0] * 1e3:.4f} mS, {simulated['gds'][0] * 1e6:.4f} uS, "
+          f"{simulated['ids'][0] * 1e6:.2f} uA")
+    assert simulated["ids"][0] == pytest.approx(100e-6, rel=0.02)
+    assert found["gm"] == pytest.approx(simulated["gm"][0], rel=0.02)
+    assert found["gds"] == pytest.approx(simulated["gds"][0], rel=0.02)
+    assert found["headroom"] == pytest.approx(1.0 - found["vdss"], abs=1e-12)
+
+
+def test_diode_gate_voltage_against_an_operating_point(kit_available, tmp_path):
+    print("diode gate voltage of one 5 um / 1 um NMOS finger at 10 uA against ngspice with drain on gate")
+    corner = prediction.Corner("tt", 27)
+    gate = corner.gate_voltage(prediction.NMOS, 1.0, 5.0, 10e-6)
+
+    # Bracket the gate with diode points 10 mV apart and read where ngspice carries 10 uA
+    gates = gate + np.array([-0.02, -0.01, 0.0, 0.01, 0.02])
+    simulated = operating.simulate(prediction.NMOS, "tt", 27, single_points(gates, gates, 1), tmp_path, "diode",
+                                   ("ids",))
+    currents = np.abs(simulated["ids"])
+    assert np.all(np.diff(currents) > 0)
+    assert currents[0] < 10e-6 < currents[-1]
+    settled = float(np.interp(np.log(10e-6), np.log(currents), gates))
+    print(f"table diode {gate:.4f} V, ngspice diode {settled:.4f} V")
+    assert gate == pytest.approx(settled, abs=2e-3)

@@ -4,7 +4,29 @@ lerk-sizer takes the specification of a delta-sigma modulator's first-integrator
 
 Two designs are carried. `fc_ota` drives 2 pF per side and `fc_ota_lp` is the low-power variant for 1 pF per side. Every cell of the low-power variant carries the suffix `_lp`.
 
-The first cell that travels the whole path is the input pair `fc_pair`. The folding sinks, cascodes, sources, bias mirrors, the switched-capacitor CMFB and the top cell are not drawn yet, and `signoff/pending` lists them.
+The sizing stage sizes every device of the OTA from the kit's own device tables and writes the netlists of all four cells. The input pair `fc_pair` is the first cell drawn and signed off. The core `fc_core`, the switched-capacitor CMFB `sc_cmfb` and the top cell `fc_ota` are netlists only, and `signoff/pending` lists what they still lack.
+
+## The OTA
+
+The OTA is a PMOS-input folded cascode. The pair folds into NMOS current sinks, NMOS cascodes carry the signal to the outputs, and cascoded PMOS current sources load the outputs from vdd. One reference current at `ibias` sets every bias through low-voltage cascode mirrors. A switched-capacitor CMFB senses the output common mode on two sense capacitors and drives part of the NMOS sinks through the net `cmc`. Refresh capacitors, charged between `vcm` and the replica voltage `vrep` in phase 1 and shared with the sense capacitors in phase 2, set the sense capacitors' charge.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 3.3 V nominal, 2.97 to 3.63 V |
+| inp, inn | input | differential input |
+| outp, outn | output | differential output |
+| vcm | input | output common-mode reference |
+| ibias | input | bias reference current, sunk into the block |
+| phi1, phi1b, phi2, phi2b | input | two non-overlapping clocks and their complements |
+
+| Cell | Contents | Pins in netlist order |
+|---|---|---|
+| `fc_pair` | common-centroid input pair with dummies and its own guard ring | inp inn dp dn tail vss |
+| `fc_core` | the pair, tail, PMOS sources and cascodes, NMOS cascodes, fixed and `cmc`-driven sinks, and the bias | vdd vss inp inn outp outn ibias cmc vrep |
+| `sc_cmfb` | sense and refresh capacitors (`cap_cmim`) and transmission-gate switches | vdd vss outp outn vcm vrep cmc phi1 phi1b phi2 phi2b |
+| `fc_ota` | `fc_core` and `sc_cmfb` joined by `cmc` and `vrep` | vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b |
+
+The bias has four branches from vdd, each carrying the reference current. They make the PMOS gate voltage `vbp`, the PMOS cascode gate `vbpc` from a diode, the NMOS cascode gate `vbnc` from a diode, and `vrep` from a replica of the sinks. The sinks' own gate is the `ibias` pin, the drain of the reference's low-voltage cascode.
 
 ## The input pair
 
@@ -19,31 +41,14 @@ The first cell that travels the whole path is the input pair `fc_pair`. The fold
 | tail | inout | Metal3 | common source, tied to the pair's n-well |
 | vss | inout | Metal1 | substrate ring |
 
-The sizes come from `first_cut/DESIGN.toml` until the sizing stage replaces them.
+The sizing stage sets the pair's size. `make pair-sweep` simulates one pair device at the size and current of `build/DESIGN/sizing.json` as a second look at the table figures.
 
 | Design | W/L per device (um) | Units x fingers x finger width | Drain current (uA) | gm (mS) | gm/ID (1/V) | Offset sigma, pair only (mV) |
 |---|---|---|---|---|---|---|
-| fc_ota | 160 / 0.45 | 4 x 8 x 5 um | 100 | 1.206 | 12.06 | 0.75 |
-| fc_ota_lp | 80 / 0.45 | 4 x 4 x 5 um | 40 | 0.520 | 13.00 | 1.06 |
+| fc_ota | 420 / 0.45 | 4 x 21 x 5 um | 274 | 3.256 | 11.88 | 0.46 |
+| fc_ota_lp | 160 / 0.45 | 4 x 8 x 5 um | 102 | 1.222 | 11.98 | 0.75 |
 
 The figures in this table come from `make pair-sweep` on 2026-12-25, at tt and 27 C with 1.5 V across source and drain and the well tied to the source. The offset sigma is computed from the kit's sg13_hv_pmos mismatch coefficients in the model library, for threshold and current factor of both devices.
-
-### How the first size was chosen
-
-The target for `fc_ota` was about 1.2 mS at 100 uA per side and a pair-only offset sigma near 1.2 mV. `make pair-sweep` also prints an exploration over L and W at 100 uA with 5 um fingers, and these rows of its run on 2026-12-25 decided the size.
-
-| L (um) | W (um) | gm (mS) | gm/ID (1/V) | Offset sigma (mV) |
-|---|---|---|---|---|
-| 0.45 | 80 | 0.936 | 9.36 | 1.07 |
-| 0.45 | 160 | 1.206 | 12.06 | 0.75 |
-| 0.6 | 160 | 1.081 | 10.81 | 0.65 |
-| 1 | 240 | 1.026 | 10.26 | 0.41 |
-
-The thick-oxide PMOS reaches 1.2 mS at 100 uA only near the shortest length the models cover, and only with about 160 um of width, whose gate area already gives 0.75 mV. A sigma near 1.2 mV would take about 60 um and then deliver less than 0.9 mS. The two targets can't both be met, so the size meets the transconductance and lands below the offset target, which leaves room in the offset budget for the folding sinks and the PMOS sources.
-
-For `fc_ota_lp` the transconductance scales with load and bandwidth to about 0.4 mS, and the current budget allows about 40 uA per side. Half the width of `fc_ota` gives 0.52 mS and 1.06 mV, which stays near the offset target.
-
-Every device is drawn with 5 um fingers, one of the finger widths the layout generator draws (`FINGER_WIDTHS_UM` in `lerk_sizer/design.py`), because output conductance per unit current depends on the finger width.
 
 ## Setting up
 
@@ -66,6 +71,56 @@ make check    # run the tests, build both designs and sign both off whole
 
 `signoff` is a tool this project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While items are still open, a run ends with `SIGNOFF OPEN`, which means that everything that failed is a row of `signoff/pending`. `make` and `make check` fail on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
+## Sizing your own OTA
+
+Each design is one specification file, `specs/DESIGN.toml`, and the file's name is the design's name. It holds the conditions of the block in a `[conditions]` table and the rows it is judged by as `[[spec]]` tables, with the row names and keys of the limits files under `signoff/`.
+
+| Key of `[conditions]` | Meaning | Range the reader accepts |
+|---|---|---|
+| `cell_suffix` | suffix of every cell name, such as `"_lp"` | empty, or an underscore and lowercase letters or digits |
+| `load_pf` | load capacitance on each output | above 0, up to 100 pF |
+| `supply_v` | `{min, typical, max}` of vdd | above 0, in order, up to 3.63 V |
+| `temperature_c` | `{min, typical, max}` | temperatures of the device tables, -40, 27 and 125 C |
+| `clock_mhz` | clock of the integrator and the CMFB | above 0, up to 200 MHz |
+| `output_common_mode_v` | vcm | above 0, below the lowest supply |
+| `input_common_mode_v` | common mode at the inputs | above 0, below the lowest supply |
+| `bias_current_ua` | reference current sunk into `ibias` | above 0, up to 1000 uA |
+| `current_budget_ma` | what the sizing may spend, vdd current and `ibias` together | above 0, up to the `supply_current` row's max |
+
+The rows `dc_gain`, `unity_gain_bandwidth`, `phase_margin`, `output_swing`, `supply_current` and `offset_sigma` must be present, because the sizing aims at them. An unknown or missing key, a wrong type and a value out of range stop the reader with a message that names the key.
+
+```toml
+# Folded-cascode OTA, 4 pF per side
+
+[conditions]
+cell_suffix = "_4p"
+load_pf = 4
+supply_v = {min = 2.97, typical = 3.3, max = 3.63}
+temperature_c = {min = -40, typical = 27, max = 125}
+clock_mhz = 5
+output_common_mode_v = 1.65
+input_common_mode_v = 1.65
+bias_current_ua = 20
+current_budget_ma = 1.6
+
+[[spec]]
+name = "dc_gain"
+figure = "loop.dc_gain_db"
+min = 70
+unit = "dB"
+about = "differential open-loop gain at 10 Hz, from the loop gain of the unity-feedback differential loop"
+```
+
+The full file of this example is `tests/cases/specs/fc_ota_4p.toml`. To take a new specification through the flow, put it under `specs/` and run these commands.
+
+```sh
+make limits DESIGNS=fc_ota_4p                 # write signoff/fc_ota_4p.limits.toml from the specification
+make sizing prediction netlists DESIGNS=fc_ota_4p
+make operating-check DESIGNS=fc_ota_4p
+```
+
+The limits file that `make limits` writes says in its first line which command wrote it, and carries the nine corners built from your supply and temperature ranges with `cload` from your load. `fc_ota` and `fc_ota_lp` have locked limits files instead. For them the reader stops on any difference between the specification and the lock, in the load, a supply or temperature end or any key of a row, and `make limits` refuses to write. A generated limits file that no longer matches its specification stops the reader too, and asks you to run `make limits` again. A new design also needs a sign-off configuration `signoff/DESIGN.toml` that lists its cells, as the two carried designs do.
+
 ## Stages
 
 Each stage reads the files of the one before it and writes its own under `build/DESIGN/`, so you can rerun a stage alone. The device tables belong to the kit rather than to a design, so `make tables` writes under `build/tables/` and serves both. `DESIGNS=fc_ota` narrows any other target to one design.
@@ -73,18 +128,75 @@ Each stage reads the files of the one before it and writes its own under `build/
 | Target | Writes | Command |
 |---|---|---|
 | `make tables` | `build/tables/*.npz`, the device tables of both devices at every corner and temperature | `python3 -m lerk_sizer tables` |
+| `make limits` | `signoff/DESIGN.limits.toml` of a design without a locked one | `python3 -m lerk_sizer limits DESIGN` |
 | `make sizing` | `build/DESIGN/sizing.json` | `python3 -m lerk_sizer size DESIGN` |
-| `make netlists` | `build/DESIGN/netlist/fc_pair.spice` from `templates/fc_pair.spice.j2` | `python3 -m lerk_sizer netlist DESIGN` |
+| `make prediction` | `build/DESIGN/prediction.json`, and prints a table of every corner | `python3 -m lerk_sizer predict DESIGN` |
+| `make netlists` | `build/DESIGN/netlist/CELL.spice` of all four cells from `templates/` | `python3 -m lerk_sizer netlist DESIGN` |
 | `make layout` | `build/DESIGN/gds/fc_pair.gds` | `python3 -m lerk_sizer layout DESIGN` |
 | `make lef` | `build/DESIGN/lef/fc_pair.lef` | `python3 -m lerk_sizer lef DESIGN` |
 | `make ring-check` | nothing; prints PASS or FAIL with the place of a gap | `python3 -m lerk_sizer check-ring DESIGN` |
+| `make operating-check` | nothing; prints each corner's least headroom and PASS or FAIL | `python3 -m lerk_sizer operating-check DESIGN` |
 | `make signoff` | `build/signoff/DESIGN/`, `build/logs/signoff-DESIGN.txt` | `signoff run signoff/DESIGN.toml` |
 | `make test` | nothing | `python3 -m pytest -v tests` |
 | `make pair-sweep` | prints the pair's table above | `python3 -m lerk_sizer.pair_sweep` |
 | `make plots` | `docs/gm_id_sg13_hv_nmos.png`, `docs/gm_id_sg13_hv_pmos.png` | `python3 -m lerk_sizer.plots` |
 | `make squarelaw-report` | `docs/square-law.md` | `python3 -m lerk_sizer.squarelaw_report` |
 
+The design list is every file under `specs/`. `make sizing` sizes the designs side by side, one process each, after it has built any table that is missing or stale.
+
 The layout stage runs the kit's `pmosHV` PCell in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed `lef/fc_pair.lef` and `lef/fc_pair_lp.lef` must equal the built ones, which sign-off's `rebuilt` check holds.
+
+## Sizing
+
+The sizing stage works by gm/ID. Each family of devices has an inversion level and a list of lengths to try. The current density at that gm/ID, read from the typical corner's table at the device's own drain and bulk voltages, gives the width, rounded to whole 5 um fingers. Every mirror is a whole multiple of a unit that carries the reference current, so the mirror ratios are exact in the drawn devices.
+
+| Family | Devices | Type | gm/ID (1/V) | Lengths tried (um) |
+|---|---|---|---|---|
+| pair | input pair | PMOS | 12 | 0.45 |
+| source | tail, output sources, PMOS bias mirrors | PMOS | 8 | 1.8 |
+| pcascode | PMOS cascodes | PMOS | 12 | 0.6 |
+| ncascode | NMOS cascodes | NMOS | 12 | 1.0, 1.3, 1.8 |
+| sink | fixed and `cmc`-driven sinks, reference and replica | NMOS | 7 | 2.5, 3.5 |
+
+The cascode gate diodes are one 2 um finger each, with the length that puts the sinks at 0.38 V and the sources at 0.3 V at the typical corner. The `cmc`-driven part carries a fifth of the sink current. Each output branch carries the pair's current, so the tail current sets the slew in both directions alike.
+
+The stage tries the pair current at rising shares of what the current budget leaves after the four bias branches and `ibias`, first at the shortest lengths and then at longer ones. For each candidate it places the capacitors, predicts every corner of the limits and takes the first candidate that clears every aim below at all nine corners. Where none does, it writes the candidate with the fewest misses and prints each one.
+
+| Row | Aim of the sizing |
+|---|---|
+| dc_gain | the row's min plus 2 dB, with the refresh load |
+| unity_gain_bandwidth | 1.25 times the row's min |
+| phase_margin | the row's min plus 3 degrees |
+| output_swing | 1.1 times the row's min |
+| supply_current | the specification's current budget |
+| offset_sigma | 1.6 mV, or the row's max if that is tighter |
+| slew_rate, where the specification has it | 1.1 times the row's min |
+| every device of the signal path and the bias | 0.1 V of VDS above VDSsat |
+
+The refresh capacitor is the largest that keeps the gain aim with 1/(fclk Cr) at each output at every corner, and at least 10 fF, so that the switches' own capacitance stays small beside it. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. Both are square `cap_cmim` on a 10 nm grid.
+
+`build/DESIGN/sizing.json` holds each device's type, W, L, fingers and finger width, and its drain current, gm/ID, VDS, VDSsat and headroom at the typical corner, with the capacitors, the branch currents and the bias node voltages.
+
+### Prediction
+
+The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with 1/(fclk Cr). The unity-gain frequency and phase margin come from two poles, the output node and the fold node, with the overlap and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma sums the pair, the sinks and the sources root-sum-square, each threshold spread taken as 7 mV um for the NMOS and 4.5 mV um for the PMOS over the root of its gate area and referred through its gm. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
+
+These are the predictions of `make sizing prediction` on 2026-12-25, at the typical corner and at the worst corner of each figure.
+
+| Design | Corner | DC gain (dB) | UGB (MHz) | Phase margin (deg) | Noise (nV/rtHz) | Slew (V/us) | Swing (Vpp) | Supply (mA) | Offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| fc_ota | tt | 72.7 | 175 | 71.7 | 6.08 | 197 | 4.42 | 1.20 | 0.423 |
+| fc_ota | worst | 72.4 | 144 | 70.7 | 7.65 | 196 | 3.12 | 1.20 | 0.426 |
+| fc_ota_lp | tt | 72.8 | 131 | 74.5 | 9.77 | 144 | 4.42 | 0.458 | 0.622 |
+| fc_ota_lp | worst | 72.2 | 107 | 73.6 | 12.3 | 143 | 3.14 | 0.458 | 0.624 |
+
+Every binding row is predicted to hold at all nine corners of both designs. The gain row binds. Both designs end with a refresh capacitor of 11 fF, just above its 10 fF floor, because the sizing raises the pair current until the gain clears 72 dB with a refresh capacitor no smaller than the floor. That puts `fc_ota` at its whole 1.2 mA budget. The prediction has not yet been compared with a loop bench, so the rows `gain_prediction` and `bandwidth_prediction` stay open.
+
+### Operating-point check
+
+`make operating-check` runs one ngspice operating point of `fc_ota` at each of the nine corners. The bench drives `ibias` with the reference current, holds both clock phases in phase 1, closes a unity-gain differential loop with the input common mode set apart, and holds `cmc` at the output common mode plus `vrep` minus vcm through a 1 TH inductor. It prints the output common mode, `cmc`, `vrep` and the supply current, and fails at a corner where a transistor of the signal path or the bias has less than 50 mV of VDS above VDSsat. The CMFB switches are left out, since they work in the linear region.
+
+In its run on 2026-12-25 both designs passed at all nine corners. The output common mode stayed within 8 mV of 1.65 V. The least headroom was 104 mV in `fc_ota` and 105 mV in `fc_ota_lp`, both at the PMOS bias reference `xbias_vbp` at a corner of -40 C, and the supply current was 1.20 mA and 0.46 mA.
 
 ## Device tables
 
@@ -201,7 +313,7 @@ The old hand flow sized devices from a square law fitted to a few DC points. The
 make squarelaw-report    # fits, distances from ngspice and the tables, first cut of the pair
 ```
 
-The report needs the device tables, and `make` builds them first. It writes `docs/square-law.md`, which names the date and the ngspice version of the run that made it.
+The report needs the device tables and the sizing of both designs, and `make` builds them first. It writes `docs/square-law.md`, which names the date and the ngspice version of the run that made it.
 
 ### The thesis's measurements
 
@@ -220,9 +332,9 @@ The PMOS lambda misses, and it stays a row of `signoff/pending`. Three ways of t
 
 ### Distance from ngspice
 
-The report fits the square law to four ngspice operating points of one 2 um finger, at the thesis's 1 um and at the lengths of the OTA's devices, at every corner and 27 C. It then compares the fit's Id, gm and gds with ngspice and with the device tables at gm/ID from 6 to 15 1/V and VDS from 0.5 V to 1.5 V, in saturation. In the run of 2026-12-25 the square law was off by a median of 5 to 57 percent in Id, 4 to 24 percent in gm and 36 to 86 percent in gds, depending on device and length, while the tables stayed within 0.03 percent of ngspice at the same points. The 3 um NMOS of the sinks fares worst. Its fit puts Vth at 0.629 V at tt, and at gm/ID of 15 1/V the tables bias it at 0.643 V, so the square law sees almost no overdrive and gives almost no current.
+The report fits the square law to four ngspice operating points of one 2 um finger, at the thesis's 1 um and at every length the sizing stage chose, at every corner and 27 C. It then compares the fit's Id, gm and gds with ngspice and with the device tables at gm/ID from 6 to 15 1/V and VDS from 0.5 V to 1.5 V, in saturation. In the run of 2026-12-25 the square law was off by a median of 5 to 190 percent in Id, 4 to 32 percent in gm and 9 to 88 percent in gds, depending on device and length, while the tables stayed within 0.3 percent of ngspice at the same points. The short NMOS of the CMFB switches and the long NMOS of the sinks fare worst. At 3.5 um the fit puts Vth at 0.630 V at tt, and at gm/ID of 15 1/V the tables bias the device only tens of millivolts above it, so the square law sees almost no overdrive and gives almost no current.
 
-The first cut sizes the PMOS input pair of each design for the gm that puts the unity-gain bandwidth row's limit into the tt load, at the pair's drain current. In that run the square-law pair came out 3.3 percent short of its gm in ngspice for `fc_ota` and 1.0 percent short for `fc_ota_lp`, and the pair sized from the gm/ID tables 0.7 and 0.4 percent short. The square law does well here only because it was fitted at the pair's own length and near its bias, and the tables above show how quickly that goes at other lengths and biases.
+The first cut sizes the PMOS input pair of each design for the gm that puts the unity-gain bandwidth row's limit into the tt load, at the pair's drain current from the sizing stage. The sizing gives the pair more current than that gm needs, so both first cuts are narrow devices in strong inversion, near the gate voltages the fit was made at. In that run the square-law pair came out 0.4 percent above its gm in ngspice for `fc_ota` and 1.4 percent below for `fc_ota_lp`, and the pair sized from the gm/ID tables 0.2 and 0.1 percent below. The square law does well here only because the pair sits at the fit's own length and near its bias, and the tables above show how quickly that goes at other lengths and biases.
 
 ## The guard-ring check
 

@@ -10,8 +10,8 @@ This table follows each finding of the design review of the architecture to the 
 | R4 | Inner nets of benches unlabelled | Open | The top cell `fc_ota` and its bench templates, with a test that every inner net named in a bench template carries a GDS label. Every port of `fc_pair` is labelled on metal, which `tests/test_pair.py::test_every_port_is_labelled_on_metal` checks. |
 | R5 | Swing read from a closed loop | Open | The swing bench, with a hand check on a circuit of known gain curve. |
 | R6 | Inductor in transient benches | Open | The transient benches, with a test that `cmc` stays inside the rails at all nine corners. |
-| R7 | AC benches see one clock phase | Open | The loop and cmloop benches, which print their figures for both phases. The second review's case S1 in `doc/design_review.rst` adds that holding either phase still misses the refresh load. |
+| R7 | AC benches see one clock phase | Open | The loop and cmloop benches, which print their figures for both phases. Case S1 of the "Second design review" adds that holding either phase still misses the refresh load. |
 | R8 | ngspice runs two threads | Covered | Every run folder that `lerk_sizer/spice.py` prepares gets the kit's `.spiceinit` with `set num_threads=1`, which `tests/test_spice.py::test_one_thread_in_the_run_folder` checks. `tests/test_tables.py::test_two_jobs_run_one_thread_each` runs two table sweeps at once and reads each ngspice's thread count from `/proc`, and `tests/test_tables.py::test_thread_count_sees_the_kit_default` shows that the same count sees two threads under the kit's own `.spiceinit`. |
 | R9 | CI budget only fits 8 cores | Covered for this stage | The README gives the time of each CI stage on all cores and under `taskset -c 0,1`. It is measured again whenever a stage is added. |
 | R10 | Tables at one width mispredict gain | Covered | The tables carry the finger widths of `FINGER_WIDTHS_UM` in `lerk_sizer/design.py`, the layout draws only those, and `tests/test_pair.py::test_devices_use_tabled_finger_widths` checks the drawn pair. `tests/test_lookup.py::test_gds_over_id_at_two_finger_widths` compares gds/ID predicted at 2 and 5 um fingers with ngspice runs of the same 20 um device in both drawings, and checks that the two widths differ by more than 5 percent. |
-| R11 | Offset budget incomplete | Open | The sizing stage's offset budget over the pair, the folding sinks and the PMOS sources, compared with the 30-sample sigma of the offset bench. The pair's own share is computed by `make pair-sweep` and checked against a hand calculation in `tests/test_spice.py`. |
+| R11 | Offset budget incomplete | Open for the bench | The prediction stage sums the pair, the folding sinks and the PMOS sources root-sum-square, each referred to the input through its gm, and the sizing aims at 1.6 mV; `tests/test_prediction.py` holds the sum to a hand calculation. The comparison with the 30-sample sigma of the offset bench is open. The pair's own share from `make pair-sweep` is checked against a hand calculation in `tests/test_spice.py`. |
