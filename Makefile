@@ -10,7 +10,8 @@ LERK := $(PYTHON) -m lerk_sizer
 PACKAGES := build/.packages
 
 .PHONY: all build limits sizing prediction netlists layout lef ring-check operating-check test signoff check \
-	pair-sweep tables plots squarelaw-report clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%)
+	pair-sweep tables plots squarelaw-report clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
+	$(DESIGNS:%=predict-%)
 
 all:
 	$(MAKE) --no-print-directory build
@@ -34,7 +35,10 @@ $(DESIGNS:%=size-%): size-%:
 	$(LERK) size $*
 
 prediction: sizing
-	$(LERK) predict $(DESIGNS)
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=predict-%)
+
+$(DESIGNS:%=predict-%): predict-%:
+	$(LERK) predict $*
 
 netlists: sizing
 	$(LERK) netlist $(DESIGNS)

@@ -70,13 +70,18 @@ class Table:
 
     def at(self, quantity, length_um, vgs, vds, vsb=0.0, finger_width_um=5.0):
         # Any tabled quantity of one finger at (L, VGS, VDS, VSB)
-        if quantity not in self.data:
-            raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(tables.QUANTITIES)}")
+        return self.at_many((quantity,), length_um, vgs, vds, vsb, finger_width_um)[quantity]
+
+    def at_many(self, quantities, length_um, vgs, vds, vsb=0.0, finger_width_um=5.0):
+        # Several quantities at the same points, sharing the threshold alignment of each table piece
+        for quantity in quantities:
+            if quantity not in self.data:
+                raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(tables.QUANTITIES)}")
         width = self.width_index(finger_width_um)
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (length_um, vgs, vds, vsb)))
         shape = points[0].shape
         if points[0].size == 0:
-            return np.empty(shape)
+            return {quantity: np.empty(shape) for quantity in quantities}
         coordinates = dict(zip(AXES, (point.ravel() for point in points)))
         for name, values in coordinates.items():
             axis = self.axes[name]
@@ -88,15 +93,19 @@ class Table:
         starts = np.stack([window_starts(self.axes[name], coordinates[name]) for name in ("lengths_um", "vds", "vsb")],
                           axis=1)
         groups, members = np.unique(starts, axis=0, return_inverse=True)
-        result = np.empty(len(starts))
+        results = {quantity: np.empty(len(starts)) for quantity in quantities}
         for index, group in enumerate(groups):
             chosen = members.ravel() == index
             part = {name: values[chosen] for name, values in coordinates.items()}
-            result[chosen] = self.piece(quantity, width, *group, part)
-        result = result.reshape(shape)
-        return float(result) if result.ndim == 0 else result
+            for quantity, values in self.piece(quantities, width, *group, part).items():
+                results[quantity][chosen] = values
+        found = {}
+        for quantity, result in results.items():
+            result = result.reshape(shape)
+            found[quantity] = float(result) if result.ndim == 0 else result
+        return found
 
-    def piece(self, quantity, width, length_start, drain_start, bulk_start, points):
+    def piece(self, quantities, width, length_start, drain_start, bulk_start, points):
         length_nodes = slice(length_start, length_start + NODES)
         drain_nodes = slice(drain_start, drain_start + NODES)
         bulk_nodes = slice(bulk_start, bulk_start + NODES)
@@ -120,8 +129,12 @@ class Table:
         # Fall back to plain interpolation where an aligned gate voltage would leave the table
         aligned = np.all((shifted >= gate_axis[0]) & (shifted <= gate_axis[-1]), axis=0)
         shifted = np.where(aligned[None, :], shifted, gate[None, :])
-        values = np.array([plane(quantity, i, j, shifted[k]) for k, (i, j) in enumerate(node_pairs)])
-        return self.backward(quantity, cubic_each(outer, values.reshape(NODES, NODES, -1), outer_points))
+        found = {}
+        for quantity in quantities:
+            values = np.array([plane(quantity, i, j, shifted[k]) for k, (i, j) in enumerate(node_pairs)])
+            found[quantity] = self.backward(quantity, cubic_each(outer, values.reshape(NODES, NODES, -1),
+                                                                 outer_points))
+        return found
 
     def floor(self, quantity):
         if quantity not in self.floors:
@@ -139,9 +152,8 @@ class Table:
     def gm_id_view(self, length_um, vds, vsb=0.0, finger_width_um=5.0):
         # Size-free figures of one finger against gm/ID over the tabled VGS, in moderate and strong inversion
         vgs = self.axes["vgs"]
-        quantities = {name: self.at(name, length_um, vgs, vds, vsb, finger_width_um)
-                      for name in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjs", "cjd", "vdss", "sid",
-                                   "sfl")}
+        quantities = self.at_many(("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjs", "cjd", "vdss", "sid",
+                                   "sfl"), length_um, vgs, vds, vsb, finger_width_um)
         ids, gm = quantities["ids"], quantities["gm"]
         usable = (ids > LEAST_DENSITY * finger_width_um) & (gm > 0)
         if not usable.any():

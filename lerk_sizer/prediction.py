@@ -22,6 +22,9 @@ WIRE_OUTPUT_F = 30e-15
 
 NOISE_FREQUENCY_HZ = 1e6
 NODE_STEPS = 4
+START_FOLD_V = 0.5
+START_SOURCE_V = 0.35
+START_PAIR_GATE_V = 0.9
 DIODE_START_V = 1.0
 DIODE_PASSES = 4
 
@@ -120,7 +123,9 @@ def node_voltages(corner, sizing, vdd):
 
     vbnc = gate("diode_n", currents["bias"])
     vbpc = gate("diode_p", currents["bias"])
-    fold, source, tail = 0.5, 0.35, vin + 0.9
+
+    # Start from typical node voltages, which a few passes correct
+    fold, source, tail = START_FOLD_V, START_SOURCE_V, vin + START_PAIR_GATE_V
     for _ in range(NODE_STEPS):
         fold = vbnc - gate("ncascode", currents["output"], vcm - fold, fold)
         source = vbpc - gate("pcascode", currents["output"], vdd - source - vcm, source)

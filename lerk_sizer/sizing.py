@@ -36,6 +36,9 @@ ROLES = {
 FOLD_V = 0.38
 SOURCE_V = 0.3
 
+# Source-gate voltage of the pair assumed for its drain voltage at tt, before the nodes are solved
+PAIR_GATE_ESTIMATE_V = 0.9
+
 # Share of the sink current that the CMFB drives through cmc
 CMFB_SHARE = 0.2
 
@@ -111,8 +114,8 @@ def mim_capacitance(side):
 def densities(corner, lengths, vdd, spec):
     # Current density of each family at its gm/ID and its drain voltage at tt
     vcm, vin = spec.output_common_mode_v, spec.input_common_mode_v
-    bias = {"pair": (vin + 0.9 - FOLD_V, 0.0), "source": (SOURCE_V, 0.0), "pcascode": (vdd - SOURCE_V - vcm, SOURCE_V),
-            "ncascode": (vcm - FOLD_V, FOLD_V), "sink": (FOLD_V, 0.0)}
+    bias = {"pair": (vin + PAIR_GATE_ESTIMATE_V - FOLD_V, 0.0), "source": (SOURCE_V, 0.0),
+            "pcascode": (vdd - SOURCE_V - vcm, SOURCE_V), "ncascode": (vcm - FOLD_V, FOLD_V), "sink": (FOLD_V, 0.0)}
     found = {}
     for name, role in ROLES.items():
         vds, vsb = bias[name]
@@ -241,6 +244,7 @@ def judge(spec, worst):
         ("supply_current", "idd_ma", spec.current_budget_a * 1e3, max),
         ("offset_sigma", "vos_sigma_mv", min(OFFSET_AIM_MV, limit(spec, "offset_sigma", "max")), max),
     ]
+
     # Let the slew row, where the specification has one, set a floor under the tail and folding currents
     try:
         slew = float(spec.row("slew_rate")["min"])
