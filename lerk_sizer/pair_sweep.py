@@ -65,7 +65,11 @@ def device_point(width, length, fingers, current, folder):
 
 
 def measure(name, folder):
-    pair = sizing.load(name, pathlib.Path("build"))["pair"]
+    return measure_pair(name, sizing.load(name, pathlib.Path("build"))["pair"], folder)
+
+
+def measure_pair(name, pair, folder):
+    # Simulate one device of the pair at its size and drain current
     fingers = pair["fingers_per_unit"] * pair["units"]
     width = pair["finger_width_um"] * fingers
     current = pair["drain_current_ua"] * 1e-6

@@ -43,8 +43,9 @@ def test_one_thread_in_the_run_folder(tmp_path, kit_available):
 
 def test_sweep_gm_agrees_with_the_model(tmp_path, kit_available):
     # The sweep's gm is a numerical derivative; the model's own gm at the found bias is the second simulation
-    print("pair sweep of fc_ota against the model's operating point")
-    row = pair_sweep.measure("fc_ota", tmp_path)
+    print("pair sweep of a 420/0.45 um pair device at 274 uA against the model's operating point")
+    pair = {"length_um": 0.45, "finger_width_um": 5.0, "fingers_per_unit": 21, "units": 4, "drain_current_ua": 274.0}
+    row = pair_sweep.measure_pair("fc_ota", pair, tmp_path)
     assert row["op_current_ua"] == pytest.approx(row["current_ua"], rel=0.01)
     assert row["sweep_gm_ms"] == pytest.approx(row["op_gm_ms"], rel=0.01)
 
