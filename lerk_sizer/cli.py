@@ -41,7 +41,10 @@ def stage_predict(name):
 
 
 def stage_netlist(name):
-    for path in netlist.write_all(sizing.load(name, BUILD), BUILD / name / "netlist"):
+    chosen = sizing.load(name, BUILD)
+    for path in netlist.write_all(chosen, BUILD / name / "netlist"):
+        print(f"netlist {name}: {path}")
+    for path in netlist.write_benches(chosen, BUILD / name / "benches"):
         print(f"netlist {name}: {path}")
 
 

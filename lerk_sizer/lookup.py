@@ -28,6 +28,9 @@ FLOOR = 1e-12
 # The gm/ID view ignores currents below this density, where the interpolated gm/ID is noise, in A/um
 LEAST_DENSITY = 1e-10
 
+# Length step for the drain current's sensitivity to length, in um
+LENGTH_STEP_UM = 0.01
+
 
 @functools.lru_cache(maxsize=None)
 def models_digest(kit_name=kit.KIT):
@@ -154,6 +157,11 @@ class Table:
         vgs = self.axes["vgs"]
         quantities = self.at_many(("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjs", "cjd", "vdss", "sid",
                                    "sfl"), length_um, vgs, vds, vsb, finger_width_um)
+
+        # Step the length inwards from whichever end of the table is near, for the current's length sensitivity
+        lengths = self.axes["lengths_um"]
+        nearby = length_um + LENGTH_STEP_UM if length_um + LENGTH_STEP_UM <= lengths[-1] else length_um - LENGTH_STEP_UM
+        stepped = self.at("ids", nearby, vgs, vds, vsb, finger_width_um)
         ids, gm = quantities["ids"], quantities["gm"]
         usable = (ids > LEAST_DENSITY * finger_width_um) & (gm > 0)
         if not usable.any():
@@ -183,6 +191,7 @@ class Table:
             "cjd_per_width": quantities["cjd"][keep] / width,
             "gmb_gm": quantities["gmb"][keep] / gm[keep],
             "vdss": quantities["vdss"][keep],
+            "length_sensitivity": (stepped[keep] - ids[keep]) / (ids[keep] * (nearby - length_um)),
             "thermal_noise_factor": quantities["sid"][keep] / (4 * kT * gm[keep]),
             "flicker_noise_area": quantities["sfl"][keep] * width * length_um / gm[keep] ** 2,
         }

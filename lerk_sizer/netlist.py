@@ -10,6 +10,8 @@ TEMPLATES = pathlib.Path(__file__).resolve().parent.parent / "templates"
 
 CELLS = ("fc_pair", "fc_core", "sc_cmfb", "fc_ota")
 
+BENCHES = ("loop", "supply", "offset")
+
 # Devices of the core and the CMFB that the templates size
 DEVICE_ROLES = ("tail", "source", "pcascode", "ncascode", "sink", "sink_cmc", "bias_n", "bias_ncascode", "bias_p",
                 "bias_pcascode", "diode_n", "diode_p", "switch_n", "switch_p")
@@ -72,4 +74,25 @@ def write_all(sizing, folder):
     paths.append(render("sc_cmfb.spice.j2", folder, cell_name(sizing, "sc_cmfb"), size=sizes))
     paths.append(render("fc_ota.spice.j2", folder, cell_name(sizing, "fc_ota"),
                         core_cell=cell_name(sizing, "fc_core"), cmfb_cell=cell_name(sizing, "sc_cmfb")))
+    return paths
+
+
+def write_benches(sizing, folder):
+    # Every bench deck of the design, with the design's own references and refresh load
+    conditions = sizing["conditions"]
+    values = {
+        "top": cell_name(sizing, "fc_ota"),
+        "vcm": f"{conditions['output_common_mode_v']:g}",
+        "vin": f"{conditions['input_common_mode_v']:g}",
+        "ibias": f"{conditions['bias_current_a']:g}",
+        "clock_hz": f"{conditions['clock_hz']:g}",
+        "refresh_ohm": f"{1 / (conditions['clock_hz'] * sizing['capacitors_f']['refresh']):.6g}",
+    }
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for bench in BENCHES:
+        path = folder / f"{bench}.sp"
+        path.write_text(environment().get_template(f"benches/{bench}.sp.j2").render(**values))
+        paths.append(path)
     return paths

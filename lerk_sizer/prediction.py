@@ -1,20 +1,19 @@
 # Small-signal prediction of the folded cascode
 
+import functools
 import json
 import math
 import pathlib
+import re
 
 import numpy as np
 
-from . import lookup, tables
+from . import kit, lookup, tables
 from .tables import TableError
 
 BOLTZMANN = 1.380649e-23
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
-
-# Threshold mismatch coefficients of the thick-oxide devices, in V um
-MISMATCH_V_UM = {NMOS: 7e-3, PMOS: 4.5e-3}
 
 # Wiring the layout will add, until the drawn routes give their own figure
 WIRE_FOLD_F = 20e-15
@@ -103,6 +102,7 @@ def small_signal(corner, size, current, vds, vsb):
         "thermal": column("thermal_noise_factor") * 4 * kT * gm,
         "flicker_1hz": column("flicker_noise_area") * gm ** 2 / (width * size["l_um"]),
         "headroom": vds - column("vdss"),
+        "length_sensitivity": column("length_sensitivity"),
     }
 
 
@@ -157,6 +157,41 @@ def bias_points(corner, sizing, vdd, nodes):
     return points
 
 
+# Mismatch
+
+@functools.lru_cache(maxsize=None)
+def kit_mismatch():
+    # One-sigma mismatch of one instance from the kit: threshold in V um, current factor in um, width and
+    # length in um, the last two for the whole instance whatever its area
+    path = kit.root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PredictionError(f"{path}: the kit's mismatch parameters are missing") from None
+    found = {}
+    for device, model in ((NMOS, "sg13g2_hv_nmos"), (PMOS, "sg13g2_hv_pmos")):
+        values = {}
+        for name, key, scale in (("delvto", "threshold", 1.0), ("factuo", "factor", 1.0), ("dw", "width", 1e6),
+                                 ("dl", "length", 1e6)):
+            match = re.search(rf"^\.param\s+{model}_{name}_mm\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+            if not match:
+                raise PredictionError(f"{path}: no {model}_{name}_mm")
+            values[key] = float(match.group(1)) * scale
+        found[device] = values
+    return found
+
+
+def current_spread(point, size, coefficients):
+    # One-sigma drain current error of one device built of equal instances in parallel
+    instances = size["instances"]
+    area = size["w_um"] * size["l_um"]
+    threshold = point["gm"] / point["current"] * coefficients["threshold"] / math.sqrt(area)
+    factor = coefficients["factor"] / math.sqrt(area)
+    width = coefficients["width"] / (size["w_um"] / instances) / math.sqrt(instances)
+    length = abs(point["length_sensitivity"]) * coefficients["length"] / math.sqrt(instances)
+    return point["current"] * math.sqrt(threshold ** 2 + factor ** 2 + width ** 2 + length ** 2)
+
+
 # Figures
 
 def unity_gain(gain, first_pole, second_pole):
@@ -205,7 +240,8 @@ def figures(points, nodes, sizing, vdd, cload, phase):
 
     pair, sink, sink_cmc = points["pair"], points["sink"], points["sink_cmc"]
     ncascode, pcascode, source = points["ncascode"], points["pcascode"], points["source"]
-    output_load = (cload + capacitors["sense"] + (capacitors["refresh"] if phase == 2 else 0.0)
+    # In unity-gain feedback each output also drives the gate of one pair device
+    output_load = (cload + capacitors["sense"] + (capacitors["refresh"] if phase == 2 else 0.0) + pair["cgg"]
                    + ncascode["cdd"] + ncascode["cjd"] + pcascode["cdd"] + pcascode["cjd"] + WIRE_OUTPUT_F)
     fold_load = (pair["cdd"] + pair["cjd"] + sink["cdd"] + sink["cjd"] + sink_cmc["cdd"] + sink_cmc["cjd"]
                  + ncascode["cgs"] + ncascode["cjs"] + WIRE_FOLD_F)
@@ -218,18 +254,12 @@ def figures(points, nodes, sizing, vdd, cload, phase):
     noise = sum(point["thermal"] + point["flicker_1hz"] / NOISE_FREQUENCY_HZ for point in (pair, sink, sink_cmc, source))
     noise_density = math.sqrt(2 * noise) / pair["gm"]
 
-    # Offset sigma of the pair, the sinks and the sources, each referred to the input through its gm
+    # Offset sigma of the pair, the sinks and the sources, each side's current error referred to the input
     devices = sizing["devices"]
-
-    def spread(role):
-        size = devices[role]
-        return MISMATCH_V_UM[size["device"]] / math.sqrt(size["w_um"] * size["l_um"])
-
-    sink_gm = sink["gm"] + sink_cmc["gm"]
-    sink_area = devices["sink"]["w_um"] + devices["sink_cmc"]["w_um"]
-    sink_spread = MISMATCH_V_UM[NMOS] / math.sqrt(sink_area * devices["sink"]["l_um"])
-    offset = math.sqrt(spread("pair") ** 2 + (sink_gm / pair["gm"] * sink_spread) ** 2
-                       + (source["gm"] / pair["gm"] * spread("source")) ** 2)
+    coefficients = kit_mismatch()
+    errors = [current_spread(point, devices[role], coefficients[devices[role]["device"]])
+              for role, point in (("pair", pair), ("sink", sink), ("sink_cmc", sink_cmc), ("source", source))]
+    offset = math.sqrt(2) * math.sqrt(sum(error ** 2 for error in errors)) / pair["gm"]
 
     # Output range with every output device in saturation
     highest = vdd - nodes["source"] - pcascode["vdss"]

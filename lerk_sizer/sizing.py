@@ -93,7 +93,7 @@ def device_size(device, length_um, finger_width_um, fingers):
     if fingers < 1:
         raise SizingError(f"{device} L {length_um:g} um needs at least one finger")
     return {"device": device, "l_um": snap(length_um), "finger_width_um": finger_width_um, "fingers": fingers,
-            "w_um": round(finger_width_um * fingers, 6)}
+            "w_um": round(finger_width_um * fingers, 6), "instances": 1}
 
 
 def mim_side(capacitance, round_down=False):
@@ -192,7 +192,7 @@ def candidate(corner, spec, lengths, share, vdd, cache):
         "bias_p": size("source", source_unit),
         "bias_pcascode": size("pcascode", cascode("pcascode", bias)),
     }
-    devices["pair"]["fingers_per_unit"] = per_unit
+    devices["pair"].update(fingers_per_unit=per_unit, instances=PAIR_UNITS)
 
     # Cascode gate diodes that put the sinks and sources at their drain voltages
     devices["diode_n"] = device_size(NMOS, diode_n, DIODE_FINGER_UM, 1)

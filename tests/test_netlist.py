@@ -267,3 +267,33 @@ def test_missing_capacitor_side_fails(tmp_path):
     del sizing["capacitor_sides_um"]["sense"]
     with pytest.raises(jinja2.UndefinedError, match="sense"):
         netlist.write_all(sizing, tmp_path)
+
+
+# Bench decks
+
+def test_benches_carry_the_design_values(tmp_path):
+    print("bench decks of the hand sizing name its top cell, references and refresh load")
+    sizing = hand_sizing()
+    paths = netlist.write_benches(sizing, tmp_path)
+    assert [path.stem for path in paths] == list(netlist.BENCHES)
+    conditions = sizing["conditions"]
+
+    # 1 / (fclk Cr) by hand from the sizing's own clock and refresh capacitor
+    refresh = 1 / (conditions["clock_hz"] * sizing["capacitors_f"]["refresh"])
+    for path in paths:
+        text = path.read_text()
+        assert text.splitlines()[0].startswith("* fc_ota_lp ")
+        assert re.search(r"^xdut vdd 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b fc_ota_lp$", text, re.M)
+        value = float(re.search(r"^rrefresh_p outp vcm (\S+)$", text, re.M).group(1))
+        assert value == pytest.approx(refresh, rel=1e-5)
+        assert f"vreference vcm 0 {conditions['output_common_mode_v']:g}" in text
+        assert f"ireference vdd ibias {conditions['bias_current_a']:g}" in text
+
+
+def test_loop_bench_injects_in_anti_phase(tmp_path):
+    print("loop bench injects equal and opposite voltages and currents in the two feedback wires")
+    text = (netlist.write_benches(hand_sizing(), tmp_path)[0]).read_text()
+    assert "vinject_p outp middle_p dc 0 ac 0.5" in text
+    assert "vinject_n outn middle_n dc 0 ac -0.5" in text
+    assert "alter iinject_p acmag = 0.5" in text
+    assert "alter iinject_n acmag = -0.5" in text

@@ -9,7 +9,7 @@ from lerk_sizer import operating, prediction
 from lerk_sizer.prediction import PredictionError
 
 POINT_KEYS = ("current", "vgs", "vds", "vsb", "vdss", "gm", "gds", "gmb", "cgg", "cgs", "cdd", "cjs", "cjd",
-              "thermal", "flicker_1hz", "headroom")
+              "thermal", "flicker_1hz", "headroom", "length_sensitivity")
 
 VDD = 3.3
 CLOAD = 1e-12
@@ -25,11 +25,14 @@ def device_point(**figures):
 def half_circuit():
     # One side of the OTA in round numbers; the cascodes' noise must stay out of the input-referred sum
     return {
-        "pair": device_point(gm=1e-3, gds=1e-6, cdd=100 * FEMTO, cjd=50 * FEMTO, thermal=4e-24, flicker_1hz=1e-18),
-        "sink": device_point(gm=0.64e-3, gds=2e-6, cdd=60 * FEMTO, cjd=40 * FEMTO, thermal=3e-24, flicker_1hz=2e-18),
-        "sink_cmc": device_point(gm=0.16e-3, gds=1e-6, cdd=15 * FEMTO, cjd=10 * FEMTO, thermal=2e-24,
-                                 flicker_1hz=1e-18),
-        "source": device_point(gm=0.5e-3, gds=1e-6, thermal=2e-24, flicker_1hz=3e-18),
+        "pair": device_point(current=100e-6, gm=1e-3, gds=1e-6, cdd=100 * FEMTO, cjd=50 * FEMTO, thermal=4e-24,
+                             flicker_1hz=1e-18, length_sensitivity=-4.0),
+        "sink": device_point(current=80e-6, gm=0.64e-3, gds=2e-6, cdd=60 * FEMTO, cjd=40 * FEMTO, thermal=3e-24,
+                             flicker_1hz=2e-18, length_sensitivity=-1.0),
+        "sink_cmc": device_point(current=20e-6, gm=0.16e-3, gds=1e-6, cdd=15 * FEMTO, cjd=10 * FEMTO,
+                                 thermal=2e-24, flicker_1hz=1e-18, length_sensitivity=-1.0),
+        "source": device_point(current=100e-6, gm=0.5e-3, gds=1e-6, thermal=2e-24, flicker_1hz=3e-18,
+                               length_sensitivity=-0.25),
         "ncascode": device_point(gm=0.9e-3, gmb=0.1e-3, gds=1e-6, cgs=200 * FEMTO, cjs=50 * FEMTO, cdd=30 * FEMTO,
                                  cjd=20 * FEMTO, vdss=0.2, thermal=7e-24),
         "pcascode": device_point(gm=0.8e-3, gmb=0.2e-3, gds=2e-6, cdd=40 * FEMTO, cjd=10 * FEMTO, vdss=0.25,
@@ -44,10 +47,10 @@ def small_sizing():
         "currents_a": {"pair": 120e-6, "tail": 240e-6, "output": 100e-6, "sink": 180e-6, "sink_cmc": 40e-6,
                        "bias": 20e-6, "bias_branches": 80e-6},
         "devices": {
-            "pair": {"device": prediction.PMOS, "w_um": 200.0, "l_um": 0.5},
-            "sink": {"device": prediction.NMOS, "w_um": 80.0, "l_um": 1.0},
-            "sink_cmc": {"device": prediction.NMOS, "w_um": 20.0, "l_um": 1.0},
-            "source": {"device": prediction.PMOS, "w_um": 100.0, "l_um": 4.0},
+            "pair": {"device": prediction.PMOS, "w_um": 200.0, "l_um": 0.5, "instances": 4},
+            "sink": {"device": prediction.NMOS, "w_um": 80.0, "l_um": 1.0, "instances": 1},
+            "sink_cmc": {"device": prediction.NMOS, "w_um": 20.0, "l_um": 1.0, "instances": 1},
+            "source": {"device": prediction.PMOS, "w_um": 100.0, "l_um": 4.0, "instances": 1},
         },
     }
 
@@ -260,35 +263,55 @@ def test_supply_current():
     assert found["idd_ma"] == pytest.approx(0.54, rel=1e-12)
 
 
-def test_offset_sigma():
-    print("offset sigma of pair, sinks and sources referred to the input")
+# Mismatch of one instance in round numbers: threshold V um, current factor um, width and length um
+COEFFICIENTS = {prediction.NMOS: {"threshold": 7e-3, "factor": 5e-3, "width": 3e-3, "length": 3e-3},
+                prediction.PMOS: {"threshold": 4.5e-3, "factor": 4e-3, "width": 3e-3, "length": 3e-3}}
+
+
+def test_offset_sigma(monkeypatch):
+    print("offset sigma of pair, sinks and sources from the kit's mismatch model, by hand")
+    monkeypatch.setattr(prediction, "kit_mismatch", lambda: COEFFICIENTS)
     found = phase_figures(1)
 
-    # Pair: 4.5 mV um / sqrt(200 x 0.5) = 0.45 mV
-    pair = 4.5e-3 / math.sqrt(200 * 0.5)
+    # Pair device, 200/0.5 um in 4 instances at 100 uA with gm/ID 10: threshold 10 x 4.5 mV / 10 = 4.5e-3,
+    # factor 4e-3 / 10 = 4e-4, width 3 nm / 50 um / 2 = 3e-5, length 4 / um x 3 nm / 2 = 6e-3
+    pair = 100e-6 * math.sqrt(4.5e-3 ** 2 + 4e-4 ** 2 + 3e-5 ** 2 + 6e-3 ** 2)
 
-    # Sinks of equal gm per width act as one device of their joint area: 7 mV um / sqrt(100 x 1), x 0.8 mS / 1 mS
-    sinks = 0.8 * 7e-3 / math.sqrt(100 * 1.0)
+    # Sink, 80/1 um at 80 uA with gm/ID 8: threshold 8 x 7 mV / sqrt(80), factor 5e-3 / sqrt(80),
+    # width 3 nm / 80 um, length 1 / um x 3 nm
+    sink = 80e-6 * math.sqrt((8 * 7e-3) ** 2 / 80 + 5e-3 ** 2 / 80 + (3e-3 / 80) ** 2 + 3e-3 ** 2)
 
-    # Sources: 4.5 mV um / sqrt(100 x 4), x 0.5 mS / 1 mS
-    sources = 0.5 * 4.5e-3 / math.sqrt(100 * 4.0)
+    # CMFB sink, 20/1 um at 20 uA with gm/ID 8
+    sink_cmc = 20e-6 * math.sqrt((8 * 7e-3) ** 2 / 20 + 5e-3 ** 2 / 20 + (3e-3 / 20) ** 2 + 3e-3 ** 2)
 
-    # sqrt(0.45^2 + 0.56^2 + 0.1125^2) = 0.7272 mV
-    assert found["vos_sigma_mv"] == pytest.approx(math.sqrt(pair ** 2 + sinks ** 2 + sources ** 2) * 1e3, rel=1e-12)
-    assert found["vos_sigma_mv"] == pytest.approx(0.72716, rel=1e-4)
+    # Source, 100/4 um at 100 uA with gm/ID 5: threshold 5 x 4.5 mV / 20, factor 4e-3 / 20, width 3 nm / 100 um,
+    # length 0.25 / um x 3 nm
+    source = 100e-6 * math.sqrt((5 * 4.5e-3 / 20) ** 2 + (4e-3 / 20) ** 2 + (3e-3 / 100) ** 2 + 7.5e-4 ** 2)
+
+    # 0.751, 0.557, 0.259 and 0.137 uA, root-sum-square 0.980 uA, both sides over the pair's 1 mS: 1.386 mV
+    expected = math.sqrt(2) * math.sqrt(pair ** 2 + sink ** 2 + sink_cmc ** 2 + source ** 2) / 1e-3
+    assert found["vos_sigma_mv"] == pytest.approx(expected * 1e3, rel=1e-12)
+    assert found["vos_sigma_mv"] == pytest.approx(1.3857, rel=1e-3)
 
 
-def test_offset_sigma_sink_terms_one_by_one():
-    print("offset sigma with the sink and sink_cmc terms taken one by one")
-    found = phase_figures(1)
+def test_offset_length_term_shrinks_with_instances(monkeypatch):
+    print("the pair's length term over 4 instances is half that of one instance")
+    monkeypatch.setattr(prediction, "kit_mismatch", lambda: COEFFICIENTS)
+    point = half_circuit()["pair"]
+    size = {"device": prediction.PMOS, "w_um": 200.0, "l_um": 0.5, "instances": 1}
+    only_length = {prediction.PMOS: {"threshold": 0.0, "factor": 0.0, "width": 0.0, "length": 3e-3}}
+    one = prediction.current_spread(point, size, only_length[prediction.PMOS])
+    four = prediction.current_spread(point, dict(size, instances=4), only_length[prediction.PMOS])
+    assert one == pytest.approx(100e-6 * 4 * 3e-3, rel=1e-12)
+    assert four == pytest.approx(one / 2, rel=1e-12)
 
-    # 0.64 mS on 80 um and 0.16 mS on 20 um, each with its own area
-    sink = 0.64 * 7e-3 / math.sqrt(80 * 1.0)
-    sink_cmc = 0.16 * 7e-3 / math.sqrt(20 * 1.0)
-    pair = 4.5e-3 / math.sqrt(100)
-    sources = 0.5 * 4.5e-3 / math.sqrt(400)
-    expected = math.sqrt(pair ** 2 + sink ** 2 + sink_cmc ** 2 + sources ** 2)
-    assert found["vos_sigma_mv"] == pytest.approx(expected * 1e3, rel=1e-9)
+
+def test_kit_mismatch_is_read(kit_available):
+    print("the kit's one-sigma mismatch parameters of both thick-oxide devices")
+    found = prediction.kit_mismatch()
+    assert found[prediction.NMOS]["threshold"] == pytest.approx(7e-3)
+    assert found[prediction.PMOS]["threshold"] == pytest.approx(4.5e-3)
+    assert found[prediction.PMOS]["length"] == pytest.approx(3e-3)
 
 
 def test_refresh_capacitor_loads_only_phase_two():

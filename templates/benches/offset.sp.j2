@@ -1,0 +1,15 @@
+* {{ top }} input-referred offset in unity-gain differential feedback
+{% include "benches/common.sp.j2" %}
+
+* Outputs fed back to the opposite inputs, so the output difference is the offset
+vfeedback_p outp inn 0
+vfeedback_n outn inp 0
+
+.control
+set numdgt=8
+op
+let vos_mv = (v(outp) - v(outn)) * 1000
+let abs_mv = abs(vos_mv)
+print abs_mv vos_mv
+.endc
+.end

@@ -1,0 +1,16 @@
+* {{ top }} supply current in unity-gain differential feedback
+{% include "benches/common.sp.j2" %}
+
+* Outputs fed back to the opposite inputs
+vfeedback_p outp inn 0
+vfeedback_n outn inp 0
+
+.control
+set numdgt=8
+op
+
+* Count the reference current too, since it is drawn from the same supply node
+let idd_ma = -i(vsupply) * 1000
+print idd_ma
+.endc
+.end

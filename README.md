@@ -179,24 +179,43 @@ The refresh capacitor is the largest that keeps the gain aim with 1/(fclk Cr) at
 
 ### Prediction
 
-The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with 1/(fclk Cr). The unity-gain frequency and phase margin come from two poles, the output node and the fold node, with the overlap and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma sums the pair, the sinks and the sources root-sum-square, each threshold spread taken as 7 mV um for the NMOS and 4.5 mV um for the PMOS over the root of its gate area and referred through its gm. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
+The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with 1/(fclk Cr). The unity-gain frequency and phase margin come from two poles, the output node and the fold node, with the overlap and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. Each output also carries the gate of one pair device, since the loop bench closes a unity-gain loop. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma follows the kit's own mismatch model, which gives every device instance a random threshold and current factor that shrink with the root of its gate area, and a random width and length of 3 nm whatever its size. The stage reads those coefficients from the kit, turns each into a drain current error with the device's gm/ID and with its current's sensitivity to length from the tables, and refers the pair's, the sinks' and the sources' errors on both sides to the input through the pair's gm. The length term dominates the 0.45 um pair, whose current moves by 1.4 percent for 3 nm at tt, twice what 1/L alone would give, which is why the pair is drawn as four instances a side. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
 
 These are the predictions of `make sizing prediction` on 2026-12-25, at the typical corner and at the worst corner of each figure.
 
 | Design | Corner | DC gain (dB) | UGB (MHz) | Phase margin (deg) | Noise (nV/rtHz) | Slew (V/us) | Swing (Vpp) | Supply (mA) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_ota | tt | 72.7 | 175 | 71.7 | 6.08 | 197 | 4.42 | 1.20 | 0.423 |
-| fc_ota | worst | 72.4 | 144 | 70.7 | 7.65 | 196 | 3.12 | 1.20 | 0.426 |
-| fc_ota_lp | tt | 72.8 | 131 | 74.5 | 9.77 | 144 | 4.42 | 0.458 | 0.622 |
-| fc_ota_lp | worst | 72.2 | 107 | 73.6 | 12.3 | 143 | 3.14 | 0.458 | 0.624 |
+| fc_ota | tt | 72.7 | 145 | 74.7 | 6.08 | 161 | 4.42 | 1.20 | 1.09 |
+| fc_ota | worst | 72.4 | 120 | 74.0 | 7.65 | 160 | 3.12 | 1.20 | 1.21 |
+| fc_ota_lp | tt | 72.8 | 113 | 76.6 | 9.77 | 123 | 4.42 | 0.458 | 1.26 |
+| fc_ota_lp | worst | 72.2 | 93.5 | 75.8 | 12.3 | 122 | 3.14 | 0.458 | 1.35 |
 
-Every binding row is predicted to hold at all nine corners of both designs. The gain row binds. Both designs end with a refresh capacitor of 11 fF, just above its 10 fF floor, because the sizing raises the pair current until the gain clears 72 dB with a refresh capacitor no smaller than the floor. That puts `fc_ota` at its whole 1.2 mA budget. The prediction has not yet been compared with a loop bench, so the rows `gain_prediction` and `bandwidth_prediction` stay open.
+Every binding row is predicted to hold at all nine corners of both designs. The gain row binds. Both designs end with a refresh capacitor of 11 fF, just above its 10 fF floor, because the sizing raises the pair current until the gain clears 72 dB with a refresh capacitor no smaller than the floor. That puts `fc_ota` at its whole 1.2 mA budget. At the typical corner the loop bench gives 72.7 dB, 152 MHz and 72.2 degrees for `fc_ota` with phase 1 held, and the offset bench gives an offset sigma of 1.19 mV over 30 samples against the predicted 1.09 mV (`signoff sim signoff/fc_ota.toml loop --corner tt --schematic` and the same for `offset`, on 2026-12-25). The rows `gain_prediction` and `bandwidth_prediction` stay open until the predict bench compares the two at sign-off.
 
 ### Operating-point check
 
 `make operating-check` runs one ngspice operating point of `fc_ota` at each of the nine corners. The bench drives `ibias` with the reference current, holds both clock phases in phase 1, closes a unity-gain differential loop with the input common mode set apart, and holds `cmc` at the output common mode plus `vrep` minus vcm through a 1 TH inductor. It prints the output common mode, `cmc`, `vrep` and the supply current, and fails at a corner where a transistor of the signal path or the bias has less than 50 mV of VDS above VDSsat. The CMFB switches are left out, since they work in the linear region.
 
 In its run on 2026-12-25 both designs passed at all nine corners. The output common mode stayed within 8 mV of 1.65 V. The least headroom was 104 mV in `fc_ota` and 105 mV in `fc_ota_lp`, both at the PMOS bias reference `xbias_vbp` at a corner of -40 C, and the supply current was 1.20 mA and 0.46 mA.
+
+## Benches
+
+The netlist stage also renders the bench decks of each design from `templates/benches/` into `build/DESIGN/benches/`, and both sign-off configurations list them. Each deck instantiates the top cell, takes vdd and the load from sign-off, drives `ibias` with the specification's reference current, and holds `cmc` at the output common mode plus `vrep` minus vcm through a 1 TH inductor, which is a short at DC and open from 10 Hz up. A resistor of 1/(fclk Cr) from each output to vcm stands in for the refresh load that a held clock phase hides.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| loop | unity-gain differential feedback with Middlebrook's voltage and current injections in both feedback wires, run once with each clock phase held | dc_gain_db, ugb_mhz, pm_deg |
+| supply | unity-gain feedback, operating point | idd_ma, the vdd current including the reference current |
+| offset | unity-gain feedback, operating point, 30 mismatch samples at tt | abs_mv, vos_mv |
+
+In the sign-off run of 2026-12-25 on the schematic netlists, every row these benches measure held at all nine corners.
+
+| Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Offset sigma, 30 samples (mV) |
+|---|---|---|---|---|---|
+| fc_ota | 72.27 at fs_2v97_125c | 124.3 at ss_2v97_125c | 70.9 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 1.19 |
+| fc_ota_lp | 72.08 at fs_2v97_125c | 95.8 at ss_2v97_125c | 74.0 at ff_3v63_m40c | 0.461 at ff_3v63_m40c | 1.20 |
+
+The swing, noise, slew, settling, PSRR, common-mode loop, start-up and predict benches are not written yet, and `signoff/pending` lists their rows.
 
 ## Device tables
 
