@@ -10,7 +10,23 @@ TEMPLATES = pathlib.Path(__file__).resolve().parent.parent / "templates"
 
 CELLS = ("fc_pair", "fc_core", "sc_cmfb", "fc_ota")
 
-BENCHES = ("loop", "supply", "offset")
+BENCHES = ("loop", "cmloop", "supply", "offset", "swing", "startup", "noise", "psrr", "slew")
+
+# Clock periods the start-up bench runs, and the last periods it averages the output common mode over
+STARTUP_PERIODS = 400
+STARTUP_AVERAGED_PERIODS = 20
+
+# Edge and gap of the non-overlapping clocks, in s
+CLOCK_EDGE_S = 0.5e-9
+CLOCK_GAP_S = 2e-9
+
+# Differential step of the slew bench, its delay and how long it is held, in V and s
+SLEW_STEP_V = 2.0
+SLEW_DELAY_S = 20e-9
+SLEW_WIDTH_S = 100e-9
+
+# Differential output levels the swing bench holds, in V
+SWING_LEVELS_V = tuple(round(-4.0 + 0.1 * step, 1) for step in range(81))
 
 # Devices of the core and the CMFB that the templates size
 DEVICE_ROLES = ("tail", "source", "pcascode", "ncascode", "sink", "sink_cmc", "bias_n", "bias_ncascode", "bias_p",
@@ -82,11 +98,28 @@ def write_benches(sizing, folder):
     conditions = sizing["conditions"]
     values = {
         "top": cell_name(sizing, "fc_ota"),
+        "core": cell_name(sizing, "fc_core"),
+        "cmfb": cell_name(sizing, "sc_cmfb"),
         "vcm": f"{conditions['output_common_mode_v']:g}",
         "vin": f"{conditions['input_common_mode_v']:g}",
         "ibias": f"{conditions['bias_current_a']:g}",
         "clock_hz": f"{conditions['clock_hz']:g}",
         "refresh_ohm": f"{1 / (conditions['clock_hz'] * sizing['capacitors_f']['refresh']):.6g}",
+        "levels": " ".join(f"{level:g}" for level in SWING_LEVELS_V),
+        "vrep_estimate": f"{sizing['nodes_v']['replica']:.4g}",
+    }
+
+    # Phase 1 then phase 2 in each period, each high for half a period less two edges and the gap
+    period = 1 / conditions["clock_hz"]
+    width = period / 2 - 2 * CLOCK_EDGE_S - CLOCK_GAP_S
+    values |= {
+        "period": f"{period:.6g}", "edge": f"{CLOCK_EDGE_S:g}", "phase_width": f"{width:.6g}",
+        "phase_rest": f"{period - width - 2 * CLOCK_EDGE_S:.6g}", "phase2_delay": f"{period / 2:.6g}",
+        "step": f"{period / 50:.6g}", "stop": f"{STARTUP_PERIODS * period:.6g}",
+        "settle_from": f"{(STARTUP_PERIODS - STARTUP_AVERAGED_PERIODS) * period:.6g}",
+        "step_v": f"{SLEW_STEP_V:g}", "step_delay": f"{SLEW_DELAY_S:g}", "step_width": f"{SLEW_WIDTH_S:g}",
+        "step_period": f"{4 * SLEW_WIDTH_S:g}", "falling_at": f"{SLEW_DELAY_S + SLEW_WIDTH_S:g}",
+        "slew_step": "50p", "slew_stop": f"{SLEW_DELAY_S + 2 * SLEW_WIDTH_S:g}",
     }
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -65,6 +65,9 @@ REFRESH_MAX_F = 200e-15
 SENSE_RATIO = 4
 SENSE_GATE_SHARE = 0.5
 
+# Capacitor on vrep against the refresh capacitor, so that charging the refresh capacitors barely moves it
+HOLD_RATIO = 200
+
 # MIM capacitance of cap_cmim, per area and per edge
 MIM_AREA_F_UM2 = 1.5e-15
 MIM_EDGE_F_UM = 40e-18
@@ -298,9 +301,11 @@ def try_candidate(spec, corners, tt, lengths, share, node_cache):
         refresh_side = snap(refresh_side + GRID_UM)
     gate_load = max(point["sink_cmc"]["cgg"] for point in points)
     sense_side = mim_side(max(SENSE_RATIO * mim_capacitance(refresh_side), SENSE_GATE_SHARE * gate_load))
-    capacitors = {"refresh": mim_capacitance(refresh_side), "sense": mim_capacitance(sense_side)}
+    hold_side = mim_side(HOLD_RATIO * mim_capacitance(refresh_side))
+    capacitors = {"refresh": mim_capacitance(refresh_side), "sense": mim_capacitance(sense_side),
+                  "hold": mim_capacitance(hold_side)}
     sizing = assemble(spec, devices, currents, capacitors)
-    sizing["capacitor_sides_um"] = {"refresh": refresh_side, "sense": sense_side}
+    sizing["capacitor_sides_um"] = {"refresh": refresh_side, "sense": sense_side, "hold": hold_side}
 
     worst = {}
     for (corner, limits_corner), corner_points in zip(corners, points):
@@ -369,6 +374,7 @@ def annotate(sizing, spec, folder=tables.FOLDER):
         size.update(id_ua=round(point["current"] * 1e6, 3), gm_id=round(point["gm"] / point["current"], 3),
                     vds_v=round(point["vds"], 4), vdss_v=round(point["vdss"], 4), headroom_v=round(point["headroom"], 4))
     sizing["nodes_v"] = {name: round(value, 4) for name, value in nodes.items()}
+    sizing["nodes_v"]["replica"] = round(points["bias_n"]["vgs"], 4)
     return sizing
 
 

@@ -46,4 +46,5 @@ xreplica_source bias_vrep_p vbp vdd vdd sg13_hv_pmos {{ size.bias_p }}
 xreplica_source_cascode vrep vbpc bias_vrep_p vdd sg13_hv_pmos {{ size.bias_pcascode }}
 xreplica_cascode vrep vbnc replica vss sg13_hv_nmos {{ size.bias_ncascode }}
 xreplica replica vrep vss vss sg13_hv_nmos {{ size.bias_n }}
+xreplica_hold vrep vss cap_cmim {{ size.hold }}
 .ends {{ cell }}

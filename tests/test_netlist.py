@@ -50,10 +50,11 @@ def hand_sizing(suffix="_lp"):
         "devices": devices,
         "currents_a": {"pair": 60e-6, "tail": 120e-6, "output": 60e-6, "sink": 96e-6, "sink_cmc": 24e-6,
                        "bias": 20e-6, "bias_branches": 80e-6},
-        "capacitors_f": {"refresh": 10.2e-15, "sense": 160e-15},
+        "capacitors_f": {"refresh": 10.2e-15, "sense": 160e-15, "hold": 1.96e-12},
         "pair": {"length_um": 0.45, "finger_width_um": 5.0, "fingers_per_unit": 6, "units": 4, "width_um": 120.0,
                  "drain_current_ua": 60.0},
-        "capacitor_sides_um": {"refresh": 2.55, "sense": 10.27},
+        "capacitor_sides_um": {"refresh": 2.55, "sense": 10.27, "hold": 36.1},
+        "nodes_v": {"replica": 0.86},
     }
 
 
@@ -283,9 +284,14 @@ def test_benches_carry_the_design_values(tmp_path):
     for path in paths:
         text = path.read_text()
         assert text.splitlines()[0].startswith("* fc_ota_lp ")
-        assert re.search(r"^xdut vdd 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b fc_ota_lp$", text, re.M)
-        value = float(re.search(r"^rrefresh_p outp vcm (\S+)$", text, re.M).group(1))
-        assert value == pytest.approx(refresh, rel=1e-5)
+        if path.stem == "cmloop":
+            assert re.search(r"^xcore vdd 0 inp inn outp outn ibias cmc_core vrep fc_core_lp$", text, re.M)
+            assert re.search(r"^xcmfb vdd 0 outp outn vcm vrep cmc_cmfb phi1 phi1b phi2 phi2b sc_cmfb_lp$", text, re.M)
+        else:
+            assert re.search(r"^xdut vdd 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b fc_ota_lp$", text, re.M)
+        if path.stem not in ("startup", "slew"):
+            value = float(re.search(r"^rrefresh_p outp vcm (\S+)$", text, re.M).group(1))
+            assert value == pytest.approx(refresh, rel=1e-5)
         assert f"vreference vcm 0 {conditions['output_common_mode_v']:g}" in text
         assert f"ireference vdd ibias {conditions['bias_current_a']:g}" in text
 
@@ -297,3 +303,22 @@ def test_loop_bench_injects_in_anti_phase(tmp_path):
     assert "vinject_n outn middle_n dc 0 ac -0.5" in text
     assert "alter iinject_p acmag = 0.5" in text
     assert "alter iinject_n acmag = -0.5" in text
+
+
+def test_clocks_never_overlap(tmp_path):
+    print("phase 1 ends before phase 2 starts and phase 2 ends before phase 1 starts again")
+    text = [path for path in netlist.write_benches(hand_sizing(), tmp_path) if path.stem == "startup"][0].read_text()
+
+    def pulse(name):
+        return [float(value) for value in re.search(rf"^{name} \S+ 0 pulse\((.*)\)$", text, re.M).group(1).split()[2:]]
+
+    # Phase 1 starts high and falls after its width; phase 2 rises at half the period
+    delay1, rise1, fall1, rest1, period1 = pulse("vphase1")
+    delay2, rise2, fall2, width2, period2 = pulse("vphase2")
+    assert period1 == period2 == pytest.approx(1 / 20e6)
+    phase1_low = delay1 + fall1
+    phase1_high_again = delay1 + fall1 + rest1
+    phase2_low = delay2 + rise2 + width2 + fall2
+    assert phase1_low < delay2
+    assert phase2_low < phase1_high_again
+    assert delay2 - phase1_low == pytest.approx(netlist.CLOCK_GAP_S + netlist.CLOCK_EDGE_S, rel=1e-6)

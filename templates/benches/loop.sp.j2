@@ -11,6 +11,9 @@ iinject_n 0 middle_n dc 0 ac 0
 
 .control
 set numdgt=8
+
+* Tighten the operating point, whose figures are small differences of node voltages near vcm
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
 foreach phase 0 1
   alter vselect = $phase
 

@@ -7,6 +7,9 @@ vfeedback_n outn inp 0
 
 .control
 set numdgt=8
+
+* Tighten the operating point, whose figures are small differences of node voltages near vcm
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
 op
 let vos_mv = (v(outp) - v(outn)) * 1000
 let abs_mv = abs(vos_mv)

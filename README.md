@@ -131,7 +131,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make limits` | `signoff/DESIGN.limits.toml` of a design without a locked one | `python3 -m lerk_sizer limits DESIGN` |
 | `make sizing` | `build/DESIGN/sizing.json` | `python3 -m lerk_sizer size DESIGN` |
 | `make prediction` | `build/DESIGN/prediction.json`, and prints a table of every corner | `python3 -m lerk_sizer predict DESIGN` |
-| `make netlists` | `build/DESIGN/netlist/CELL.spice` of all four cells from `templates/` | `python3 -m lerk_sizer netlist DESIGN` |
+| `make netlists` | `build/DESIGN/netlist/CELL.spice` of all four cells and `build/DESIGN/benches/BENCH.sp` of every bench, from `templates/` | `python3 -m lerk_sizer netlist DESIGN` |
 | `make layout` | `build/DESIGN/gds/fc_pair.gds` | `python3 -m lerk_sizer layout DESIGN` |
 | `make lef` | `build/DESIGN/lef/fc_pair.lef` | `python3 -m lerk_sizer lef DESIGN` |
 | `make ring-check` | nothing; prints PASS or FAIL with the place of a gap | `python3 -m lerk_sizer check-ring DESIGN` |
@@ -173,7 +173,7 @@ The stage tries the pair current at rising shares of what the current budget lea
 | slew_rate, where the specification has it | 1.1 times the row's min |
 | every device of the signal path and the bias | 0.1 V of VDS above VDSsat |
 
-The refresh capacitor is the largest that keeps the gain aim with 1/(fclk Cr) at each output at every corner, and at least 10 fF, so that the switches' own capacitance stays small beside it. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. Both are square `cap_cmim` on a 10 nm grid.
+The refresh capacitor is the largest that keeps the gain aim with 1/(fclk Cr) at each output at every corner, and at least 10 fF, so that the switches' own capacitance stays small beside it. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. A hold capacitor of 200 refresh capacitors from `vrep` to vss keeps the replica's output still while the refresh capacitors charge from it. All three are square `cap_cmim` on a 10 nm grid.
 
 `build/DESIGN/sizing.json` holds each device's type, W, L, fingers and finger width, and its drain current, gm/ID, VDS, VDSsat and headroom at the typical corner, with the capacitors, the branch currents and the bias node voltages.
 
@@ -200,22 +200,35 @@ In its run on 2026-12-25 both designs passed at all nine corners. The output com
 
 ## Benches
 
-The netlist stage also renders the bench decks of each design from `templates/benches/` into `build/DESIGN/benches/`, and both sign-off configurations list them. Each deck instantiates the top cell, takes vdd and the load from sign-off, drives `ibias` with the specification's reference current, and holds `cmc` at the output common mode plus `vrep` minus vcm through a 1 TH inductor, which is a short at DC and open from 10 Hz up. A resistor of 1/(fclk Cr) from each output to vcm stands in for the refresh load that a held clock phase hides.
+The netlist stage also renders the bench decks of each design from `templates/benches/` into `build/DESIGN/benches/`, and both sign-off configurations list them. Each deck instantiates the top cell, takes vdd and the load from sign-off and drives `ibias` with the specification's reference current. The AC and DC benches hold the clocks in one phase, run once in each phase and print their figures for both, so the worse phase gates. They hold `cmc` at the output common mode plus `vrep` minus vcm through a 1 TH inductor, which is a short at DC and open from 10 Hz up, and a resistor of 1/(fclk Cr) from each output to vcm stands in for the refresh load that a held phase hides. The transient benches run the clocks at the specification's rate. The slew bench holds `cmc` only for the operating point, through a switch that opens in the first picosecond, and the start-up bench holds nothing at all.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| loop | unity-gain differential feedback with Middlebrook's voltage and current injections in both feedback wires, run once with each clock phase held | dc_gain_db, ugb_mhz, pm_deg |
+| loop | unity-gain differential feedback, Middlebrook's voltage and current injections in both feedback wires | dc_gain_db, ugb_mhz, pm_deg |
+| cmloop | `fc_core` and `sc_cmfb` apart, Middlebrook's injections in the `cmc` wire between them | pm_deg |
 | supply | unity-gain feedback, operating point | idd_ma, the vdd current including the reference current |
+| swing | open loop, the differential output level held from -4 V to 4 V by a DC feedback path through 1 TH inductors, the incremental gain at 10 Hz at each level | vpp_diff, the span within 6 dB of the peak gain, from `python3 -m lerk_sizer.swing` |
 | offset | unity-gain feedback, operating point, 30 mismatch samples at tt | abs_mv, vos_mv |
+| noise | unity-gain feedback, input-referred noise at 1 MHz | vn_1mhz_nv |
+| psrr | unity-gain feedback, the supply's AC gain to the output difference at 1 kHz, 30 mismatch samples | psrr_db |
+| slew | unity-gain feedback, a 2 V differential step, clocks running; no slew where the output takes less than nine tenths of the step | sr_v_us, the lesser of the rising and falling slew over the middle half of each edge, and cmc_rail_margin_v, the least distance of `cmc` from either rail once the hold has opened |
+| startup | clocks running from a discharged `cmc` for 400 periods | cm_error_mv, the output common mode against vcm over the last 20 periods |
+| predict | the loop deck, followed by `python3 -m lerk_sizer.compare_prediction` against `prediction.json` | gain_error_db, ugb_error_pct |
 
-In the sign-off run of 2026-12-25 on the schematic netlists, every row these benches measure held at all nine corners.
+The rows `startup` and `cmc_in_rails` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, and the second requires `cmc` to stay inside the rails in the slew bench. Both transient benches start their operating point from the outputs at vcm and `vrep` at its typical value, because without that hint ngspice found an operating point with the bias off and `cmc` near -3.4 V at ss_2v97_m40c and fs_3v63_m40c.
 
-| Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Offset sigma, 30 samples (mV) |
-|---|---|---|---|---|---|
-| fc_ota | 72.27 at fs_2v97_125c | 124.3 at ss_2v97_125c | 70.9 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 1.19 |
-| fc_ota_lp | 72.08 at fs_2v97_125c | 95.8 at ss_2v97_125c | 74.0 at ff_3v63_m40c | 0.461 at ff_3v63_m40c | 1.20 |
+In the sign-off run of 2026-12-25 on the schematic netlists, every binding row held at all nine corners.
 
-The swing, noise, slew, settling, PSRR, common-mode loop, start-up and predict benches are not written yet, and `signoff/pending` lists their rows.
+| Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Least swing (Vpp) | Offset sigma, 30 samples (mV) | Gain and UGB error at tt |
+|---|---|---|---|---|---|---|---|
+| fc_ota | 72.27 at fs_2v97_125c | 124.3 at ss_2v97_125c | 70.9 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.18 at ss_2v97_125c | 1.19 | 0.04 dB, 4.5 % |
+| fc_ota_lp | 72.08 at fs_2v97_125c | 95.8 at ss_2v97_125c | 74.0 at ff_3v63_m40c | 0.461 at ff_3v63_m40c | 3.23 at ss_2v97_125c | 1.20 | 0.01 dB, 4.7 % |
+
+The start-up row misses. The output common mode settles 31.2 mV from vcm at fs_3v63_m40c in `fc_ota` and 56.7 mV at sf_3v63_m40c in `fc_ota_lp`. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. A capacitor of 200 refresh capacitors on `vrep` brought `fc_ota` from 52 mV to 12.6 mV at tt, and `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB. There is no settling bench yet.
+
+### Second simulations
+
+`tests/test_benches.py` runs the loop, noise and slew benches on a behavioural transconductor with a known answer. The loop bench's gain and unity-gain frequency agree with an open-loop AC run of the same stage and with gm times the output resistance and gm over 2 pi C, the noise bench reads sqrt(4 k T R) from a 1 kohm input resistor, and the slew bench reads 2 I/C for a stage limited to 100 uA a side. `tests/test_swing.py` runs the swing bench on a tanh stage, whose gain is 6 dB down at a known level. The offset sigma over 30 samples is held to the prediction in the table above, 1.19 mV against 1.09 mV and 1.20 mV against 1.26 mV. No clocked transient yet confirms the low-frequency gain that the AC benches print with the refresh load.
 
 ## Device tables
 
