@@ -38,13 +38,15 @@ def environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def pair_units():
+def pair_units(pair):
     # Name each drawn unit by its device and place, in the order the rows hold them
     units = []
     for row_index, pattern in enumerate(ROWS):
         for column, letter in enumerate(pattern):
             gate, drain = NETS[letter]
-            units.append({"name": f"M{letter}{row_index}{column}", "gate": gate, "drain": drain})
+            fingers = pair["fingers_by_device"][letter]
+            units.append({"name": f"M{letter}{row_index}{column}", "gate": gate, "drain": drain, "fingers": fingers,
+                          "width_um": f"{pair['finger_width_um'] * fingers:g}"})
     return sorted(units, key=lambda unit: unit["name"])
 
 
@@ -72,11 +74,9 @@ def render(template, folder, cell, **values):
 def write_pair(sizing, folder):
     pair = sizing["pair"]
     return render("fc_pair.spice.j2", folder, cell_name(sizing, "fc_pair"),
-                  units=pair_units(),
-                  unit_width_um=f"{pair['finger_width_um'] * pair['fingers_per_unit']:g}",
+                  units=pair_units(pair),
                   length_um=f"{pair['length_um']:g}",
-                  finger_width_um=f"{pair['finger_width_um']:g}",
-                  fingers_per_unit=pair["fingers_per_unit"])
+                  finger_width_um=f"{pair['finger_width_um']:g}")
 
 
 def write_all(sizing, folder):

@@ -275,6 +275,7 @@ def assemble(spec, devices, currents, capacitors):
         "devices": devices, "currents_a": currents, "capacitors_f": capacitors,
         "pair": {"length_um": pair["l_um"], "finger_width_um": pair["finger_width_um"],
                  "fingers_per_unit": pair["fingers_per_unit"], "units": PAIR_UNITS,
+                 "fingers_by_device": {"A": pair["fingers_per_unit"], "B": pair["fingers_per_unit"]},
                  "width_um": pair["w_um"], "drain_current_ua": round(currents["pair"] * 1e6, 6)},
     }
 

@@ -52,7 +52,7 @@ def hand_sizing(suffix="_lp"):
                        "bias": 20e-6, "bias_branches": 80e-6},
         "capacitors_f": {"refresh": 10.2e-15, "sense": 160e-15, "hold": 1.96e-12},
         "pair": {"length_um": 0.45, "finger_width_um": 5.0, "fingers_per_unit": 6, "units": 4, "width_um": 120.0,
-                 "drain_current_ua": 60.0},
+                 "drain_current_ua": 60.0, "fingers_by_device": {"A": 6, "B": 6}},
         "capacitor_sides_um": {"refresh": 2.55, "sense": 10.27, "hold": 36.1},
         "nodes_v": {"replica": 0.86},
     }
@@ -322,3 +322,15 @@ def test_clocks_never_overlap(tmp_path):
     assert phase1_low < delay2
     assert phase2_low < phase1_high_again
     assert delay2 - phase1_low == pytest.approx(netlist.CLOCK_GAP_S + netlist.CLOCK_EDGE_S, rel=1e-6)
+
+
+def test_pair_devices_take_their_own_fingers(tmp_path):
+    print("device A of the pair at 3 fingers a unit and device B at 6")
+    sizing = hand_sizing()
+    sizing["pair"]["fingers_by_device"] = {"A": 3, "B": 6}
+    text = netlist.write_pair(sizing, tmp_path).read_text()
+    for name, gate, width, fingers in re.findall(r"^XM([AB])\S* \S+ (\S+) tail tail sg13_hv_pmos w=(\S+)u l=\S+ "
+                                                  r"ng=(\d+)$", text, re.M):
+        expected = 3 if name == "A" else 6
+        assert (gate, int(fingers), float(width)) == ("inp" if name == "A" else "inn", expected, 5.0 * expected)
+    assert len(re.findall(r"^XM", text, re.M)) == 8

@@ -26,7 +26,8 @@ def pair_sizing(name):
     suffix, per_unit, current = PAIRS[name]
     return {"design": name, "suffix": suffix,
             "pair": {"length_um": 0.45, "finger_width_um": 5.0, "fingers_per_unit": per_unit, "units": 4,
-                     "width_um": 5.0 * per_unit * 4, "drain_current_ua": current}}
+                     "width_um": 5.0 * per_unit * 4, "drain_current_ua": current,
+                     "fingers_by_device": {"A": per_unit, "B": per_unit}}}
 
 
 @pytest.fixture(scope="module", params=sorted(PAIRS))
@@ -60,7 +61,7 @@ def test_devices_use_tabled_finger_widths(built):
         height = max(box[1][1] - box[0][1] for box in activ)
         assert round(height, 3) in design.FINGER_WIDTHS_UM
     suffix = built["sizing"]["suffix"]
-    assert counts == {f"fc_pair{suffix}_unit": 8, f"fc_pair{suffix}_dummy": 4}
+    assert counts == {f"fc_pair{suffix}_unita": 4, f"fc_pair{suffix}_unitb": 4, f"fc_pair{suffix}_dummy": 4}
 
 
 def test_every_port_is_labelled_on_metal(built):

@@ -62,28 +62,28 @@ def build(sizing, work_folder):
     name = "fc_pair" + suffix
     finger_width = pair["finger_width_um"]
     length = pair["length_um"]
-    fingers = pair["fingers_per_unit"]
+    fingers = pair["fingers_by_device"]
     if finger_width < 4:
         raise RuntimeError(f"the pair's three buses need fingers of at least 4 um, not {finger_width:g} um")
 
-    unit_name = f"{name}_unit"
+    # One unit cell for each device, so that each may have its own number of fingers
+    unit_names = {letter: f"{name}_unit{letter.lower()}" for letter in NETS}
     dummy_name = f"{name}_dummy"
-    cells = devices.make([
-        devices.pmos_hv(unit_name, finger_width, length, fingers),
-        devices.pmos_hv(dummy_name, finger_width, length, 1),
-    ], work_folder)
-    unit_cell, dummy_cell = cells[unit_name], cells[dummy_name]
-    unit = device_geometry(unit_cell)
+    cells = devices.make([devices.pmos_hv(unit_names[letter], finger_width, length, fingers[letter])
+                          for letter in NETS] + [devices.pmos_hv(dummy_name, finger_width, length, 1)], work_folder)
+    unit_cells = {letter: cells[unit_name] for letter, unit_name in unit_names.items()}
+    dummy_cell = cells[dummy_name]
+    units = {letter: device_geometry(cell) for letter, cell in unit_cells.items()}
     dummy = device_geometry(dummy_cell)
-    if len(unit["strips"]) != fingers + 1 or len(unit["fingers"]) != fingers:
-        raise RuntimeError(f"pmosHV drew {len(unit['fingers'])} fingers and {len(unit['strips'])} "
-                           f"diffusion strips for ng={fingers}")
+    for letter, unit in units.items():
+        if len(unit["strips"]) != fingers[letter] + 1 or len(unit["fingers"]) != fingers[letter]:
+            raise RuntimeError(f"pmosHV drew {len(unit['fingers'])} fingers and {len(unit['strips'])} "
+                               f"diffusion strips for ng={fingers[letter]}")
 
     top = gdstk.Cell(name)
     draw = Drawing(top)
 
     # Row placement: dummy, four units, dummy
-    unit_width = unit["activ"][2] - unit["activ"][0]
     dummy_width = dummy["activ"][2] - dummy["activ"][0]
     row_origin = [0.0, snap(finger_width + 2 * CHANNEL_HALF)]
     rows = [Row(ROWS[index], index == 1, row_origin[index], finger_width) for index in range(2)]
@@ -93,9 +93,9 @@ def build(sizing, work_folder):
         x = 0.0
         slots = [("dummy", None)] + [("unit", letter) for letter in row.pattern] + [("dummy", None)]
         for kind, letter in slots:
-            geometry = unit if kind == "unit" else dummy
-            cell = unit_cell if kind == "unit" else dummy_cell
-            width = unit_width if kind == "unit" else dummy_width
+            geometry = units[letter] if kind == "unit" else dummy
+            cell = unit_cells[letter] if kind == "unit" else dummy_cell
+            width = geometry["activ"][2] - geometry["activ"][0] if kind == "unit" else dummy_width
             offset_x = snap(x - geometry["activ"][0])
             if row.mirrored:
                 origin = (offset_x, snap(row.origin_y + finger_width + geometry["activ"][1]))
@@ -209,7 +209,7 @@ def build(sizing, work_folder):
     move_to_origin(top)
 
     library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-    library.add(top, unit_cell, dummy_cell)
+    library.add(top, *unit_cells.values(), dummy_cell)
     return library
 
 
