@@ -10,7 +10,7 @@ TEMPLATES = pathlib.Path(__file__).resolve().parent.parent / "templates"
 
 CELLS = ("fc_pair", "fc_core", "sc_cmfb", "fc_ota")
 
-BENCHES = ("loop", "cmloop", "supply", "offset", "swing", "startup", "noise", "psrr", "slew")
+BENCHES = ("loop", "cmloop", "supply", "offset", "swing", "startup", "noise", "psrr", "slew", "settle")
 
 # Clock periods the start-up bench runs, and the last periods it averages the output common mode over
 STARTUP_PERIODS = 400
@@ -24,6 +24,11 @@ CLOCK_GAP_S = 2e-9
 SLEW_STEP_V = 2.0
 SLEW_DELAY_S = 20e-9
 SLEW_WIDTH_S = 100e-9
+
+# Integrator of the settle bench: sampling and integrating capacitors against the load, and the output step
+SAMPLE_SHARE = 0.5
+INTEGRATE_SHARE = 1.0
+SETTLE_STEP_V = 1.0
 
 # Differential output levels the swing bench holds, in V
 SWING_LEVELS_V = tuple(round(-4.0 + 0.1 * step, 1) for step in range(81))
@@ -120,6 +125,13 @@ def write_benches(sizing, folder):
         "step_v": f"{SLEW_STEP_V:g}", "step_delay": f"{SLEW_DELAY_S:g}", "step_width": f"{SLEW_WIDTH_S:g}",
         "step_period": f"{4 * SLEW_WIDTH_S:g}", "falling_at": f"{SLEW_DELAY_S + SLEW_WIDTH_S:g}",
         "slew_step": "50p", "slew_stop": f"{SLEW_DELAY_S + 2 * SLEW_WIDTH_S:g}",
+        "sample_f": f"{SAMPLE_SHARE * conditions['load_f']:g}",
+        "integrate_f": f"{INTEGRATE_SHARE * conditions['load_f']:g}",
+        "signal_half_v": f"{SETTLE_STEP_V * INTEGRATE_SHARE / SAMPLE_SHARE / 2:g}",
+        "switch_threshold_v": "1.2",
+        "transfer_start": f"{period / 2:.6g}",
+        "transfer_end": f"{period / 2 + CLOCK_EDGE_S + width:.6g}",
+        "settle_step": f"{period / 1000:.6g}", "settle_stop": f"{period:.6g}",
     }
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -20,29 +20,34 @@ NOISE_OHM = 1e3
 # current injection somewhere to go
 INPUT_F = 10e-15
 
-TRANSCONDUCTOR = f"""
+def transconductor(limit):
+    return f"""
 rreference ibias 0 1k
 rreplica xdut.vrep 0 1k
 rcontrol xdut.cmc 0 1G
-gout_p vcm outp cur='{LIMIT_A} * tanh({GM} * (v(inp_inner) - v(inn)) / (2 * {LIMIT_A}))'
-gout_n outn vcm cur='{LIMIT_A} * tanh({GM} * (v(inp_inner) - v(inn)) / (2 * {LIMIT_A}))'
+gout_p vcm outp cur='{limit} * tanh({GM} * (v(inp_inner) - v(inn)) / (2 * {limit}))'
+gout_n outn vcm cur='{limit} * tanh({GM} * (v(inp_inner) - v(inn)) / (2 * {limit}))'
 rout_p outp vcm {OUTPUT_OHM:g}
 rout_n outn vcm {OUTPUT_OHM:g}
 cinput_p inp_inner 0 {INPUT_F:g}
 cinput_n inn 0 {INPUT_F:g}
 """
 
+
+TRANSCONDUCTOR = transconductor(LIMIT_A)
+
 # Refresh load of 1/(1 MHz x 1 fF) = 1 Gohm, far above the output resistance
 SIZING = {"design": "behavioural", "suffix": "", "capacitors_f": {"refresh": 1e-15}, "nodes_v": {"replica": 0.86},
           "conditions": {"output_common_mode_v": 1.65, "input_common_mode_v": 1.65, "bias_current_a": 20e-6,
-                         "clock_hz": 1e6}}
+                         "clock_hz": 1e6, "load_f": LOAD_F}}
 
 
-def bench(tmp_path, name, input_ohm=0.0):
+def bench(tmp_path, name, input_ohm=0.0, limit=LIMIT_A):
     # Render one bench and put the behavioural stage in place of the OTA, with sign-off's values
     path = [path for path in netlist.write_benches(SIZING, tmp_path / "benches") if path.stem == name][0]
     lines = [line for line in path.read_text().splitlines() if not line.startswith("xdut ")]
-    stage = TRANSCONDUCTOR + (f"rinput inp inp_inner {input_ohm:g}\n" if input_ohm else "vinput inp inp_inner 0\n")
+    stage = transconductor(limit) + (f"rinput inp inp_inner {input_ohm:g}\n" if input_ohm else
+                                      "vinput inp inp_inner 0\n")
     text = "\n".join([lines[0], f".param vdd=3.3 cload={LOAD_F:g}", stage] + lines[1:]) + "\n"
     return spice.run(text, tmp_path / name, name=name)
 
@@ -116,3 +121,25 @@ def test_slew_against_current_over_load(tmp_path, kit_available):
     # Each side moves at I / C, so the output difference moves at 2 x 100 uA / 1 pF = 200 V/us
     assert found[0] == pytest.approx(2 * LIMIT_A / LOAD_F / 1e6, rel=0.05)
     assert values(output, "rising_v_us")[0] == pytest.approx(values(output, "falling_v_us")[0], rel=0.05)
+
+
+def test_settling_against_one_pole(tmp_path, kit_available):
+    print("settle bench on a linear gm stage, against tau ln(error at the switch instant over the band)")
+    output = bench(tmp_path, "settle", limit=1.0)
+    found = values(output, "ts_ns")
+    assert len(found) == 1
+
+    # The inverting input is a capacitive node, so it follows the output and the loop has one pole,
+    # tau = (CL + Cf (1 - beta)) / (gm beta + 1 / ro) with beta = Cf / (Cf + Cs + Cin)
+    sample, integrate = 0.5 * LOAD_F, LOAD_F
+    beta = integrate / (integrate + sample + INPUT_F)
+    tau = (LOAD_F + integrate * (1 - beta)) / (GM * beta + 1 / OUTPUT_OHM)
+
+    # At the switch instant the 1 V step on the sampling capacitor divides onto the input and output nodes
+    # of each half, and the output then settles from there to Cs / Cf of the step
+    half = 1.0
+    jump_input = -sample * half / (sample + INPUT_F + integrate - integrate ** 2 / (LOAD_F + integrate))
+    jump_output = integrate * jump_input / (LOAD_F + integrate)
+    final = sample / integrate * half
+    expected = tau * math.log((final - jump_output) / (final / 1000)) * 1e9
+    assert found[0] == pytest.approx(expected, rel=0.05)

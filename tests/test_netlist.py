@@ -289,7 +289,7 @@ def test_benches_carry_the_design_values(tmp_path):
             assert re.search(r"^xcmfb vdd 0 outp outn vcm vrep cmc_cmfb phi1 phi1b phi2 phi2b sc_cmfb_lp$", text, re.M)
         else:
             assert re.search(r"^xdut vdd 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b fc_ota_lp$", text, re.M)
-        if path.stem not in ("startup", "slew"):
+        if path.stem not in ("startup", "slew", "settle"):
             value = float(re.search(r"^rrefresh_p outp vcm (\S+)$", text, re.M).group(1))
             assert value == pytest.approx(refresh, rel=1e-5)
         assert f"vreference vcm 0 {conditions['output_common_mode_v']:g}" in text

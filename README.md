@@ -212,6 +212,7 @@ The netlist stage also renders the bench decks of each design from `templates/be
 | noise | unity-gain feedback, input-referred noise at 1 MHz | vn_1mhz_nv |
 | psrr | unity-gain feedback, the supply's AC gain to the output difference at 1 kHz, 30 mismatch samples | psrr_db |
 | slew | unity-gain feedback, a 2 V differential step, clocks running; no slew where the output takes less than nine tenths of the step | sr_v_us, the lesser of the rising and falling slew over the middle half of each edge, and cmc_rail_margin_v, the least distance of `cmc` from either rail once the hold has opened |
+| settle | a switched-capacitor integrator at the specification's clock rate, sampling capacitors of half the load and integrating capacitors of the load, a full-scale step of 1 V differential in the first transfer | ts_ns, the time from the start of phase 2 until the output stays within a thousandth of the step |
 | startup | clocks running from a discharged `cmc` for 400 periods | cm_error_mv, the output common mode against vcm over the last 20 periods |
 | predict | the loop deck, followed by `python3 -m lerk_sizer.compare_prediction` against `prediction.json` | gain_error_db, ugb_error_pct |
 
@@ -224,11 +225,11 @@ In the sign-off run of 2026-12-25 on the schematic netlists, every binding row h
 | fc_ota | 72.27 at fs_2v97_125c | 124.3 at ss_2v97_125c | 70.9 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.18 at ss_2v97_125c | 1.19 | 0.04 dB, 4.5 % |
 | fc_ota_lp | 72.08 at fs_2v97_125c | 95.8 at ss_2v97_125c | 74.0 at ff_3v63_m40c | 0.461 at ff_3v63_m40c | 3.23 at ss_2v97_125c | 1.20 | 0.01 dB, 4.7 % |
 
-The start-up row misses. The output common mode settles 31.2 mV from vcm at fs_3v63_m40c in `fc_ota` and 56.7 mV at sf_3v63_m40c in `fc_ota_lp`. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. A capacitor of 200 refresh capacitors on `vrep` brought `fc_ota` from 52 mV to 12.6 mV at tt, and `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB. There is no settling bench yet.
+The start-up row misses. The output common mode settles 31.2 mV from vcm at fs_3v63_m40c in `fc_ota` and 56.7 mV at sf_3v63_m40c in `fc_ota_lp`. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. A capacitor of 200 refresh capacitors on `vrep` brought `fc_ota` from 52 mV to 12.6 mV at tt, and `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
 
 ### Second simulations
 
-`tests/test_benches.py` runs the loop, noise and slew benches on a behavioural transconductor with a known answer. The loop bench's gain and unity-gain frequency agree with an open-loop AC run of the same stage and with gm times the output resistance and gm over 2 pi C, the noise bench reads sqrt(4 k T R) from a 1 kohm input resistor, and the slew bench reads 2 I/C for a stage limited to 100 uA a side. `tests/test_swing.py` runs the swing bench on a tanh stage, whose gain is 6 dB down at a known level. The offset sigma over 30 samples is held to the prediction in the table above, 1.19 mV against 1.09 mV and 1.20 mV against 1.26 mV. No clocked transient yet confirms the low-frequency gain that the AC benches print with the refresh load.
+`tests/test_benches.py` runs the loop, noise, slew and settle benches on a behavioural transconductor with a known answer. The loop bench's gain and unity-gain frequency agree with an open-loop AC run of the same stage and with gm times the output resistance and gm over 2 pi C, the noise bench reads sqrt(4 k T R) from a 1 kohm input resistor, the slew bench reads 2 I/C for a stage limited to 100 uA a side, and the settle bench reads the one-pole settling time of a linear stage in the integrator, counted from the charge shared at the switch instant. `tests/test_swing.py` runs the swing bench on a tanh stage, whose gain is 6 dB down at a known level. The offset sigma over 30 samples lies within 10 percent of the prediction, 1.19 mV against 1.09 mV and 1.20 mV against 1.26 mV, read from the sign-off run and the prediction table, but no test holds the two together yet. No clocked transient yet confirms the low-frequency gain that the AC benches print with the refresh load.
 
 ## Device tables
 
