@@ -381,6 +381,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 |---|---|---|
 | missing guard ring | `missing_pair_guard_ring.patch` removes both rings in the pair's generator | `make ring-check`, which must print `no n-tap ring` |
 | half-width input device | `half_width_input_device.patch` gives device A of the pair half the fingers of device B in the sizing stage, so the schematic and the layout follow | `spec:offset_systematic` on the offset bench, with the figures recorded in the patch's header |
+| swapped tables | `swapped_tables.patch` makes the prediction stage read the PMOS table for the NMOS and back | `spec:bandwidth_prediction` on the predict bench, with the figures recorded in the patch's header |
 
 The other planted faults of the block are rows of `signoff/pending` until their parts exist.
 
