@@ -4,7 +4,7 @@ lerk-sizer takes the specification of a delta-sigma modulator's first-integrator
 
 Two designs are carried. `fc_ota` drives 2 pF per side and `fc_ota_lp` is the low-power variant for 1 pF per side. Every cell of the low-power variant carries the suffix `_lp`.
 
-The sizing stage sizes every device of the OTA from the kit's own device tables and writes the netlists of all four cells. The input pair `fc_pair` is the first cell drawn and signed off. The core `fc_core`, the switched-capacitor CMFB `sc_cmfb` and the top cell `fc_ota` are netlists only, and `signoff/pending` lists what they still lack.
+The sizing stage sizes every device of the OTA from the kit's own device tables and writes the netlists of all four cells and the bench decks, and sign-off measures every row of the specification on the schematic netlists at all nine corners. The input pair `fc_pair` is the first cell drawn, and it passes sign-off's DRC, LVS, extraction and LEF checks. The core `fc_core`, the switched-capacitor CMFB `sc_cmfb` and the top cell `fc_ota` are netlists only, and `signoff/pending` lists what they still lack.
 
 ## The OTA
 
@@ -395,14 +395,14 @@ The other planted faults of the block are rows of `signoff/pending` until their 
 
 `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25 at the commit that added the offset prediction from the kit's mismatch model and the loop, supply and offset benches. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. A fresh install into an empty virtual environment took 15 s on all cores. The tables row builds all 30 device tables from nothing, and the total row includes a second build of them, since the run empties `build/` before it. The build row includes the sizing and prediction of both designs, each design in its own process. The operating check belongs to the build's budget, since the architecture gives it none of its own. During the all-core run, other ngspice runs of one or two cores shared the machine for part of the time, so its rows may read a few seconds long.
+The times below come from `scripts/time_stages.sh` and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25. The all-core run is of the commit that planted the swapped-tables fault. The two-core run is of the commit before the settle bench and the swapped-tables fault were added, which add ten short transients to each design's sign-off and one fault run of the predict bench. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. A fresh install into an empty virtual environment took 15 s on all cores. The tables row builds all 30 device tables from nothing, and the total row includes a second build of them, since the run empties `build/` before it. The build row includes the sizing and prediction of both designs, each design in its own process. The operating check belongs to the build's budget, since the architecture gives it none of its own.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 2.2 s | 3 min | 1.5 s | 3 min |
-| device tables | 83.9 s | 1.5 min | 249.6 s | 5 min |
-| build of both designs | 88.0 s | 2 min | 97.4 s | 3 min |
-| operating check of both designs | 6.7 s | within the build's | 7.6 s | within the build's |
-| pytest | 53.7 s | 3 min | 65.2 s | 5 min |
-| sign-off of both designs, with faults | 77.7 s | 15 min | 124.8 s | 40 min |
-| total `.ci/run` | 292.0 s | 25 min | 526.5 s | 56 min |
+| package install | 2.6 s | 3 min | 1.9 s | 3 min |
+| device tables | 72.5 s | 1.5 min | 260.6 s | 5 min |
+| build of both designs | 90.2 s | 2 min | 119.5 s | 3 min |
+| operating check of both designs | 9.2 s | within the build's | 8.0 s | within the build's |
+| pytest | 77.3 s | 3 min | 82.4 s | 5 min |
+| sign-off of both designs, with faults | 213.1 s | 15 min | 680.5 s | 40 min |
+| total `.ci/run` | 391.9 s | 25 min | 1053.1 s | 56 min |
