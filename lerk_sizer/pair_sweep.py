@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from . import kit, sizing, specification, spice
+from . import prediction, sizing, specification, spice
 
 # Source-to-drain voltage of a pair device, with the tail near 2.35 V and the folding node near 0.85 V
 SOURCE_DRAIN_V = 1.5
@@ -37,16 +37,9 @@ echo "op_gm = $&@n.xm.nsg13_hv_pmos[gm]"
 
 
 def mismatch_coefficients():
-    # Read the PMOS threshold and current-factor coefficients from the kit, in V um and um
-    path = kit.root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
-    text = path.read_text()
-    found = {}
-    for name in ("delvto", "factuo"):
-        match = re.search(rf"^\.param\s+sg13g2_hv_pmos_{name}_mm\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
-        if not match:
-            raise spice.SpiceError(f"{path}: no sg13g2_hv_pmos_{name}_mm")
-        found[name] = float(match.group(1))
-    return found["delvto"], found["factuo"]
+    # The kit's PMOS threshold and current-factor coefficients, in V um and um
+    coefficients = prediction.kit_mismatch()[prediction.PMOS]
+    return coefficients["threshold"], coefficients["factor"]
 
 
 def offset_sigma_mv(width_um, length_um, gm_over_id, threshold_um, factor_um):

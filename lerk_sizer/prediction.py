@@ -97,7 +97,8 @@ def small_signal(corner, size, current, vds, vsb):
     return {
         "current": current, "vgs": column("vgs"), "vds": vds, "vsb": vsb, "vdss": column("vdss"),
         "gm": gm, "gds": gm / column("gm_gds"), "gmb": gm * column("gmb_gm"),
-        "cgg": column("cgg_per_width") * width, "cgs": column("cgs_per_width") * width, "cdd": column("cdd_per_width") * width,
+        "cgg": column("cgg_per_width") * width, "cgs": column("cgs_per_width") * width,
+        "cdd": column("cdd_per_width") * width,
         "cjs": column("cjs_per_width") * width, "cjd": column("cjd_per_width") * width,
         "thermal": column("thermal_noise_factor") * 4 * kT * gm,
         "flicker_1hz": column("flicker_noise_area") * gm ** 2 / (width * size["l_um"]),

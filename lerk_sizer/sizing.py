@@ -141,7 +141,7 @@ def diode_length(corner, device, target_vgs, current):
 
 def candidate(corner, spec, lengths, share, vdd, cache):
     # Devices and currents for one set of lengths at one share of the budget
-    key = tuple(sorted(lengths.items()))
+    key = lengths_key(lengths)
     if key not in cache:
         found = densities(corner, lengths, vdd, spec)
         vbnc = found["ncascode"]["vgs"] + FOLD_V
@@ -280,24 +280,29 @@ def assemble(spec, devices, currents, capacitors):
     }
 
 
-def try_candidate(spec, corners, tt, lengths, share, node_cache):
+def lengths_key(lengths):
+    return tuple(sorted(lengths.items()))
+
+
+def try_candidate(spec, corners, tt, lengths, share, caches):
     # Size, place the capacitors and predict every corner of one candidate
     vdd = spec.supply_v[1]
-    devices, currents = candidate(tt, spec, lengths, share, vdd, node_cache)
+    devices, currents = candidate(tt, spec, lengths, share, vdd, caches["densities"])
     sizing = assemble(spec, devices, currents, {"refresh": REFRESH_MAX_F, "sense": REFRESH_MAX_F})
 
     # Reuse the node voltages of the first share at these lengths, since the densities do not move with current
-    points = []
+    nodes, points = [], []
     for corner, limits_corner in corners:
-        key = (tuple(sorted(lengths.items())), limits_corner["name"])
-        if key not in node_cache:
-            node_cache[key] = prediction.node_voltages(corner, sizing, limits_corner["vdd"])
-        points.append(prediction.bias_points(corner, sizing, limits_corner["vdd"], node_cache[key]))
+        key = (lengths_key(lengths), limits_corner["name"])
+        if key not in caches["nodes"]:
+            caches["nodes"][key] = prediction.node_voltages(corner, sizing, limits_corner["vdd"])
+        nodes.append(caches["nodes"][key])
+        points.append(prediction.bias_points(corner, sizing, limits_corner["vdd"], nodes[-1]))
 
     # Take the largest refresh capacitor that the gain allows, and a sense capacitor to match it and the cmc gate
     target = 10 ** ((limit(spec, "dc_gain", "min") + GAIN_MARGIN_DB) / 20)
-    refresh = refresh_capacitor(points, spec.clock_hz, target) or REFRESH_MIN_F
-    refresh_side = mim_side(max(refresh, REFRESH_MIN_F), round_down=True)
+    refresh = max(refresh_capacitor(points, spec.clock_hz, target) or 0.0, REFRESH_MIN_F)
+    refresh_side = mim_side(refresh, round_down=True)
     while mim_capacitance(refresh_side) < REFRESH_MIN_F:
         refresh_side = snap(refresh_side + GRID_UM)
     gate_load = max(point["sink_cmc"]["cgg"] for point in points)
@@ -309,9 +314,8 @@ def try_candidate(spec, corners, tt, lengths, share, node_cache):
     sizing["capacitor_sides_um"] = {"refresh": refresh_side, "sense": sense_side, "hold": hold_side}
 
     worst = {}
-    for (corner, limits_corner), corner_points in zip(corners, points):
-        key = (tuple(sorted(lengths.items())), limits_corner["name"])
-        phases = {phase: prediction.figures(corner_points, node_cache[key], sizing, limits_corner["vdd"],
+    for (corner, limits_corner), corner_nodes, corner_points in zip(corners, nodes, points):
+        phases = {phase: prediction.figures(corner_points, corner_nodes, sizing, limits_corner["vdd"],
                                             limits_corner["params"]["cload"], phase) for phase in (1, 2)}
         worst[limits_corner["name"]] = prediction.worst_of(phases)
         worst[limits_corner["name"]]["headroom_v"] = {role: point["headroom"] for role, point in corner_points.items()}
@@ -331,12 +335,12 @@ def search(spec, folder=tables.FOLDER):
     corners = [(prediction.Corner(corner["process"], corner["temp"], folder=folder, step_v=SEARCH_STEP_V), corner)
                for corner in spec.corners]
     tt = next(corner for corner, limits_corner in corners if limits_corner["name"] == "tt")
-    node_cache = {}
+    caches = {"densities": {}, "nodes": {}}
     best = None
     for lengths in length_sets():
         for share in CURRENT_SHARES:
             try:
-                sizing, worst = try_candidate(spec, corners, tt, lengths, share, node_cache)
+                sizing, worst = try_candidate(spec, corners, tt, lengths, share, caches)
             except PredictionError as error:
                 report(f"L {lengths['ncascode']:g}/{lengths['sink']:g} um, share {share:g}: {error}")
                 continue

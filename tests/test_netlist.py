@@ -279,7 +279,7 @@ def test_benches_carry_the_design_values(tmp_path):
     assert [path.stem for path in paths] == list(netlist.BENCHES)
     conditions = sizing["conditions"]
 
-    # 1 / (fclk Cr) by hand from the sizing's own clock and refresh capacitor
+    # Compute 1 / (fclk Cr) from the sizing's own clock and refresh capacitor
     refresh = 1 / (conditions["clock_hz"] * sizing["capacitors_f"]["refresh"])
     for path in paths:
         text = path.read_text()

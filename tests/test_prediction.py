@@ -87,7 +87,7 @@ def two_pole_unity(gain, first, second):
 # Output resistance
 
 def test_lower_and_upper_resistances():
-    print("output resistance of the NMOS and PMOS cascode stacks by hand")
+    print("output resistance of the NMOS and PMOS cascode stacks against the closed form")
     found = prediction.output_resistance(half_circuit(), None)
     assert found["fold"] == pytest.approx(FOLD_OHM, rel=1e-12)
     assert found["lower"] == pytest.approx(251.25e6, rel=1e-12)
@@ -269,7 +269,7 @@ COEFFICIENTS = {prediction.NMOS: {"threshold": 7e-3, "factor": 5e-3, "width": 3e
 
 
 def test_offset_sigma(monkeypatch):
-    print("offset sigma of pair, sinks and sources from the kit's mismatch model, by hand")
+    print("offset sigma of pair, sinks and sources from the kit's mismatch model, against the closed form")
     monkeypatch.setattr(prediction, "kit_mismatch", lambda: COEFFICIENTS)
     found = phase_figures(1)
 

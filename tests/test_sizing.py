@@ -240,7 +240,7 @@ def test_refresh_capacitor_gives_the_target_at_the_worst_corner(order):
 
 
 def test_refresh_capacitor_by_hand():
-    print("refresh capacitor of one corner by hand")
+    print("refresh capacitor of one corner against the closed form")
 
     # Intrinsic 167.39 Mohm and 0.99602 mS, as in the prediction tests; the refresh resistance R must give
     # 0.99602 mS (167.39 M || R) = 3981, so 1 / R = 0.99602 mS / 3981 - 1 / 167.39 M

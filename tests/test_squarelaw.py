@@ -47,7 +47,7 @@ def test_nmos_transconductance_parameter():
 
 
 def test_nmos_lambda_by_hand():
-    print("lambda from the two currents at VGS 1.4 V, worked by hand")
+    print("lambda from the two currents at VGS 1.4 V, against the closed form written out in the test")
 
     # (1 + 1.5 lambda) / (1 + lambda) = 51.026 / 50.544, so lambda = (51.026 - 50.544) / (1.5 * 50.544 - 51.026)
     by_hand = 0.482 / 24.79

@@ -89,7 +89,7 @@ def test_non_finite_value_fails():
 
 def test_overlaps_are_added():
     # 10 + 2 + 3 + 0.5 = 15.5 for cgg, 4 + 2 for cgs, 1 + 3 for cgd and 6 + 3 for cdd
-    print("overlap capacitances folded in by hand")
+    print("overlap capacitances folded in, against the sum written out in the test")
     values = {name: np.array([value]) for name, value in
               {"cgg": 10.0, "cgs": 4.0, "cgd": 1.0, "cdd": 6.0, "cgsol": 2.0, "cgdol": 3.0, "lp_cgbov": 0.5}.items()}
     result = tables.add_overlaps(values)
