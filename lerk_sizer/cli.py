@@ -116,8 +116,8 @@ def main(argv=None):
             else:
                 STAGES[arguments.command](name)
         return status
-    except (specification.SpecificationError, sizing.SizingError, prediction.PredictionError, kit.KitError,
-            lef.LefError, tables.TableError, spice.SpiceError, RuntimeError) as error:
+    except (specification.SpecificationError, sizing.SizingError, prediction.PredictionError, netlist.BenchError,
+            kit.KitError, lef.LefError, tables.TableError, spice.SpiceError, RuntimeError) as error:
         print(f"lerk-sizer: error: {error}", file=sys.stderr)
         return 1
 

@@ -98,9 +98,19 @@ def write_all(sizing, folder):
     return paths
 
 
+class BenchError(ValueError):
+    pass
+
+
 def write_benches(sizing, folder):
     # Every bench deck of the design, with the design's own references and refresh load
     conditions = sizing["conditions"]
+
+    # Refuse a design whose inputs sit apart from vcm, since the loop benches tie outputs to inputs by wire
+    if abs(conditions["input_common_mode_v"] - conditions["output_common_mode_v"]) > 1e-9:
+        raise BenchError(f"{sizing['design']}: the benches close the loop with wires, so they need the input "
+                         f"common mode ({conditions['input_common_mode_v']:g} V) equal to vcm "
+                         f"({conditions['output_common_mode_v']:g} V)")
     values = {
         "top": cell_name(sizing, "fc_ota"),
         "core": cell_name(sizing, "fc_core"),

@@ -334,3 +334,15 @@ def test_pair_devices_take_their_own_fingers(tmp_path):
         expected = 3 if name == "A" else 6
         assert (gate, int(fingers), float(width)) == ("inp" if name == "A" else "inn", expected, 5.0 * expected)
     assert len(re.findall(r"^XM", text, re.M)) == 8
+
+
+@pytest.mark.parametrize("input_v, fails", [(1.65, False), (1.2, True), (1.651, True)])
+def test_benches_need_the_input_common_mode_at_vcm(tmp_path, input_v, fails):
+    print(f"benches of a design with its inputs at {input_v:g} V and vcm at 1.65 V")
+    sizing = hand_sizing()
+    sizing["conditions"]["input_common_mode_v"] = input_v
+    if fails:
+        with pytest.raises(netlist.BenchError, match="input common mode"):
+            netlist.write_benches(sizing, tmp_path)
+    else:
+        assert len(netlist.write_benches(sizing, tmp_path)) == len(netlist.BENCHES)

@@ -87,7 +87,7 @@ Each design is one specification file, `specs/DESIGN.toml`, and the file's name 
 | `bias_current_ua` | reference current sunk into `ibias` | above 0, up to 1000 uA |
 | `current_budget_ma` | what the sizing may spend, vdd current and `ibias` together | above 0, up to the `supply_current` row's max |
 
-The rows `dc_gain`, `unity_gain_bandwidth`, `phase_margin`, `output_swing`, `supply_current` and `offset_sigma` must be present, because the sizing aims at them. An unknown or missing key, a wrong type and a value out of range stop the reader with a message that names the key.
+The rows `dc_gain`, `unity_gain_bandwidth`, `phase_margin`, `output_swing`, `supply_current` and `offset_sigma` must be present, because the sizing aims at them. The benches close their loops with wires, so the netlist stage refuses an input common mode that differs from vcm. An unknown or missing key, a wrong type and a value out of range stop the reader with a message that names the key.
 
 ```toml
 # Folded-cascode OTA, 4 pF per side
