@@ -6,7 +6,7 @@ MACRO fc_core
   CLASS BLOCK ;
   FOREIGN fc_core 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1645.360 BY 186.890 ;
+  SIZE 223.320 BY 388.490 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -82,15 +82,15 @@ MACRO fc_core
   END vrep
   OBS
     LAYER Metal1 ;
-      RECT 35.700 42.790 1644.260 185.790 ;
+      RECT 35.700 42.790 222.220 387.390 ;
     LAYER Metal2 ;
-      RECT 0.000 1.600 1644.260 184.490 ;
+      RECT 0.000 1.600 222.220 386.090 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 1642.760 184.490 ;
+      RECT 0.000 0.000 220.720 386.090 ;
     LAYER Metal4 ;
-      RECT 26.400 1.600 1642.760 183.290 ;
+      RECT 26.400 1.600 220.720 384.890 ;
     LAYER Metal5 ;
-      RECT 26.400 0.000 1642.760 183.290 ;
+      RECT 26.400 0.000 220.720 384.890 ;
     LAYER TopMetal1 ;
       RECT 37.200 0.995 78.595 38.795 ;
   END

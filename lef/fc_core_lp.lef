@@ -6,7 +6,7 @@ MACRO fc_core_lp
   CLASS BLOCK ;
   FOREIGN fc_core_lp 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 539.440 BY 186.330 ;
+  SIZE 230.540 BY 236.930 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -82,15 +82,15 @@ MACRO fc_core_lp
   END vrep
   OBS
     LAYER Metal1 ;
-      RECT 35.700 42.230 538.340 185.230 ;
+      RECT 35.700 42.230 229.440 235.830 ;
     LAYER Metal2 ;
-      RECT 0.000 1.600 538.340 183.930 ;
+      RECT 0.000 1.600 229.440 234.530 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 536.840 183.930 ;
+      RECT 0.000 0.000 227.940 234.530 ;
     LAYER Metal4 ;
-      RECT 26.400 1.600 536.840 182.730 ;
+      RECT 26.400 1.600 227.940 233.330 ;
     LAYER Metal5 ;
-      RECT 26.400 0.000 536.840 182.730 ;
+      RECT 26.400 0.000 227.940 233.330 ;
     LAYER TopMetal1 ;
       RECT 37.200 0.715 78.315 38.515 ;
   END

@@ -82,9 +82,9 @@ def test_every_device_drawn_once_with_its_fingers(built):
 
 
 def test_every_row_ends_in_dummies(built):
-    print(f"dummies at both ends of every row of {built['name']}")
+    print(f"dummies at both ends of every row and sub-row of {built['name']}")
     rows = device_rows(built["top"])
-    assert len(rows) == len([name for name, members in core.ROWS if members])
+    assert len(rows) > len([name for name, members in core.ROWS if members])
     for row in rows:
         assert len(row) >= 3
         assert row[0].cell.name.endswith("_dummy") and row[-1].cell.name.endswith("_dummy")
@@ -103,6 +103,63 @@ def test_rows_are_symmetric(built):
             assert opposite in (letter, partner[letter]), row["name"]
         assert all(row["units"][letter] * row["unit_fingers"] == device["fingers"]
                    for letter, device in row["devices"].items())
+
+
+def unit_centre(reference):
+    (x0, y0), (x1, y1) = reference.cell.bounding_box()
+    return reference.origin[0] + (x0 + x1) / 2, reference.origin[1] + (y0 + y1) / 2
+
+
+def test_matched_pairs_share_a_centroid(built):
+    print(f"centroids of the matched pairs of {built['name']} over their folded sub-rows")
+    references = [reference for reference in built["top"].references if reference.cell.name.startswith("fc_core")]
+    for row in core.plan(built["sizing"]):
+        if not row["devices"]:
+            continue
+        dummies = [unit_centre(reference) for reference in references
+                   if reference.cell.name == f"{built['cell']}_{row['name']}_dummy"]
+        axis = sum(x for x, _ in dummies) / len(dummies)
+        middle = sum(y for _, y in dummies) / len(dummies)
+        centroids = {}
+        for letter, device in row["devices"].items():
+            centres = [unit_centre(reference) for reference in references
+                       if reference.cell.name == f"{built['cell']}_{device['instance'][1:]}"]
+            centroids[letter] = (sum(x for x, _ in centres) / len(centres), sum(y for _, y in centres) / len(centres))
+        letters = [letter for letter, _ in dict(core.ROWS)[row["name"]]]
+        for letter, partner in zip(letters, reversed(letters)):
+            assert centroids[letter][0] + centroids[partner][0] == pytest.approx(2 * axis, abs=0.01), row["name"]
+            assert centroids[letter][1] == pytest.approx(middle, abs=0.01), (row["name"], letter)
+
+
+def test_fold_count_is_odd_and_keeps_rows_short():
+    print("sub-rows for rows at and just past one, two and three fold lengths")
+    length = core.FOLD_LENGTH
+    assert core.fold_count(length) == 1
+    assert core.fold_count(length + 0.01) == 3
+    assert core.fold_count(2 * length) == 3
+    assert core.fold_count(3 * length) == 3
+    assert core.fold_count(3 * length + 0.01) == 5
+
+
+def test_fold_mirrors_its_pieces():
+    print("pieces of folded mirrored orders")
+    order = core.unit_order(["P", "T", "N"], {"P": 5, "T": 10, "N": 5})
+    for count in (1, 3, 5, 7):
+        pieces = core.fold(order, count)
+        assert sum(pieces, []) == order
+        sizes = [len(piece) for piece in pieces]
+        assert len(sizes) == count
+        assert sizes == sizes[::-1]
+        assert max(sizes) - min(sizes) <= 1
+
+
+def test_fold_of_an_even_count_fails():
+    print("fold into 2 and into more sub-rows than units")
+    order = core.unit_order(["P", "N"], {"P": 4, "N": 4})
+    with pytest.raises(core.LayoutError, match="can't fold"):
+        core.fold(order, 2)
+    with pytest.raises(core.LayoutError, match="can't fold"):
+        core.fold(order, 9)
 
 
 def test_core_places_the_drawn_pair(built):

@@ -66,6 +66,9 @@ ROWS = (
 # The kit's MOS PCells take at most 100 gates
 MAX_UNIT_FINGERS = 100
 
+# Fold a row longer than this into an odd number of stacked sub-rows
+FOLD_LENGTH = 200.0
+
 UNIT_GAP = 0.44
 BUS_WIDTH = 0.70
 BUS_GAP = 0.30
@@ -142,6 +145,32 @@ def unit_order(letters, units):
     left = [letter for _, _, letter in sorted(left)]
     odd = [letter for letter in letters if units[letter] % 2]
     return left + odd + left[::-1]
+
+
+def fold_count(length):
+    # Take the least odd number of sub-rows that keeps each within the fold length
+    count = max(1, math.ceil(length / FOLD_LENGTH))
+    return count if count % 2 else count + 1
+
+
+def fold(order, count):
+    # Cut a mirrored order into count pieces of mirrored sizes, so that piece i is piece count-1-i
+    # read backwards and every matched pair keeps its common centroid over the stacked sub-rows
+    if count < 1 or count % 2 == 0 or count > len(order):
+        raise LayoutError(f"can't fold {len(order)} units into {count} sub-rows")
+    base, extra = divmod(len(order), count)
+    sizes = [base] * count
+    if extra % 2:
+        sizes[count // 2] += 1
+    for index in range(extra // 2):
+        sizes[index] += 1
+        sizes[count - 1 - index] += 1
+    pieces = []
+    start = 0
+    for size in sizes:
+        pieces.append(order[start:start + size])
+        start += size
+    return pieces
 
 
 def plan(sizing):
@@ -221,12 +250,23 @@ class Tracks:
         self.joints.append((net, low, high))
 
 
-def draw_row(draw, top, row, cells, geometry, origin_y, tracks):
+def slot_cells(row):
+    # Cell of each place of a row, a dummy at both ends
+    return [row["dummy_cell"]] + [row["devices"][letter]["cell"] for letter in row["order"]] + [row["dummy_cell"]]
+
+
+def row_length(row, geometry):
+    # Length of a row's units and dummies with the gaps between them
+    widths = [geometry[cell]["activ"][2] - geometry[cell]["activ"][0] for cell in slot_cells(row)]
+    return sum(widths) + UNIT_GAP * (len(widths) - 1)
+
+
+def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
     # Place a row of units between two dummies, bottom diffusion edge at origin_y, gates at the top
     width = row["finger_width_um"]
     slots = [None] + row["order"] + [None]
     placements = []
-    x = 0.0
+    x = x_start
     for letter in slots:
         cell_name = row["dummy_cell"] if letter is None else row["devices"][letter]["cell"]
         shape = geometry[cell_name]
@@ -278,7 +318,7 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks):
 
         if place["letter"] is None:
             # Tie the dummy's gate and strips to the ring beside it, which is on the rail
-            outer_x = -SIDE_CLEAR if place is placements[0] else array_x1 + SIDE_CLEAR
+            outer_x = x_start - SIDE_CLEAR if place is placements[0] else array_x1 + SIDE_CLEAR
             draw.rect(layers.METAL1, min(place["strips"][0][0], outer_x), metal_low,
                       max(place["strips"][-1][1], outer_x), metal_high)
             for strip in place["strips"]:
@@ -298,14 +338,14 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks):
 
     # Tap ring, and the n-well of a PMOS row
     top_line = max(high for _, high in gate_line.values())
-    inner = (-SIDE_CLEAR, origin_y - DEVICE_TO_RING, array_x1 + SIDE_CLEAR, top_line + LINE_TO_RING)
+    inner = (x_start - SIDE_CLEAR, origin_y - DEVICE_TO_RING, array_x1 + SIDE_CLEAR, top_line + LINE_TO_RING)
     ring = grow(inner, RING_WIDTH)
     tap_ring(draw, ring, p_type=row["kind"] == "nmos")
     outer = ring
     if row["kind"] == "pmos":
         outer = grow(ring, WELL_OVER_RING)
         draw.rect(layers.NWELL, *outer)
-        draw.rect(layers.PSD, -pair.PSD_OVER_DEVICE_SIDE, origin_y - pair.PSD_OVER_DEVICE_END,
+        draw.rect(layers.PSD, x_start - pair.PSD_OVER_DEVICE_SIDE, origin_y - pair.PSD_OVER_DEVICE_END,
                   array_x1 + pair.PSD_OVER_DEVICE_SIDE, origin_y + width + pair.PSD_OVER_DEVICE_END)
 
     # Buses and gate lines out to the routing region, the rail onto the ring at both ends
@@ -323,13 +363,13 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks):
     if rail in bus:
         low, high = bus[rail]
         track_x0, track_x1 = tracks.x(rail)
-        draw.rect(layers.METAL3, 0.0, low, array_x1, high)
+        draw.rect(layers.METAL3, x_start, low, array_x1, high)
         draw.rect(layers.METAL4, track_x0, origin_y, array_x1, origin_y + width)
         draw.rect(layers.METAL5, track_x0, origin_y, array_x1, origin_y + width)
         margin = layers.VIA_METAL_END
         for cut in (layers.VIA2, layers.VIA3, layers.VIA4):
-            draw.cut_array(cut, layers.VIA_SIZE, layers.VIA_SPACE, margin, low + margin, array_x1 - margin,
-                           high - margin)
+            draw.cut_array(cut, layers.VIA_SIZE, layers.VIA_SPACE, x_start + margin, low + margin,
+                           array_x1 - margin, high - margin)
         draw.via(layers.METAL3, layers.VIA3, layers.METAL4, track_x0, low, track_x1, high)
         draw.via(layers.METAL4, layers.VIA4, layers.METAL5, track_x0, low, track_x1, high)
 
@@ -339,10 +379,20 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks):
     return outer
 
 
+def fold_row(row, geometry):
+    # Sub-rows of a row, each centred on the row's axis
+    pieces = fold(row["order"], fold_count(row_length(row, geometry)))
+    sub_rows = [dict(row, order=piece, name=f"{row['name']}_{index + 1}") for index, piece in enumerate(pieces)]
+    longest = max(row_length(sub_row, geometry) for sub_row in sub_rows)
+    for sub_row in sub_rows:
+        sub_row["x_start"] = snap((longest - row_length(sub_row, geometry)) / 2)
+    return sub_rows
+
+
 def row_height(row):
     # Height of a row's outer edge above its diffusion's lower edge, before it is drawn
     width = row["finger_width_um"]
-    gate_nets = {device["gate"] for device in row["devices"].values()}
+    gate_nets = {row["devices"][letter]["gate"] for letter in row["order"]}
     top_line = width + GATE_LINE_START + (len(gate_nets) - 1) * GATE_LINE_PITCH + GATE_LINE_WIDTH / 2
     margin = RING_WIDTH + (WELL_OVER_RING if row["kind"] == "pmos" else 0)
     return snap(top_line + LINE_TO_RING + margin)
@@ -461,12 +511,13 @@ def build(sizing, work_folder, pair_cell=None):
     bands = []
     for row in rows:
         if not row["devices"]:
-            band = draw_pair(draw, top, pair_cell, left_edge, band_top, tracks)
-        else:
-            origin_y = snap(band_top - row_height(row))
-            band = draw_row(draw, top, row, cells, geometry, origin_y, tracks)
-        bands.append(band)
-        band_top = snap(band[1] - ROW_GAP)
+            bands.append(draw_pair(draw, top, pair_cell, left_edge, band_top, tracks))
+            band_top = snap(bands[-1][1] - ROW_GAP)
+            continue
+        for sub_row in fold_row(row, geometry):
+            origin_y = snap(band_top - row_height(sub_row))
+            bands.append(draw_row(draw, top, sub_row, cells, geometry, origin_y, tracks, sub_row["x_start"]))
+            band_top = snap(bands[-1][1] - ROW_GAP)
     hold_cell = cells[f"{name}_hold"]
     draw_capacitor(draw, top, hold_cell, left_edge, band_top - CAPACITOR_GAP + ROW_GAP, tracks)
 

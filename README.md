@@ -56,7 +56,9 @@ The figures in this table come from `make pair-sweep` on 2026-12-25, at tt and 2
 
 ### Floor plan
 
-The core is one column of device rows with a routing region on its left. The rows sit in this order from the top of the cell down. `docs/fc_core.png` and `docs/fc_core_lp.png` show the drawn cells, and `make plots` writes them from the GDS.
+The core is one column of device rows with a routing region on its left. The rows sit in this order from the top of the cell down. A row longer than 200 um is folded into a stack of sub-rows, as the section Unit order below describes, so that the core of `fc_ota` is less than twice as tall as it is wide. The section Sign-off of the core gives the extraction time before and after the fold. `docs/fc_core.png` and `docs/fc_core_lp.png` show the drawn cells, and `make plots` writes them from the GDS.
+
+![fc_core as drawn](docs/fc_core.png)
 
 ![fc_core_lp as drawn](docs/fc_core_lp.png)
 
@@ -77,14 +79,14 @@ The core is one column of device rows with a routing region on its left. The row
 
 Each row carries its gates at the top. A poly bar joins the fingers of each unit, and a Metal1 stub takes it up to the row's Metal2 line of that gate net. Every drain and source net of a row has a Metal2 bus across the fingers, and each diffusion strip lands on its own net's bus through via1. The buses and gate lines run left into the routing region, where each net has one vertical Metal3 track and a via2 sits only where a line meets its own net's track. The pair's gates join the inp and inn tracks on Metal2, and its Metal3 pins for dp, dn and tail rise to Metal2 junctions above the pair that run to their tracks.
 
-A row whose rail is a source net has the rail strapped, since the longest rows carry more than 1 mA on it. Metal3 runs over the rail's bus, Metal4 and Metal5 cover the whole diffusion, and the Metal4 and Metal5 straps run on to the rail's 3 um track. At the kit's 0.103 ohm per square for Metal2 to Metal5, the 1.1 mA of the 1.6 mm source row in `fc_ota` would drop an estimated 130 mV to the row's far end on a 0.7 um Metal2 bus alone, and drops about 8 mV with the straps.
+A row whose rail is a source net has the rail strapped. Metal3 runs over the rail's bus, Metal4 and Metal5 cover the whole diffusion, and the Metal4 and Metal5 straps run on to the rail's 3 um track. The source row of `fc_ota` carries 1.1 mA in all, about 0.12 mA in each of its nine 184 um sub-rows. At the kit's 0.103 ohm per square for Metal2 to Metal5, a 0.7 um Metal2 bus alone would drop an estimated 2 mV to a sub-row's far end, and the straps take most of that away. The estimate is a hand calculation from the sheet resistance, not a simulation.
 
 The hold capacitor sits below the rows. Its bottom plate reaches the vss track through a Metal5 tab and a via stack down to Metal2, and its top plate reaches the vrep track through a TopMetal1 tab, a TopVia1 onto a Metal5 island and a via stack.
 
 | Design | Cell | Size (um) |
 |---|---|---|
-| fc_ota | `fc_core` | 1645.36 by 186.89 |
-| fc_ota_lp | `fc_core_lp` | 539.44 by 186.33 |
+| fc_ota | `fc_core` | 223.32 by 388.49 |
+| fc_ota_lp | `fc_core_lp` | 230.54 by 236.93 |
 
 Every port is a Metal3 pin at the foot of its track on the cell's bottom edge, so `cmc` and `vrep` are labelled on metal by their pins. The vdd and vss tracks are 3 um wide and the others 0.6 um. The cell's lower-left corner is at (0, 0), and a boundary rectangle on layer 189/0 covers it.
 
@@ -101,50 +103,52 @@ Every port is a Metal3 pin at the foot of its track on the cell's bottom edge, s
 
 Each matched group and each bias mirror is one row. The generator splits every device of a row into equal units, with one finger count for all units of the row. It takes the largest common divisor of the row's finger counts, at most the PCell's 100 gates, that leaves every device an even number of units. If no such divisor exists, it takes the largest one that leaves every device two units or more, and otherwise the largest one, as in the rows of a single one-finger diode. Half of each device's units are spread evenly over the left half of the row and mirrored into the right half, and a device with an odd number of units puts its odd unit at the centre. Letters at mirrored places in a row's letter list below are the row's matched pairs, such as P and N in P, T, N or F and R and V and C in F, V, C, R. Each pair is symmetric about the row's centre, and a letter alone in the middle of the list, such as T, is symmetric by itself. A one-finger dummy of the row's finger width and length closes each row end, with its gate and both strips tied to the row's tap ring, which is on vdd in a PMOS row and on vss in an NMOS row.
 
-In the order column, (P N)×37 means P N repeated 37 times.
+A row whose units and dummies would be longer than 200 um is folded. The generator cuts its order into the least odd number of pieces that keeps each piece within 200 um, with piece sizes that mirror about the middle piece and differ by one unit at most. Since the order is mirrored, the first piece is the last one read backwards, the second is the second last read backwards, and the middle piece holds the row's centre. The pieces are stacked from the top down as sub-rows, each with its own dummies, tap ring, buses and gate lines, and each centred on the row's vertical axis. Every matched pair therefore keeps one centroid both across and along the stack, which `tests/test_core.py::test_matched_pairs_share_a_centroid` checks on the drawn cells of both designs.
 
-| Design | Row | Letters | Unit fingers | Order |
-|---|---|---|---|---|
-| fc_ota | `pmos_sources` | P source_p, T tail, N source_n | 1 | (T P N T)×34 (T T P N)×34 T P N (T N P T)×34 (T T N P)×34 T |
-| fc_ota | `pmos_cascodes` | P pcascode_p, N pcascode_n | 55 | P N N P |
-| fc_ota | `pmos_bias_sources` | V bias_vbp, C bias_vbnc_source, R replica_source | 5 | V C R R C V |
-| fc_ota | `pmos_bias_cascodes` | V bias_vbp_cascode, C bias_vbnc_cascode, R replica_source_cascode | 4 | V C R R C V |
-| fc_ota | `pmos_diode` | D bias_vbpc_diode | 1 | D |
-| fc_ota | `nmos_cascodes` | P ncascode_p, N ncascode_n | 1 | (P N)×37 (N P)×36 |
-| fc_ota | `nmos_sinks` | P sink_p, C sink_cmc_p, D sink_cmc_n, N sink_n | 1 | P N P N C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×5 C D (P N)×4 C D (P N)×4 C D (P N)×4 C D P N P N N P N P D C (N P)×4 D C (N P)×4 D C (N P)×4 D C (N P)×5 D C (N P)×4 D C (N P)×4 D C (N P)×4 D C N P N P |
-| fc_ota | `nmos_bias_cascodes` | F reference_cascode, V bias_vbp_sink_cascode, C bias_vbpc_sink_cascode, R replica_cascode | 1 | (F V C R)×3 R C V F R C V F |
-| fc_ota | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | F V C R F V C R R C V F |
-| fc_ota | `nmos_diode` | D bias_vbnc_diode | 1 | D |
-| fc_ota_lp | `pmos_sources` | P source_p, T tail, N source_n | 28 | T P N T T N P T |
-| fc_ota_lp | `pmos_cascodes` | P pcascode_p, N pcascode_n | 15 | P N P N N P |
-| fc_ota_lp | `pmos_bias_sources` | V bias_vbp, C bias_vbnc_source, R replica_source | 1 | (V C R)×3 R C V R C V |
-| fc_ota_lp | `pmos_bias_cascodes` | V bias_vbp_cascode, C bias_vbnc_cascode, R replica_source_cascode | 2 | V C R R C V |
-| fc_ota_lp | `pmos_diode` | D bias_vbpc_diode | 1 | D |
-| fc_ota_lp | `nmos_cascodes` | P ncascode_p, N ncascode_n | 15 | P N N P |
-| fc_ota_lp | `nmos_sinks` | P sink_p, C sink_cmc_p, D sink_cmc_n, N sink_n | 3 | (P N)×3 C D (P N)×3 C D (N P)×3 D C (N P)×3 |
-| fc_ota_lp | `nmos_bias_cascodes` | F reference_cascode, V bias_vbp_sink_cascode, C bias_vbpc_sink_cascode, R replica_cascode | 1 | F V C R F V C R R C V F |
-| fc_ota_lp | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | F V C R R C V F |
-| fc_ota_lp | `nmos_diode` | D bias_vbnc_diode | 1 | D |
+In the order column, (P N)×37 means P N repeated 37 times. The order is the whole row's, before it is folded.
 
-In `fc_ota` the sources have 137 fingers, a prime above the PCell's 100 gates, and the NMOS cascodes have 73, so both rows use one-finger units. The sinks' row uses them too, since its 66 and 16 fingers give every device an even number of units only as single fingers.
+| Design | Row | Letters | Unit fingers | Sub-rows | Order |
+|---|---|---|---|---|---|
+| fc_ota | `pmos_sources` | P source_p, T tail, N source_n | 1 | 9 | (T P N T)×34 (T T P N)×34 T P N (T N P T)×34 (T T N P)×34 T |
+| fc_ota | `pmos_cascodes` | P pcascode_p, N pcascode_n | 55 | 3 | P N N P |
+| fc_ota | `pmos_bias_sources` | V bias_vbp, C bias_vbnc_source, R replica_source | 5 | 1 | V C R R C V |
+| fc_ota | `pmos_bias_cascodes` | V bias_vbp_cascode, C bias_vbnc_cascode, R replica_source_cascode | 4 | 1 | V C R R C V |
+| fc_ota | `pmos_diode` | D bias_vbpc_diode | 1 | 1 | D |
+| fc_ota | `nmos_cascodes` | P ncascode_p, N ncascode_n | 1 | 3 | (P N)×37 (N P)×36 |
+| fc_ota | `nmos_sinks` | P sink_p, C sink_cmc_p, D sink_cmc_n, N sink_n | 1 | 5 | P N P N C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×5 C D (P N)×4 C D (P N)×4 C D (P N)×4 C D P N P N N P N P D C (N P)×4 D C (N P)×4 D C (N P)×4 D C (N P)×5 D C (N P)×4 D C (N P)×4 D C (N P)×4 D C N P N P |
+| fc_ota | `nmos_bias_cascodes` | F reference_cascode, V bias_vbp_sink_cascode, C bias_vbpc_sink_cascode, R replica_cascode | 1 | 1 | (F V C R)×3 R C V F R C V F |
+| fc_ota | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | 1 | F V C R F V C R R C V F |
+| fc_ota | `nmos_diode` | D bias_vbnc_diode | 1 | 1 | D |
+| fc_ota_lp | `pmos_sources` | P source_p, T tail, N source_n | 28 | 3 | T P N T T N P T |
+| fc_ota_lp | `pmos_cascodes` | P pcascode_p, N pcascode_n | 15 | 1 | P N P N N P |
+| fc_ota_lp | `pmos_bias_sources` | V bias_vbp, C bias_vbnc_source, R replica_source | 1 | 1 | (V C R)×3 R C V R C V |
+| fc_ota_lp | `pmos_bias_cascodes` | V bias_vbp_cascode, C bias_vbnc_cascode, R replica_source_cascode | 2 | 1 | V C R R C V |
+| fc_ota_lp | `pmos_diode` | D bias_vbpc_diode | 1 | 1 | D |
+| fc_ota_lp | `nmos_cascodes` | P ncascode_p, N ncascode_n | 15 | 1 | P N N P |
+| fc_ota_lp | `nmos_sinks` | P sink_p, C sink_cmc_p, D sink_cmc_n, N sink_n | 3 | 3 | (P N)×3 C D (P N)×3 C D (N P)×3 D C (N P)×3 |
+| fc_ota_lp | `nmos_bias_cascodes` | F reference_cascode, V bias_vbp_sink_cascode, C bias_vbpc_sink_cascode, R replica_cascode | 1 | 1 | F V C R F V C R R C V F |
+| fc_ota_lp | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | 1 | F V C R R C V F |
+| fc_ota_lp | `nmos_diode` | D bias_vbnc_diode | 1 | 1 | D |
+
+In `fc_ota` the sources have 137 fingers, a prime above the PCell's 100 gates, and the NMOS cascodes have 73, so both rows use one-finger units. The sinks' row uses them too, since its 66 and 16 fingers give every device an even number of units only as single fingers. The 548 units of the source row, 1.6 mm long in one row, are folded into nine sub-rows of 60 or 61 units and 184 um.
 
 ### Taps and latch-up
 
-Every PMOS row sits in its own n-well inside a closed n-tap ring on vdd, and every NMOS row inside a closed p-tap ring on vss. Each ring reaches its rail's track through via1 along its lower side. The kit's latch-up rules LU.a and LU.b (`libs.tech/klayout/tech/drc/docs/extra_rules.md` and `main_rules.md`) allow at most 20 um from any P+ diffusion in an n-well to an n-well tie, and from any N+ diffusion in the p-well to a substrate tie. A ring lies 1 um below its row's diffusion and 2 to 2.9 um above it, so no device diffusion of the core is farther than 4.5 um from a tie. One thick-oxide rectangle on layer 44 covers all rows and the pair.
+Every PMOS row, and every sub-row of a folded one, sits in its own n-well inside a closed n-tap ring on vdd, and every NMOS row or sub-row inside a closed p-tap ring on vss. Each ring reaches its rail's track through via1 along its lower side. The kit's latch-up rules LU.a and LU.b (`libs.tech/klayout/tech/drc/docs/extra_rules.md` and `main_rules.md`) allow at most 20 um from any P+ diffusion in an n-well to an n-well tie, and from any N+ diffusion in the p-well to a substrate tie. A ring lies 1 um below its row's diffusion and 2 to 2.9 um above it, so no device diffusion of the core is farther than 4.5 um from a tie. One thick-oxide rectangle on layer 44 covers all rows and the pair.
 
 ### Sign-off of the core
 
-The last runs were full runs of `signoff run signoff/DESIGN.toml` on 2026-12-25, with their reports in `build/signoff/core_work/main_full` for `fc_ota` and `build/signoff/core_work/lp_full` for `fc_ota_lp`. Both ended SIGNOFF OPEN, with only specification rows open that `signoff/pending` lists, and both cores passed every check below. The core's configuration entry sets `parasitics = "rc"`, so the extraction takes wire resistance too, and it took 1156 s on `fc_core` and 67 s on `fc_core_lp`.
+The last runs were `make signoff` on 2026-12-25 with the folded core, which runs `signoff run signoff/DESIGN.toml` on both designs side by side and leaves the reports in `build/signoff/fc_ota/` and `build/signoff/fc_ota_lp/`. Both ended SIGNOFF OPEN, with only specification rows open that `signoff/pending` lists, and both cores passed every check below. The core's configuration entry sets `parasitics = "rc"`, so the extraction takes wire resistance too. The pex check, which extracts the pair and the core, took 62 s in `fc_ota` and 21 s in `fc_ota_lp`. Before the rows were folded, the extraction of the core alone had taken 1156 s on `fc_core` and 67 s on `fc_core_lp`.
 
 | Check | `fc_core` | `fc_core_lp` |
 |---|---|---|
 | drc | no violation | no violation |
 | lvs | 36 devices and 9 ports match, ports in the configuration's order | the same |
-| pex | 4821 fF and 10590 resistors of wiring | 2232 fF and 3670 resistors of wiring |
-| lef | 9 pins, no metal outside a PIN or OBS, 1645.36 by 186.89 um | 9 pins, no metal outside a PIN or OBS, 539.44 by 186.33 um |
+| pex | 4969 fF and 12923 resistors of wiring | 2266 fF and 4240 resistors of wiring |
+| lef | 9 pins, no metal outside a PIN or OBS, 223.32 by 388.49 um | 9 pins, no metal outside a PIN or OBS, 230.54 by 236.93 um |
 | rebuilt | `lef/fc_core.lef` equals the built LEF | `lef/fc_core_lp.lef` equals the built LEF |
 
-Most of the wiring capacitance sits on the nets that cross the long rows. In `fc_core` vdd has about 2 pF, vbp 1.4 pF, tail 0.78 pF, sp and sn about 0.57 pF each, dp and dn about 0.38 pF each and outp and outn about 0.25 pF each, summed from the extracted netlist.
+Most of the wiring capacitance sits on the nets of the long rows. In `fc_core` vdd has about 1.9 pF, vbp 1.4 pF, vss 1.1 pF, tail 0.81 pF, sp and sn 0.6 pF each, dp and dn 0.43 pF each and outp and outn 0.24 pF each. Each figure sums every capacitor of the extracted netlist from that run that touches the net. Much of the fold nodes' share comes from Metal2 buses side by side in the sink and cascode rows, 78 fF between dp and dn and about 49 fF from each of them to each output. The prediction assumes 20 fF of wiring at each fold node and 30 fF at each output, so the drawn core's wiring is not yet in any figure, and `signoff/pending` holds that as an open row.
 
 ## Setting up
 
