@@ -267,8 +267,7 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
     slots = [None] + row["order"] + [None]
     placements = []
     x = x_start
-    for letter in slots:
-        cell_name = row["dummy_cell"] if letter is None else row["devices"][letter]["cell"]
+    for letter, cell_name in zip(slots, slot_cells(row)):
         shape = geometry[cell_name]
         offset_x = snap(x - shape["activ"][0])
         top.add(gdstk.Reference(cells[cell_name], (offset_x, snap(origin_y - shape["activ"][1]))))
