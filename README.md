@@ -528,18 +528,18 @@ The other planted faults of the block are rows of `signoff/pending` until their 
 
 The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of both drawn cells. The ring check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own.
 
-The all-core column is of the commit that drew the core, except for the tables, the build and its checks. Those were timed again in a fresh clone with an empty HOME after the layout, the kit's LVS step and the prediction had been made to run side by side, and that later time is the one given. The total of that all-core run was not measured, since the run was stopped after its sign-off stage. The two-core column is of the commit that added the clocked gain check, before the core was drawn, so it holds no kit LVS step and no extraction of the core. During that run, KLayout and sign-off jobs of the layout work ran on the same machine.
+Both columns are of the commit that folded the core's long rows into sub-rows. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
 
-| Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1`, before the core | Budget on 2 cores |
+| Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 1.5 s | 3 min | 1.7 s | 3 min |
-| device tables | 66.1 s | 1.5 min | 230.9 s | 5 min |
-| build of both designs | 80.6 s | 2 min | 95.6 s | 3 min |
-| kit LVS of both designs | 10.5 s | within the build's | not run | within the build's |
-| operating check of both designs | 5.7 s | within the build's | 5.5 s | within the build's |
-| bench check of both designs | 10.2 s | within the build's | 22.3 s | within the build's |
-| pytest | 79.9 s | 3 min | 60.0 s | 5 min |
-| sign-off of both designs, with faults | 1408.4 s | 15 min | 526.2 s | 40 min |
-| total `.ci/run` | not measured | 25 min | 972.5 s | 56 min |
+| package install | 1.5 s | 3 min | 1.6 s | 3 min |
+| device tables | 58.8 s | 1.5 min | 234.1 s | 5 min |
+| build of both designs | 77.2 s | 2 min | 101.9 s | 3 min |
+| kit LVS of both designs | 10.6 s | within the build's | 10.7 s | within the build's |
+| operating check of both designs | 6.0 s | within the build's | 5.6 s | within the build's |
+| bench check of both designs | 10.6 s | within the build's | 14.7 s | within the build's |
+| pytest | 77.8 s | 3 min | 83.7 s | 5 min |
+| sign-off of both designs, with faults | 363.9 s | 15 min | 1168.5 s | 40 min |
+| total `.ci/run` | 617.5 s | 25 min | 1759.2 s | 56 min |
 
-On all cores the build and its checks now take 107 s together, within the build's 2 min. Sign-off takes 23.5 min against its 15 min, because sign-off's extraction of `fc_core` with wire resistance took 1147 s of it. `signoff/pending` keeps the sign-off overrun and the missing two-core times of the drawn core as rows.
+On all cores the build and its checks take 104 s together, within the build's 2 min, and sign-off takes 6.1 min of its 15 min. On two cores the build and its checks take 133 s of the build's 3 min, sign-off takes 19.5 min of its 40 min, and the whole run takes 29.3 min of its 56 min. During the two-core run, a few short Python jobs of this work ran on other cores of the same machine.
