@@ -184,8 +184,10 @@ def test_interrupted_build_leaves_no_table(tmp_path, kit_available):
     print("two-table build stopped after half its sweeps")
     command = [sys.executable, "-m", "lerk_sizer", "tables", "--folder", str(tmp_path),
                "--device", "sg13_hv_nmos", "--corner", "tt", "--temperature", "27", "-40", "--workers", "2"]
+    # Leave out PYTHONUNBUFFERED, so that the progress lines arrive only as the command flushes them
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                               start_new_session=True)
+                               start_new_session=True, env=environment)
     finished = 0
     for line in process.stdout:
         print(line.rstrip())
