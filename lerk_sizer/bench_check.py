@@ -3,7 +3,6 @@
 import concurrent.futures
 import json
 import math
-import os
 import pathlib
 import sys
 import tempfile
@@ -104,7 +103,7 @@ def check_gain(name, typical, netlists, benches, work):
 
 def check_offset(name, typical, netlists, benches, work, prediction_path):
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
-    workers = max(1, min(len(seeds), os.cpu_count() or 1))
+    workers = max(1, min(len(seeds), spice.workers_available()))
 
     def sample(seed):
         output = run_bench(benches / "offset.sp", typical, netlists, work / f"offset_{seed}", mismatch_seed=seed)

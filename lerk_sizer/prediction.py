@@ -4,13 +4,12 @@ import concurrent.futures
 import functools
 import json
 import math
-import os
 import pathlib
 import re
 
 import numpy as np
 
-from . import kit, lookup, tables
+from . import kit, lookup, spice, tables
 from .tables import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -319,7 +318,7 @@ def predict_limits_corner(sizing, corner, folder):
 
 def predict(sizing, corners, folder=tables.FOLDER, report=None):
     # Predict the corners of the limits side by side, one process each, and report them in their order
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), spice.workers_available()))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(predict_limits_corner, sizing, corner, folder) for corner in corners]
         results = {}

@@ -1,7 +1,6 @@
 # Switched load of the refresh capacitors
 
 import concurrent.futures
-import os
 import pathlib
 import re
 
@@ -89,7 +88,7 @@ def switch_share(conditions, corners, sizes, refresh_f, folder, measure=measure)
     def share(corner):
         return measure(conditions, corner, cell_path, "sc_cmfb_refresh", folder / corner["name"]) - refresh_f
 
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), spice.workers_available()))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         shares = dict(zip((corner["name"] for corner in corners), pool.map(share, corners)))
     worst = max(shares, key=shares.get)

@@ -22,6 +22,11 @@ class SpiceError(RuntimeError):
     pass
 
 
+def workers_available():
+    # Cores this process may run on, which taskset can narrow below the machine's count
+    return len(os.sched_getaffinity(0))
+
+
 def corner_header(corner, includes, mismatch_seed=None):
     # Kit libraries of one corner, the design's netlists and, for a mismatch sample, its seed
     suffix = "_mismatch" if mismatch_seed is not None else ""

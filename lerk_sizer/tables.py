@@ -310,10 +310,6 @@ def is_fresh(path, key):
 
 # Build
 
-def workers_available():
-    return len(os.sched_getaffinity(0))
-
-
 def build(folder=FOLDER, devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES_C, grid=GRID,
           workers=None, kit_name=kit.KIT, quantities=QUANTITIES, report=print):
     folder = pathlib.Path(folder)
@@ -343,7 +339,7 @@ def build(folder=FOLDER, devices=DEVICES, corners=CORNERS, temperatures=TEMPERAT
 
     jobs = [(device, corner, temperature, length, runs / f"{table_name(device, corner, temperature)}_L{length:g}")
             for device, corner, temperature in stale for length in grid["lengths_um"]]
-    workers = min(workers or workers_available(), workers_available(), len(jobs))
+    workers = min(workers or spice.workers_available(), spice.workers_available(), len(jobs))
     report(f"tables: {len(stale)} to build, {len(jobs)} sweeps on {workers} workers")
 
     grid_axes = axes(grid)

@@ -1,8 +1,15 @@
 # ngspice runner and the pair sweep
 
+import os
+import pathlib
+import subprocess
+import sys
+
 import pytest
 
 from lerk_sizer import pair_sweep, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 MISSING_VECTOR = """\
 * asks for a quantity that the model lacks
@@ -68,3 +75,12 @@ def test_kit_mismatch_coefficients_are_read(kit_available):
     threshold, factor = pair_sweep.mismatch_coefficients()
     assert 1e-3 < threshold < 1e-2
     assert 1e-3 < factor < 1e-2
+
+
+def test_workers_follow_the_affinity():
+    print("workers of a process that taskset holds to one core")
+    command = ["taskset", "-c", str(min(os.sched_getaffinity(0))), sys.executable, "-c",
+               "from lerk_sizer import spice; print(spice.workers_available())"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "1"
+    assert spice.workers_available() == len(os.sched_getaffinity(0))
