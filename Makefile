@@ -10,7 +10,7 @@ LERK := $(PYTHON) -m lerk_sizer
 PACKAGES := build/.packages
 
 .PHONY: all build limits sizing prediction netlists layout lef ring-check kit-lvs operating-check bench-check test signoff check \
-	pair-sweep tables plots squarelaw-report clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
+	pair-sweep tables plots squarelaw-report table-accuracy benchmark-tables clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
 	$(DESIGNS:%=predict-%) $(DESIGNS:%=bench-check-%) $(DESIGNS:%=layout-%) $(DESIGNS:%=kit-lvs-%)
 
 all:
@@ -106,6 +106,12 @@ plots: tables layout
 
 squarelaw-report: sizing
 	$(PYTHON) -m lerk_sizer.squarelaw_report
+
+table-accuracy: $(PACKAGES)
+	$(PYTHON) -m scripts.table_accuracy
+
+benchmark-tables: $(PACKAGES)
+	$(PYTHON) -m scripts.benchmark_tables
 
 clean:
 	rm -rf build

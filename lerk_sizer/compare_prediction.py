@@ -1,5 +1,6 @@
 # Loop bench against the prediction
 
+import argparse
 import json
 import os
 import pathlib
@@ -54,9 +55,15 @@ def errors(simulated_gain, simulated_bandwidth, prediction):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m lerk_sizer.compare_prediction",
+                                     description="Print the loop bench's gain and bandwidth errors against the "
+                                                 "prediction, as a sign-off post script")
+    # Take any count of paths, so that a wrong count gets this module's own message and status
+    parser.add_argument("paths", nargs="*", metavar="PREDICTION_JSON", help="build/DESIGN/prediction.json")
+    paths = parser.parse_args(argv).paths
+
     try:
-        if len(argv) != 1:
+        if len(paths) != 1:
             raise CompareError("give the path of prediction.json")
         folder, corner = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
         if not folder or not corner:
@@ -66,7 +73,7 @@ def main(argv=None):
             text = log.read_text()
         except FileNotFoundError:
             raise CompareError(f"{log}: the loop deck left no output") from None
-        found = errors(printed(text, "dc_gain_db"), printed(text, "ugb_mhz"), predicted(argv[0], corner))
+        found = errors(printed(text, "dc_gain_db"), printed(text, "ugb_mhz"), predicted(paths[0], corner))
     except CompareError as error:
         print(f"compare-prediction: error: {error}", file=sys.stderr)
         return 1

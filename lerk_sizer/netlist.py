@@ -137,6 +137,7 @@ def write_benches(sizing, folder):
         "refresh_ohm": f"{prediction.refresh_resistance(sizing):.6g}",
         "levels": " ".join(f"{level:g}" for level in SWING_LEVELS_V),
         "vrep_estimate": f"{sizing['nodes_v']['replica']:.4g}",
+        "supply_ma": f"{prediction.supply_current(sizing) * 1e3:.6g}",
     }
 
     period = 1 / conditions["clock_hz"]

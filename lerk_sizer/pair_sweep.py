@@ -1,5 +1,6 @@
 # First-cut sweep of the input pair
 
+import argparse
 import math
 import pathlib
 import re
@@ -100,7 +101,12 @@ def explore(folder, current_ua=100, finger_width=5.0):
             print(f"| {length:g} | {width:g} | {found['sweep_gm'] * 1e3:.3f} | {gm_over_id:.2f} | {sigma:.2f} |")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lerk_sizer.pair_sweep",
+                                     description="Simulate one pair device of each design at its sizing, and sweep "
+                                                 "the first choice of pair size")
+    parser.parse_args(argv)
+
     print(f"pair sweep at tt, 27 C, VSD = {SOURCE_DRAIN_V} V, VSB = 0")
     print("| design | W/L (um) | ID (uA) | VSG (V) | gm (mS) | gm/ID (1/V) | offset sigma (mV) |")
     print("|---|---|---|---|---|---|---|")

@@ -1,5 +1,6 @@
 # Plots of the device tables and the drawn cells
 
+import argparse
 import pathlib
 import sys
 
@@ -158,4 +159,9 @@ def main(build_folder="build"):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog="python3 -m lerk_sizer.plots",
+                                     description="Draw the gm/ID plots of the tt, 27 C tables and every drawn cell "
+                                                 "into docs/")
+    parser.parse_args()
+
     sys.exit(main())

@@ -237,6 +237,12 @@ def refresh_resistance(sizing):
     return 1 / (sizing["conditions"]["clock_hz"] * (capacitors["refresh"] + capacitors["refresh_excess"]))
 
 
+def supply_current(sizing):
+    # Current from vdd with the reference current, which the design sets at every corner
+    currents = sizing["currents_a"]
+    return currents["tail"] + 2 * currents["output"] + currents["bias_branches"] + currents["bias"]
+
+
 def figures(points, nodes, sizing, vdd, cload, phase):
     # Figures of one corner with the CMFB held in one phase; the refresh capacitor loads the outputs in phase 2
     conditions, capacitors, currents = sizing["conditions"], sizing["capacitors_f"], sizing["currents_a"]
@@ -273,7 +279,7 @@ def figures(points, nodes, sizing, vdd, cload, phase):
     lowest = nodes["fold"] + ncascode["vdss"]
     swing = 4 * max(0.0, min(highest - vcm, vcm - lowest))
 
-    supply = currents["tail"] + 2 * currents["output"] + currents["bias_branches"] + currents["bias"]
+    supply = supply_current(sizing)
     return {
         "dc_gain_db": 20 * math.log10(gain),
         "intrinsic_gain_db": 20 * math.log10(transconductance * resistance["intrinsic"]),

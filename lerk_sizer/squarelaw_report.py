@@ -1,5 +1,6 @@
 # Square-law report
 
+import argparse
 import datetime
 import math
 import pathlib
@@ -382,4 +383,8 @@ def main(path=REPORT, table_folder=tables.FOLDER):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog="python3 -m lerk_sizer.squarelaw_report",
+                                     description=f"Fit the square law to the thesis and to ngspice, and write {REPORT}")
+    parser.parse_args()
+
     sys.exit(main())

@@ -1,5 +1,6 @@
 # Output swing from the swing bench
 
+import argparse
 import os
 import pathlib
 import re
@@ -78,4 +79,9 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog="python3 -m lerk_sizer.swing",
+                                     description="Print vpp_diff from the swing bench's run.log in SIGNOFF_DIR, "
+                                                 "as a sign-off post script")
+    parser.parse_args()
+
     sys.exit(main())

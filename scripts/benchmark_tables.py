@@ -172,7 +172,8 @@ def print_table(rows, worst):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Time the device sweeps against an operating-point loop")
+    parser = argparse.ArgumentParser(prog="python3 -m scripts.benchmark_tables",
+                                     description="Time the device sweeps against an operating-point loop")
     parser.add_argument("--skip-grid", action="store_true", help="time only the sweep against the loop")
     arguments = parser.parse_args()
 

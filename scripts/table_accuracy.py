@@ -1,5 +1,6 @@
 # Device table accuracy
 
+import argparse
 import os
 
 # Hold numpy and scipy to one thread each, since the run shares the machine and ngspice takes a core of its own
@@ -195,7 +196,12 @@ def print_results(rows, draws, version):
               f"{percent(median)} | {bias} |")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m scripts.table_accuracy",
+                                     description="Compare the tt, 27 C device tables with ngspice operating points "
+                                                 "at random off-grid points")
+    parser.parse_args(argv)
+
     scratch = pathlib.Path(tempfile.mkdtemp(prefix="lerk-table-accuracy-"))
     rows = []
     draws = {}

@@ -39,6 +39,7 @@ TRANSCONDUCTOR = transconductor(LIMIT_A)
 # Refresh load of 1/(1 MHz x 1 fF) = 1 Gohm, far above the output resistance
 SIZING = {"design": "behavioural", "suffix": "", "capacitors_f": {"refresh": 1e-15, "refresh_excess": 0.0},
           "nodes_v": {"replica": 0.86},
+          "currents_a": {"tail": 200e-6, "output": 100e-6, "bias_branches": 80e-6, "bias": 20e-6},
           "conditions": {"output_common_mode_v": 1.65, "input_common_mode_v": 1.65, "bias_current_a": 20e-6,
                          "clock_hz": 1e6, "load_f": LOAD_F}}
 

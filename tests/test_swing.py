@@ -78,11 +78,16 @@ def test_missing_log_fails(tmp_path, monkeypatch, capsys):
     assert "left no output" in capsys.readouterr().err
 
 
+# Branch currents, which give the benches their predicted supply current
+CURRENTS = {"tail": 200e-6, "output": 100e-6, "bias_branches": 80e-6, "bias": 20e-6}
+
+
 def test_bench_on_a_known_gain_curve(tmp_path, kit_available):
     print("swing bench on a tanh stage, against 2 Vs sqrt(1 - 10^(-6/20))")
     sizing = {"design": "behavioural", "suffix": "", "conditions": {"output_common_mode_v": 1.65,
               "input_common_mode_v": 1.65, "bias_current_a": 20e-6, "clock_hz": 20e6, "load_f": 1e-12},
-              "capacitors_f": {"refresh": 1e-12, "refresh_excess": 0.0}, "nodes_v": {"replica": 0.86}}
+              "capacitors_f": {"refresh": 1e-12, "refresh_excess": 0.0}, "nodes_v": {"replica": 0.86},
+              "currents_a": CURRENTS}
     deck = [path for path in netlist.write_benches(sizing, tmp_path / "benches") if path.stem == "swing"][0]
     # Put the behavioural stage in place of the OTA, with the values sign-off would supply
     lines = [line for line in deck.read_text().splitlines() if not line.startswith("xdut ")]

@@ -13,8 +13,7 @@ shold hold xdut.cmc release 0 hold_switch
 vrelease release 0 pwl(0 1 1p 0)
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
-* Start the operating point from the outputs at vcm, since from nothing it can settle with the bias off
-.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(xdut.cmc)={{ vrep_estimate }} v(xdut.vrep)={{ vrep_estimate }}
+{% include "benches/biased.sp.j2" %}
 
 * Outputs fed back to the opposite inputs through equal and opposite sources, so that the output difference
 * settles just short of their sum and the input difference is what the loop gain leaves
@@ -27,6 +26,7 @@ set numdgt=8
 * Tighten the tolerances, since the input difference is tens of microvolts
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
 tran {{ gain_step }} {{ gain_stop }}
+{% with supply_current = "i(vsupply)[0]" %}{% include "benches/supply_current.sp.j2" %}{% endwith %}
 let error = v(inp) - v(inn)
 let difference = v(outp) - v(outn)
 

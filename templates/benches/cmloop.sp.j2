@@ -31,10 +31,15 @@ vinject cmc_cmfb middle dc 0 ac 1
 vsense middle cmc_core 0
 iinject 0 middle dc 0 ac 0
 
+* Start the operating point from the outputs at vcm, since from nothing it can settle with the bias off
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(cmc_core)={{ vrep_estimate }} v(cmc_cmfb)={{ vrep_estimate }} v(vrep)={{ vrep_estimate }}
+
 .control
 set numdgt=8
 foreach phase 0 1
   alter vselect = $phase
+  op
+  {% include "benches/supply_current.sp.j2" %}
 
   * Voltage injection, then current injection at the same break
   alter vinject acmag = 1

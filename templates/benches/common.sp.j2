@@ -20,3 +20,5 @@ lhold hold xdut.cmc 1T
 * Refresh load of the CMFB, 1/(fclk Cr) from each output to the common mode
 rrefresh_p outp vcm {{ refresh_ohm }}
 rrefresh_n outn vcm {{ refresh_ohm }}
+
+{% include "benches/biased.sp.j2" %}

@@ -13,7 +13,8 @@ ehold hold 0 vol='(v(outp) + v(outn)) / 2 + v(xdut.vrep) - {{ vcm }}'
 shold hold xdut.cmc release 0 hold_switch
 vrelease release 0 pwl(0 1 1p 0)
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
-.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(xdut.cmc)={{ vrep_estimate }} v(xdut.vrep)={{ vrep_estimate }}
+
+{% include "benches/biased.sp.j2" %}
 
 * Differential input held at the full-scale level, sampled in phase 1 and transferred in phase 2
 vsignal_p signal_p vin {{ signal_half_v }}
@@ -39,6 +40,7 @@ rlevel_n inn vin 1e12
 .control
 set numdgt=8
 tran {{ settle_step }} {{ settle_stop }}
+{% with supply_current = "i(vsupply)[0]" %}{% include "benches/supply_current.sp.j2" %}{% endwith %}
 let difference = v(outp) - v(outn)
 
 * Settle within a thousandth of the step before the end of the first transfer

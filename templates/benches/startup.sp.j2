@@ -24,5 +24,9 @@ let common_mode = (v(outp) + v(outn)) / 2
 meas tran final_common_mode avg common_mode from={{ settle_from }} to={{ stop }}
 let cm_error_mv = abs(final_common_mode - {{ vcm }}) * 1000
 print cm_error_mv
+
+* Read the vdd current at the end, since the discharged cmc starves the outputs at first
+meas tran supply_end find i(vsupply) at={{ stop }}
+{% with supply_current = "supply_end" %}{% include "benches/supply_current.sp.j2" %}{% endwith %}
 .endc
 .end

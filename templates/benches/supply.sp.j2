@@ -13,7 +13,6 @@ option reltol=1e-6 vntol=1e-10 abstol=1e-15
 op
 
 * Count the reference current too, since it is drawn from the same supply node
-let idd_ma = -i(vsupply) * 1000
-print idd_ma
+{% include "benches/supply_current.sp.j2" %}
 .endc
 .end

@@ -19,6 +19,8 @@ set numdgt=8
 
 * Tighten the operating point, whose figures are small differences of node voltages near vcm
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
+op
+{% include "benches/supply_current.sp.j2" %}
 foreach level {{ levels }}
   alter vlevel = $level
   ac lin 1 10 10

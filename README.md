@@ -243,6 +243,8 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make pair-sweep` | prints the pair's table above | `python3 -m lerk_sizer.pair_sweep` |
 | `make plots` | `docs/gm_id_sg13_hv_nmos.png`, `docs/gm_id_sg13_hv_pmos.png`, and `docs/CELL.png` of every drawn cell of every design | `python3 -m lerk_sizer.plots` |
 | `make squarelaw-report` | `docs/square-law.md` | `python3 -m lerk_sizer.squarelaw_report` |
+| `make table-accuracy` | nothing; prints the lookup's errors against ngspice, as in the section Accuracy below | `python3 -m scripts.table_accuracy` |
+| `make benchmark-tables` | nothing; prints the timing table of the section Speed below | `python3 -m scripts.benchmark_tables` |
 
 The design list is every file under `specs/`. `make sizing` sizes the designs side by side, one process each, after it has built any table that is missing or stale, and `make prediction`, `make layout`, `make kit-lvs`, `make bench-check` and `make signoff` run one process a design the same way.
 
@@ -308,7 +310,7 @@ The netlist stage also renders the bench decks of each design from `templates/be
 |---|---|---|
 | loop | unity-gain differential feedback, Middlebrook's voltage and current injections in both feedback wires | dc_gain_db, ugb_mhz, pm_deg |
 | cmloop | `fc_core` and `sc_cmfb` apart, Middlebrook's injections in the `cmc` wire between them | pm_deg |
-| supply | unity-gain feedback, operating point | idd_ma, the vdd current including the reference current |
+| supply | unity-gain feedback, operating point | idd_ma, the vdd current including the reference current, and idd_pct, which every bench prints (see Biased start below) |
 | swing | open loop, the differential output level held from -4 V to 4 V by a DC feedback path through 1 TH inductors, the incremental gain at 10 Hz at each level | vpp_diff, the span within 6 dB of the peak gain, from `python3 -m lerk_sizer.swing` |
 | offset | unity-gain feedback, operating point, 30 mismatch samples at tt | abs_mv, vos_mv |
 | noise | unity-gain feedback, input-referred noise at 1 MHz | vn_1mhz_nv |
@@ -318,9 +320,9 @@ The netlist stage also renders the bench decks of each design from `templates/be
 | startup | clocks running from a discharged `cmc` for 400 periods | cm_error_mv, the output common mode against vcm over the last 20 periods |
 | predict | the loop deck, followed by `python3 -m lerk_sizer.compare_prediction` against `prediction.json` | gain_error_db, ugb_error_pct |
 
-The rows `startup` and `cmc_in_rails` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, and the second requires `cmc` to stay inside the rails in the slew bench. Both transient benches start their operating point from the outputs at vcm and `vrep` at its typical value, because without that hint ngspice found an operating point with the bias off and `cmc` near -3.4 V at ss_2v97_m40c and fs_3v63_m40c.
+The rows `startup` and `cmc_in_rails` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, and the second requires `cmc` to stay inside the rails in the slew bench.
 
-In the sign-off run of 2026-12-25 on the schematic netlists (`make signoff` after `make build` with the 1 um CMFB switches), every binding row held at all nine corners.
+In the sign-off run of 2026-12-26 on the schematic netlists (`make signoff` after `make build` with the 1 um CMFB switches), every binding row but the start-up row of `fc_ota` held at all nine corners. The run of 2026-12-25, before the benches printed their vdd current, gave the same figures.
 
 | Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Least swing (Vpp) | Offset sigma, 30 samples (mV) | Gain and UGB error at tt |
 |---|---|---|---|---|---|---|---|
@@ -328,6 +330,14 @@ In the sign-off run of 2026-12-25 on the schematic netlists (`make signoff` afte
 | fc_ota_lp | 72.08 at fs_2v97_125c | 99.8 at ss_2v97_125c | 66.5 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.35 | 0.00 dB, 6.5 % |
 
 The start-up row holds for `fc_ota_lp`, at most 15.2 mV at ff_3v63_125c, and misses for `fc_ota`, whose output common mode settles 21.8 mV from vcm at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
+
+### Biased start
+
+The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. Without a hint, ngspice settles there in the slew and start-up benches at ss_2v97_m40c and fs_3v63_m40c. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
+
+Every bench therefore starts its operating point from the outputs at vcm and `cmc` and `vrep` at the replica's typical level, through the `.nodeset` of `templates/benches/biased.sp.j2` (the start-up bench leaves `cmc` out, since it starts discharged). Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The AC and DC benches print both from an operating point in each phase, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
+
+The rows `biased_BENCH` are the project's own, in both sign-off configurations, one for every bench and one more for the offset bench's 30 mismatch samples, and gate like rows of the specification. Each requires idd_pct of at least 50 %. That limit lies far from both states. In the sign-off run of 2026-12-26 on the schematic netlists, every bench drew between 97.9 and 103.0 % of the prediction at every corner and sample of both designs. The slew bench of `fc_ota` started without its nodeset at ss_2v97_m40c drew 3.65 %, in the run of `tests/test_biased_start.py`. The same test shows that the nodeset brings that bench back to 100.3 %, and that the supply bench's idd_pct equals 100 idd_ma over the prediction and falls on the right side of the limit half a percent either way.
 
 ### Second simulations
 
@@ -427,7 +437,7 @@ The gm/ID view holds these columns against gm/ID at one L, VDS, VSB and finger w
 
 ### Accuracy
 
-`python3 scripts/table_accuracy.py` compares the lookup with ngspice operating points at random off-grid points of tt at 27 C, seed 7. Each device gets 200 points in saturation, 50 mV to 0.6 V above threshold with at least 0.2 V of VDS margin, and 100 points drawn over the whole grid. The figures below come from its run on 2026-12-25.
+`python3 -m scripts.table_accuracy` compares the lookup with ngspice operating points at random off-grid points of tt at 27 C, seed 7. Each device gets 200 points in saturation, 50 mV to 0.6 V above threshold with at least 0.2 V of VDS margin, and 100 points drawn over the whole grid. The figures below come from its run on 2026-12-25.
 
 | Device | Region | Largest error of ids, gm, gds (%) | 90th percentile, worst of the three (%) |
 |---|---|---|---|
@@ -440,7 +450,7 @@ The largest NMOS gds error in saturation lies at L 0.771 um and VDS 0.842 V, clo
 
 ### Speed
 
-`python3 scripts/benchmark_tables.py` times one nested sweep against a loop of `alter` and `op` over 200 of its points in one ngspice run, and then the whole grid on all cores and under `taskset -c 0,1`. The figures below come from its run on 2026-12-25, on a machine with 8 cores and no other load.
+`python3 -m scripts.benchmark_tables` times one nested sweep against a loop of `alter` and `op` over 200 of its points in one ngspice run, and then the whole grid on all cores and under `taskset -c 0,1`. The figures below come from its run on 2026-12-25, on a machine with 8 cores and no other load.
 
 | Run | Device points | Cores | Time (s) | Points per second |
 |---|---|---|---|---|
@@ -463,7 +473,7 @@ The report needs the device tables and the sizing of both designs, and `make` bu
 
 ### The thesis's measurements
 
-The solver is proved on the drain currents that "Design of a Folded-Cascode Operational Amplifier (thesis)" prints in its sections "NMOS threshold measurement results" and "PMOS threshold measurement results". `python3 scripts/extract_threshold_tables.py` copies both tables from the thesis's text in the shared references into `tests/fixtures/thesis_nmos_threshold.toml` and `tests/fixtures/thesis_pmos_threshold.toml`, whose headers name the section and the command. The PMOS columns are headed by gate voltages of 2.0 V and 1.8 V. The fit reads them as source-gate voltages of 1.3 V and 1.5 V from the 3.3 V supply, since only then does it land near the published threshold.
+The solver is proved on the drain currents that "Design of a Folded-Cascode Operational Amplifier (thesis)" prints in its sections "NMOS threshold measurement results" and "PMOS threshold measurement results". `python3 -m scripts.extract_threshold_tables` copies both tables from the thesis's text in the shared references into `tests/fixtures/thesis_nmos_threshold.toml` and `tests/fixtures/thesis_pmos_threshold.toml`, whose headers name the section and the command. The PMOS columns are headed by gate voltages of 2.0 V and 1.8 V. The fit reads them as source-gate voltages of 1.3 V and 1.5 V from the 3.3 V supply, since only then does it land near the published threshold.
 
 | Device | Figure | Fitted | Published |
 |---|---|---|---|

@@ -17,3 +17,9 @@ This table follows each finding of the design review of the architecture to the 
 | R11 | Offset budget incomplete | Covered on the schematic | The prediction stage sums the pair, the folding sinks and the PMOS sources root-sum-square, each referred to the input through its gm, and the sizing aims at 1.6 mV; `tests/test_prediction.py` holds the sum to a hand calculation. `make bench-check` runs the offset bench over 30 mismatch samples at tt with seeds of its own and fails where their sigma lies more than 30 percent from the prediction. The pair's own share from `make pair-sweep` is checked against a hand calculation in `tests/test_spice.py`. |
 | S1 | Frozen-phase AC benches miss the CMFB refresh load | Covered on the schematic | Sizing, prediction and the AC benches carry 1/(fclk C) at each output, where C is the refresh capacitor plus what its switches add, measured by `lerk_sizer/refresh.py` at every corner with the largest kept. `make bench-check` runs the `clocked_gain` bench, the clocks running, at the typical corner and fails where its gain lies more than 1 dB from the loop bench's. `tests/test_refresh.py::test_ideal_switches_switch_the_capacitor_alone` holds the measurement to fclk C dV with ideal switches, and `tests/test_benches.py::test_clocked_gain_against_gm_ro` holds the clocked bench to gm ro. |
 | S2 | No bench shows that the CMFB regulates | Covered on the schematic | The `startup` row of both sign-off configurations runs the clocks for 400 periods from a discharged `cmc` with nothing holding it, at all nine corners, and allows 20 mV between the output common mode and vcm. `fc_ota_lp` holds it, and `fc_ota` misses it at 21.8 mV at ff_3v63_125c, which `signoff/pending` keeps as a row. |
+| S3 | A new specification has nothing to sign off against | Covered for the limits | `python3 -m lerk_sizer limits DESIGN` writes the limits file of a new design from its specification, and the reader refuses a locked design whose specification differs from the lock. `tests/test_specification.py` takes `tests/cases/specs/fc_ota_4p.toml` through the generated limits, runs `signoff validate` on them, and refuses the same design without a limits file or with a stale one. No new specification has been taken through a whole sign-off run yet. |
+| T1 | The extracted gain row uses the schematic's refresh load | Open | The refresh capacitors' bottom plates are drawn with `sc_cmfb`, which is the row `lerk:cell:sc_cmfb` of `signoff/pending`. |
+| T2 | Bench time on the RC-extracted block was never measured | Open | The timing trial needs the extracted `fc_core` joined to the schematic `sc_cmfb`. Only the `cmloop` bench runs on the extracted core today. |
+| T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
+| T4 | The sizing could read an extraction left by an earlier run | Open | The sizing reads no extraction yet, so nothing can be stale. The hash check comes with the loop of T3. |
+| T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c, sees 3.65 % and the row fail, and sees the nodeset restore it. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core itself has no start-up device, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
