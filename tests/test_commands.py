@@ -114,19 +114,19 @@ def test_documented_command_answers_help(command):
     assert failure is None, failure
 
 
-def test_missing_module_fails():
-    print("a documented command naming a module that does not exist")
-    commands = documented_commands("Then run `python3 -m lerk_sizer.no_such_stage DESIGN` on the sizing.")
-    assert commands == ["python3 -m lerk_sizer.no_such_stage"]
-    failure = help_failure(commands[0])
-    assert failure is not None
-    assert "No module named lerk_sizer.no_such_stage" in failure
+# A made-up module, and a script run by its path, each with the words its failure must hold
+BROKEN = [
+    ("a module that does not exist", "Then run `python3 -m lerk_sizer.no_such_stage DESIGN` on the sizing.",
+     "python3 -m lerk_sizer.no_such_stage", "No module named lerk_sizer.no_such_stage"),
+    ("a script run by its path", "```sh\npython3 scripts/table_accuracy.py   # lookup errors\n```\n",
+     "python3 scripts/table_accuracy.py", "python3 -m scripts.table_accuracy"),
+]
 
 
-def test_file_form_fails():
-    print("a documented command that runs a script by its path")
-    commands = documented_commands("```sh\npython3 scripts/table_accuracy.py   # lookup errors\n```\n")
-    assert commands == ["python3 scripts/table_accuracy.py"]
-    failure = help_failure(commands[0])
+@pytest.mark.parametrize("case, markdown, command, said", BROKEN, ids=[case[0] for case in BROKEN])
+def test_broken_command_fails(case, markdown, command, said):
+    print(f"a documented command naming {case}")
+    assert documented_commands(markdown) == [command]
+    failure = help_failure(command)
     assert failure is not None
-    assert "python3 -m scripts.table_accuracy" in failure
+    assert said in failure
