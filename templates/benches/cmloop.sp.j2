@@ -36,10 +36,12 @@ iinject 0 middle dc 0 ac 0
 
 .control
 set numdgt=8
+
+op
+{% include "benches/supply_current.sp.j2" %}
+
 foreach phase 0 1
   alter vselect = $phase
-  op
-  {% include "benches/supply_current.sp.j2" %}
 
   * Voltage injection, then current injection at the same break
   alter vinject acmag = 1

@@ -14,10 +14,12 @@ set numdgt=8
 
 * Tighten the operating point, whose figures are small differences of node voltages near vcm
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
+op
+{% include "benches/supply_current.sp.j2" %}
+
 foreach phase 0 1
   alter vselect = $phase
-  op
-  {% include "benches/supply_current.sp.j2" %}
 
   * Voltage injection, then current injection at the same breaks
   alter vinject_p acmag = 0.5

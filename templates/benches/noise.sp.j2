@@ -7,10 +7,12 @@ vfeedback_n outn inp 0
 
 .control
 set numdgt=8
+
+op
+{% include "benches/supply_current.sp.j2" %}
+
 foreach phase 0 1
   alter vselect = $phase
-  op
-  {% include "benches/supply_current.sp.j2" %}
   noise v(outp, outn) vsignal lin 1 1Meg 1Meg
   let vn_1mhz_nv = inoise_spectrum * 1e9
   print vn_1mhz_nv

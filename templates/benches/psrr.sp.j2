@@ -8,10 +8,12 @@ vfeedback_n outn inp 0
 .control
 set numdgt=8
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
+op
+{% include "benches/supply_current.sp.j2" %}
+
 foreach phase 0 1
   alter vselect = $phase
-  op
-  {% include "benches/supply_current.sp.j2" %}
   alter vsupply acmag = 1
   ac dec 10 100 10k
   let supply_gain_db = db(v(outp) - v(outn))
