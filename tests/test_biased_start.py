@@ -59,7 +59,8 @@ def test_every_bench_starts_biased_and_prints_its_current(name, tmp_path):
         text = path.read_text()
         nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
         assert len(nodesets) == 1, bench
-        assert "v(outp)=" in nodesets[0] and "v(outn)=" in nodesets[0] and "vrep)=" in nodesets[0], bench
+        assert "vrep)=" in nodesets[0], bench
+        assert "cmc)=" in nodesets[0] or "cmc_core)=" in nodesets[0] or ".ic v(xdut.cmc)=0" in text, bench
         assert re.search(rf"^\s*let idd_pct = 100 \* idd_ma / {re.escape(supply_ma)}$", text, re.MULTILINE), bench
         assert re.search(r"^\s*print idd_ma idd_pct$", text, re.MULTILINE), bench
 

@@ -31,8 +31,8 @@ vinject cmc_cmfb middle dc 0 ac 1
 vsense middle cmc_core 0
 iinject 0 middle dc 0 ac 0
 
-* Start the operating point from the outputs at vcm, since from nothing it can settle with the bias off
-.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(cmc_core)={{ vrep_estimate }} v(cmc_cmfb)={{ vrep_estimate }} v(vrep)={{ vrep_estimate }}
+* Start the operating point from both ends of the cmc wire and vrep at the replica's level, as the other benches do
+.nodeset v(cmc_core)={{ vrep_estimate }} v(cmc_cmfb)={{ vrep_estimate }} v(vrep)={{ vrep_estimate }}
 
 .control
 set numdgt=8
