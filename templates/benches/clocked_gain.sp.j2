@@ -13,7 +13,9 @@ shold hold xdut.cmc release 0 hold_switch
 vrelease release 0 pwl(0 1 1p 0)
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
-{% include "benches/biased.sp.j2" %}
+* Start the operating point from the outputs at vcm, since from nothing it can settle with the bias off. Keep
+* the outputs in it, because with cmc and vrep alone the transient failed at its first time step
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(xdut.cmc)={{ vrep_estimate }} v(xdut.vrep)={{ vrep_estimate }}
 
 * Outputs fed back to the opposite inputs through equal and opposite sources, so that the output difference
 * settles just short of their sum and the input difference is what the loop gain leaves

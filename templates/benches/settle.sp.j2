@@ -14,7 +14,8 @@ shold hold xdut.cmc release 0 hold_switch
 vrelease release 0 pwl(0 1 1p 0)
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
-{% include "benches/biased.sp.j2" %}
+* Start the operating point from the outputs at vcm, since from nothing it can settle with the bias off
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(xdut.cmc)={{ vrep_estimate }} v(xdut.vrep)={{ vrep_estimate }}
 
 * Differential input held at the full-scale level, sampled in phase 1 and transferred in phase 2
 vsignal_p signal_p vin {{ signal_half_v }}

@@ -335,7 +335,7 @@ The start-up row holds for `fc_ota_lp`, at most 15.2 mV at ff_3v63_125c, and mis
 
 The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. Without a hint, ngspice settles there in the slew and start-up benches at ss_2v97_m40c and fs_3v63_m40c. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
 
-Every bench therefore starts its operating point from `cmc` and `vrep` at the replica's typical level, through a `.nodeset`, which most benches take from `templates/benches/biased.sp.j2`. The cmloop bench names the two ends of its broken `cmc` wire instead, and the start-up bench keeps its own hint of the outputs at vcm and `vrep`, since it starts with `cmc` discharged. The other benches leave the outputs out of the hint. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
+Every bench therefore starts its operating point from a `.nodeset`. The DC and AC benches take `cmc` and `vrep` at the replica's typical level from `templates/benches/biased.sp.j2`, and the cmloop bench names the two ends of its broken `cmc` wire instead. The slew, settle and clocked gain benches also set the outputs at vcm, since with `cmc` and `vrep` alone the clocked gain bench's transient failed at its first time step. The start-up bench sets the outputs and `vrep`, and leaves `cmc` out, since it starts discharged. The DC and AC benches leave the outputs out of the hint for their run time. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
 
 The rows `biased_BENCH` are the project's own, in both sign-off configurations, one for every bench and one more for the offset bench's 30 mismatch samples, and gate like rows of the specification. Each requires idd_pct of at least 50 %. That limit lies far from both states. In the sign-off run of 2026-12-26 on the schematic netlists, every bench drew between 97.9 and 103.0 % of the prediction at every corner and sample of both designs. The slew bench of `fc_ota` started without its nodeset at ss_2v97_m40c drew 3.65 %, in the run of `tests/test_biased_start.py`. The same test shows that the nodeset brings that bench back to 100.3 %, and that the supply bench's idd_pct equals 100 idd_ma over the prediction and falls on the right side of the limit half a percent either way.
 
