@@ -536,20 +536,20 @@ The other planted faults of the block are rows of `signoff/pending` until their 
 
 `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-25. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of both drawn cells. The ring check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own.
+The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of both drawn cells. The ring check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own.
 
-Both columns are of the commit that folded the core's long rows into sub-rows. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
+Both columns are of the commit that gave every bench its vdd-current row. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
 |---|---|---|---|---|
 | package install | 1.5 s | 3 min | 1.6 s | 3 min |
-| device tables | 58.8 s | 1.5 min | 234.1 s | 5 min |
-| build of both designs | 77.2 s | 2 min | 101.9 s | 3 min |
-| kit LVS of both designs | 10.6 s | within the build's | 10.7 s | within the build's |
-| operating check of both designs | 6.0 s | within the build's | 5.6 s | within the build's |
-| bench check of both designs | 10.6 s | within the build's | 14.7 s | within the build's |
-| pytest | 77.8 s | 3 min | 83.7 s | 5 min |
-| sign-off of both designs, with faults | 363.9 s | 15 min | 1168.5 s | 40 min |
-| total `.ci/run` | 617.5 s | 25 min | 1759.2 s | 56 min |
+| device tables | 68.6 s | 1.5 min | 231.1 s | 5 min |
+| build of both designs | 86.4 s | 2 min | 101.0 s | 3 min |
+| kit LVS of both designs | 12.8 s | within the build's | 9.9 s | within the build's |
+| operating check of both designs | 6.5 s | within the build's | 5.4 s | within the build's |
+| bench check of both designs | 13.4 s | within the build's | 15.3 s | within the build's |
+| pytest | 102.7 s | 3 min | 103.4 s | 5 min |
+| sign-off of both designs, with faults | 471.7 s | 15 min | 1453.5 s | 40 min |
+| total `.ci/run` | 839.8 s | 25 min | 2111.3 s | 56 min |
 
-On all cores the build and its checks take 104 s together, within the build's 2 min, and sign-off takes 6.1 min of its 15 min. On two cores the build and its checks take 133 s of the build's 3 min, sign-off takes 19.5 min of its 40 min, and the whole run takes 29.3 min of its 56 min. During the two-core run, a few short Python jobs of this work ran on other cores of the same machine.
+On all cores the build and its checks take 119 s together, just within the build's 2 min, and sign-off takes 7.9 min of its 15 min. On two cores the build and its checks take 132 s of the build's 3 min, sign-off takes 24.2 min of its 40 min, and the whole run takes 35.2 min of its 56 min. Nothing else ran on the machine during either run. Sign-off grew from the 363.9 s of the last timing, mostly in the cmloop bench, which runs on the extracted core and now computes one more operating point from its hint. A `make signoff` of the commit before these rows took 393 s on the same day, with the cmloop runs of `fc_ota` at 120 to 245 s a corner, against 162 to 313 s in the CI run of the all-core timing. The device tables and the build took some 10 percent longer than in the last timing with no change to either.
