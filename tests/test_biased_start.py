@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from lerk_sizer import bench_check, netlist, prediction
+from lerk_sizer import bench_check, netlist, prediction, specification
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -25,8 +25,7 @@ def configuration(name):
 
 
 def corner(name, corner_name):
-    limits = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
-    return next(entry for entry in limits["corner"] if entry["name"] == corner_name)
+    return next(entry for entry in specification.read(name).corners if entry["name"] == corner_name)
 
 
 def biased_rows(name):

@@ -25,7 +25,7 @@ meas tran final_common_mode avg common_mode from={{ settle_from }} to={{ stop }}
 let cm_error_mv = abs(final_common_mode - {{ vcm }}) * 1000
 print cm_error_mv
 
-* Read the vdd current at the end, since the discharged cmc starves the outputs at first
+* Read the vdd current at the end, once cmc has recovered from its discharged start
 meas tran supply_end find i(vsupply) at={{ stop }}
 {% with supply_current = "supply_end" %}{% include "benches/supply_current.sp.j2" %}{% endwith %}
 .endc
