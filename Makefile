@@ -9,8 +9,8 @@ DESIGNS ?= $(sort $(basename $(notdir $(wildcard specs/*.toml))))
 LERK := $(PYTHON) -m lerk_sizer
 PACKAGES := build/.packages
 
-.PHONY: all build limits sizing prediction netlists layout lef ring-check kit-lvs operating-check bench-check test signoff check \
-	pair-sweep tables plots squarelaw-report table-accuracy benchmark-tables clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
+.PHONY: all build limits sizing prediction netlists layout lef ring-check label-check kit-lvs operating-check bench-check test signoff check \
+	signoff-extracted pair-sweep tables plots squarelaw-report table-accuracy benchmark-tables clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
 	$(DESIGNS:%=predict-%) $(DESIGNS:%=bench-check-%) $(DESIGNS:%=layout-%) $(DESIGNS:%=kit-lvs-%)
 
 all:
@@ -56,6 +56,9 @@ lef: layout
 ring-check:
 	$(LERK) check-ring $(DESIGNS)
 
+label-check:
+	$(LERK) check-labels $(DESIGNS)
+
 # Run the kit's deck on the designs side by side, one process each
 kit-lvs:
 	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=kit-lvs-%)
@@ -85,11 +88,21 @@ $(DESIGNS:%=signoff-%): signoff-%:
 	signoff run signoff/$*.toml 2>&1 | tee build/logs/signoff-$*.txt
 	@tail -n 1 build/logs/signoff-$*.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# Sign off the whole block on its extracted netlist, one design at a time, outside CI
+signoff-extracted:
+	@mkdir -p build/logs
+	@for design in $(DESIGNS); do \
+		signoff run signoff/$$design.toml -D block_layout=build/$$design/gds/$$design.gds 2>&1 \
+			| tee build/logs/signoff-extracted-$$design.txt || exit 1; \
+		tail -n 1 build/logs/signoff-extracted-$$design.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
 check:
 	$(MAKE) --no-print-directory tables
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory ring-check
+	$(MAKE) --no-print-directory label-check
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory operating-check
 	$(MAKE) --no-print-directory bench-check

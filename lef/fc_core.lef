@@ -6,7 +6,7 @@ MACRO fc_core
   CLASS BLOCK ;
   FOREIGN fc_core 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 223.320 BY 388.490 ;
+  SIZE 223.320 BY 388.500 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -82,17 +82,17 @@ MACRO fc_core
   END vrep
   OBS
     LAYER Metal1 ;
-      RECT 35.700 42.790 222.220 387.390 ;
+      RECT 35.700 42.800 222.220 387.400 ;
     LAYER Metal2 ;
-      RECT 0.000 1.600 222.220 386.090 ;
+      RECT 0.000 1.600 222.220 386.100 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 220.720 386.090 ;
+      RECT 0.000 0.000 220.720 386.100 ;
     LAYER Metal4 ;
-      RECT 26.400 1.600 220.720 384.890 ;
+      RECT 26.400 1.600 220.720 384.900 ;
     LAYER Metal5 ;
-      RECT 26.400 0.000 220.720 384.890 ;
+      RECT 26.400 0.000 220.720 384.900 ;
     LAYER TopMetal1 ;
-      RECT 37.200 0.995 78.595 38.795 ;
+      RECT 37.200 1.000 78.600 38.800 ;
   END
 END fc_core
 

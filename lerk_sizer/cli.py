@@ -6,8 +6,8 @@ import sys
 
 from . import (bench_check, kit, kit_lvs, lef, netlist, operating_check, prediction, sizing, specification,
                spice, tables)
-from .checks import guard_ring
-from .layout import core, pair
+from .checks import guard_ring, inner_labels
+from .layout import cmfb, core, pair, top
 
 BUILD = pathlib.Path("build")
 
@@ -57,11 +57,15 @@ def stage_layout(name):
     print(f"layout {name}: {pair_path}")
     path = core.write(chosen, BUILD / name / "gds", pair_path)
     print(f"layout {name}: {path}")
+    path = cmfb.write(chosen, BUILD / name / "gds")
+    print(f"layout {name}: {path}")
+    path, lengths = top.write(chosen, BUILD / name / "gds")
+    print(f"layout {name}: {path}, output routes {lengths['outp']:.2f} and {lengths['outn']:.2f} um")
 
 
 def stage_lef(name):
     chosen = sizing.load(name, BUILD)
-    for kind in ("fc_pair", "fc_core"):
+    for kind in netlist.CELLS:
         cell = netlist.cell_name(chosen, kind)
         path = lef.write(BUILD / name / "gds" / f"{cell}.gds", kind, BUILD / name / "lef")
         print(f"lef {name}: {path}")
@@ -70,6 +74,11 @@ def stage_lef(name):
 def stage_check_ring(name):
     cell = netlist.cell_name(sizing.load(name, BUILD), "fc_pair")
     return guard_ring.main([str(BUILD / name / "gds" / f"{cell}.gds"), "--cell", cell])
+
+
+def stage_check_labels(name):
+    cell = netlist.cell_name(sizing.load(name, BUILD), "fc_ota")
+    return inner_labels.main(BUILD / name / "gds" / f"{cell}.gds", cell)
 
 
 def stage_operating_check(name):
@@ -102,8 +111,8 @@ def stage_tables(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lerk-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    for stage in list(STAGES) + ["build", "check-ring", "operating-check", "bench-check", "kit-lvs",
-                                  "limits"]:
+    for stage in list(STAGES) + ["build", "check-ring", "check-labels", "operating-check", "bench-check",
+                                  "kit-lvs", "limits"]:
         command = commands.add_parser(stage)
         command.add_argument("designs", nargs="+", metavar="DESIGN")
 
@@ -125,6 +134,8 @@ def main(argv=None):
                 status |= specification.main_limits(name)
             elif arguments.command == "check-ring":
                 status |= stage_check_ring(name)
+            elif arguments.command == "check-labels":
+                status |= stage_check_labels(name)
             elif arguments.command == "operating-check":
                 status |= stage_operating_check(name)
             elif arguments.command == "bench-check":

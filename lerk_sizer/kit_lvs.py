@@ -13,8 +13,8 @@ from . import kit, netlist, sizing
 from .operating_check import MOS_MODELS, CheckError, instance_model
 
 # Drawn cells by base name, each with the cells its netlist instantiates; the design's suffix is added to each
-CELLS = ("fc_pair", "fc_core")
-SUBCELLS = {"fc_pair": (), "fc_core": ("fc_pair",)}
+CELLS = ("fc_pair", "fc_core", "sc_cmfb", "fc_ota")
+SUBCELLS = {"fc_pair": (), "fc_core": ("fc_pair",), "sc_cmfb": (), "fc_ota": ("fc_pair", "fc_core", "sc_cmfb")}
 
 # The pairs take seconds; this only stops a hung run
 TIMEOUT_S = 600

@@ -28,7 +28,37 @@ PINS = {
         ("cmc", "INPUT", "SIGNAL"),
         ("vrep", "OUTPUT", "SIGNAL"),
     ],
+    "sc_cmfb": [
+        ("vdd", "INOUT", "POWER"),
+        ("vss", "INOUT", "GROUND"),
+        ("outp", "INPUT", "SIGNAL"),
+        ("outn", "INPUT", "SIGNAL"),
+        ("vcm", "INPUT", "SIGNAL"),
+        ("vrep", "INPUT", "SIGNAL"),
+        ("cmc", "OUTPUT", "SIGNAL"),
+        ("phi1", "INPUT", "SIGNAL"),
+        ("phi1b", "INPUT", "SIGNAL"),
+        ("phi2", "INPUT", "SIGNAL"),
+        ("phi2b", "INPUT", "SIGNAL"),
+    ],
+    "fc_ota": [
+        ("vdd", "INOUT", "POWER"),
+        ("vss", "INOUT", "GROUND"),
+        ("inp", "INPUT", "SIGNAL"),
+        ("inn", "INPUT", "SIGNAL"),
+        ("outp", "OUTPUT", "SIGNAL"),
+        ("outn", "OUTPUT", "SIGNAL"),
+        ("vcm", "INPUT", "SIGNAL"),
+        ("ibias", "INPUT", "SIGNAL"),
+        ("phi1", "INPUT", "SIGNAL"),
+        ("phi1b", "INPUT", "SIGNAL"),
+        ("phi2", "INPUT", "SIGNAL"),
+        ("phi2b", "INPUT", "SIGNAL"),
+    ],
 }
+
+# Inner nets of each kind that are labelled on metal for benches to reach, and are no pins
+INNER = {"fc_ota": ("cmc", "vrep")}
 
 
 class LefError(RuntimeError):
@@ -67,6 +97,8 @@ def abstract(gds_path, kind):
     # Pins: each label on a pin text layer names the pin shape under it
     pins = {}
     for name, metal, under in labelled_pins(cell):
+        if not under and name in INNER.get(kind, ()):
+            continue
         if not under:
             raise LefError(f"{cell.name}: label {name} on {metal} has no pin shape under it")
         pins.setdefault(name, []).append((metal, under[0]))

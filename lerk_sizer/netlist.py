@@ -99,7 +99,8 @@ def write_all(sizing, folder):
     paths = [write_pair(sizing, folder)]
     paths.append(render("fc_core.spice.j2", folder, cell_name(sizing, "fc_core"), size=sizes,
                         pair_cell=cell_name(sizing, "fc_pair")))
-    paths.append(render("sc_cmfb.spice.j2", folder, cell_name(sizing, "sc_cmfb"), size=sizes))
+    paths.append(render("sc_cmfb.spice.j2", folder, cell_name(sizing, "sc_cmfb"), size=sizes,
+                        units=sizing["capacitor_units"]))
     paths.append(render("fc_ota.spice.j2", folder, cell_name(sizing, "fc_ota"),
                         core_cell=cell_name(sizing, "fc_core"), cmfb_cell=cell_name(sizing, "sc_cmfb")))
     return paths

@@ -81,11 +81,13 @@ CELL_LAYERS = (
     ("Metal1", layers.METAL1, "#1f77b4", 0.35),
     ("Metal2", layers.METAL2, "#9467bd", 0.35),
     ("Metal3", layers.METAL3, "#ff7f0e", 0.4),
+    ("Metal5", layers.METAL5, "#bcbd22", 0.25),
     ("MIM", layers.MIM, "#8c564b", 0.5),
+    ("TopMetal1", layers.TOP_METAL1, "#7f7f7f", 0.25),
 )
 CELL_WIDTH_INCHES = 8.0
 CELL_DPI = 100
-DRAWN_CELLS = ("fc_pair", "fc_core")
+DRAWN_CELLS = ("fc_pair", "fc_core", "sc_cmfb", "fc_ota")
 
 
 class PlotError(RuntimeError):

@@ -71,18 +71,18 @@ def judged(value, corner_name):
     return value
 
 
-def write_cell(sizes, folder, cell="sc_cmfb_refresh"):
-    # Render the CMFB cell from its own template at the sizes given
-    path = netlist.render("sc_cmfb.spice.j2", folder, cell, size=sizes)
+def write_cell(sizes, units, folder, cell="sc_cmfb_refresh"):
+    # Render the CMFB cell from its own template at the sizes and capacitor units given
+    path = netlist.render("sc_cmfb.spice.j2", folder, cell, size=sizes, units=units)
     if not re.search(rf"^\.subckt {cell} ", path.read_text(), re.MULTILINE):
         raise RefreshError(f"{path}: the CMFB template wrote no subcircuit {cell}")
     return path
 
 
-def switch_share(conditions, corners, sizes, refresh_f, folder, measure=measure):
+def switch_share(conditions, corners, sizes, units, refresh_f, folder, measure=measure):
     # Largest capacitance the switches add to the refresh capacitor over the corners, and where
     folder = pathlib.Path(folder)
-    cell_path = write_cell(sizes, folder)
+    cell_path = write_cell(sizes, units, folder)
 
     # Run the corners side by side, one ngspice each
     def share(corner):

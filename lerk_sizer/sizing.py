@@ -71,7 +71,13 @@ HOLD_RATIO = 200
 # MIM capacitance of cap_cmim, per area and per edge
 MIM_AREA_F_UM2 = 1.5e-15
 MIM_EDGE_F_UM = 40e-18
-MIM_MIN_SIDE_UM = 2.0
+
+# Least side of a square cap_cmim, whose TopMetal1 in the kit's PCell then meets the 1.64 um TopMetal1 width
+MIM_MIN_SIDE_UM = 1.8
+
+# Units of each capacitor. The layout draws the refresh and sense capacitors of the two sides as common-centroid
+# pairs, so each is two units in parallel.
+CAPACITOR_UNITS = {"refresh": 2, "sense": 2, "hold": 1}
 
 GRID_UM = 0.01
 
@@ -233,12 +239,27 @@ def refresh_capacitor(points_by_corner, clock_hz, target_gain, excess=0.0):
     return min(REFRESH_MAX_F, allowed)
 
 
+def capacitance(name, side):
+    # Capacitance of a capacitor drawn as its units of one side
+    return CAPACITOR_UNITS[name] * mim_capacitance(side)
+
+
+def unit_side(name, total, round_down=False):
+    return mim_side(total / CAPACITOR_UNITS[name], round_down)
+
+
 def floor_side():
-    # Smallest square cap_cmim that reaches the floor of the refresh capacitor
-    side = mim_side(REFRESH_MIN_F, round_down=True)
-    while mim_capacitance(side) < REFRESH_MIN_F:
+    # Smallest unit side of the refresh capacitor that reaches its floor
+    side = unit_side("refresh", REFRESH_MIN_F, round_down=True)
+    while capacitance("refresh", side) < REFRESH_MIN_F:
         side = snap(side + GRID_UM)
     return side
+
+
+def capacitor_sizes(sides):
+    # Netlist text of each capacitor's unit, and the count of its units
+    return {"size": {name: netlist.capacitor_text(side) for name, side in sides.items()},
+            "units": {name: CAPACITOR_UNITS[name] for name in sides}}
 
 
 def switch_sizes():
@@ -249,10 +270,10 @@ def switch_sizes():
 def refresh_excess(spec, work_folder):
     # Capacitance the CMFB switches add to a refresh capacitor at the floor, the largest over the corners
     side = floor_side()
-    sizes = {role: netlist.device_text(size) for role, size in switch_sizes().items()}
-    sizes |= {"refresh": netlist.capacitor_text(side), "sense": netlist.capacitor_text(side)}
-    excess, corner, _ = refresh.switch_share(conditions_of(spec), spec.corners, sizes, mim_capacitance(side),
-                                             work_folder)
+    capacitors = capacitor_sizes({"refresh": side, "sense": side})
+    sizes = {role: netlist.device_text(size) for role, size in switch_sizes().items()} | capacitors["size"]
+    excess, corner, _ = refresh.switch_share(conditions_of(spec), spec.corners, sizes, capacitors["units"],
+                                             capacitance("refresh", side), work_folder)
     report(f"the CMFB switches add up to {excess * 1e15:.2f} fF to each refresh capacitor, at {corner}")
     return excess
 
@@ -330,15 +351,16 @@ def try_candidate(spec, corners, tt, lengths, share, caches, excess):
     # Take the largest refresh capacitor that the gain allows, and a sense capacitor to match it and the cmc gate
     target = 10 ** ((limit(spec, "dc_gain", "min") + GAIN_MARGIN_DB) / 20)
     refresh = refresh_capacitor(points, spec.clock_hz, target, excess) or 0.0
-    refresh_side = max(mim_side(refresh, round_down=True), floor_side())
+    refresh_side = max(unit_side("refresh", refresh, round_down=True), floor_side())
+    refresh = capacitance("refresh", refresh_side)
     gate_load = max(point["sink_cmc"]["cgg"] for point in points)
-    sense_side = mim_side(max(SENSE_RATIO * mim_capacitance(refresh_side), SENSE_GATE_SHARE * gate_load))
-    hold_side = mim_side(HOLD_RATIO * mim_capacitance(refresh_side))
-    capacitors = {"refresh": mim_capacitance(refresh_side), "refresh_excess": excess,
-                  "sense": mim_capacitance(sense_side),
-                  "hold": mim_capacitance(hold_side)}
+    sense_side = unit_side("sense", max(SENSE_RATIO * refresh, SENSE_GATE_SHARE * gate_load))
+    hold_side = unit_side("hold", HOLD_RATIO * refresh)
+    capacitors = {"refresh": refresh, "refresh_excess": excess, "sense": capacitance("sense", sense_side),
+                  "hold": capacitance("hold", hold_side)}
     sizing = assemble(spec, devices, currents, capacitors)
     sizing["capacitor_sides_um"] = {"refresh": refresh_side, "sense": sense_side, "hold": hold_side}
+    sizing["capacitor_units"] = dict(CAPACITOR_UNITS)
 
     worst = {}
     for (corner, limits_corner), corner_nodes, corner_points in zip(corners, nodes, points):

@@ -31,6 +31,7 @@ stage "package install" python3 -m pip install --quiet --disable-pip-version-che
 stage "device tables" make tables
 stage "build of both designs" make build
 stage "kit LVS of both designs" make kit-lvs
+stage "label check of both designs" make label-check
 stage "operating check of both designs" make operating-check
 stage "bench check of both designs" make bench-check
 stage "pytest" make test

@@ -3,9 +3,13 @@
 * The plate on the vrep and cmc side sits near 0.9 V, where a PMOS with its well at vdd never turns on, so
 * NMOS switches alone serve it and no PMOS adds its charge there
 {% for side in ("p", "n") %}
-* Sense capacitor and refresh capacitor of out{{ side }}
-xsense_{{ side }} cmc out{{ side }} cap_cmim {{ size.sense }}
-xrefresh_{{ side }} refresh_top_{{ side }} refresh_bottom_{{ side }} cap_cmim {{ size.refresh }}
+* Sense capacitor and refresh capacitor of out{{ side }}, each of {{ units.sense }} and {{ units.refresh }} units
+{%- for unit in range(units.sense) %}
+xsense_{{ side }}{{ unit + 1 }} cmc out{{ side }} cap_cmim {{ size.sense }}
+{%- endfor %}
+{%- for unit in range(units.refresh) %}
+xrefresh_{{ side }}{{ unit + 1 }} refresh_top_{{ side }} refresh_bottom_{{ side }} cap_cmim {{ size.refresh }}
+{%- endfor %}
 
 * Charge the refresh capacitor to vcm - vrep in phase 1
 xcharge_vcm_n_{{ side }} refresh_bottom_{{ side }} phi1 vcm vss sg13_hv_nmos {{ size.switch_n }}

@@ -53,7 +53,8 @@ def hand_sizing(suffix="_lp"):
         "capacitors_f": {"refresh": 10.2e-15, "refresh_excess": 4.9e-15, "sense": 160e-15, "hold": 1.96e-12},
         "pair": {"length_um": 0.45, "finger_width_um": 5.0, "fingers_per_unit": 6, "units": 4, "width_um": 120.0,
                  "drain_current_ua": 60.0, "fingers_by_device": {"A": 6, "B": 6}},
-        "capacitor_sides_um": {"refresh": 2.55, "sense": 10.27, "hold": 36.1},
+        "capacitor_sides_um": {"refresh": 1.82, "sense": 7.26, "hold": 36.1},
+        "capacitor_units": {"refresh": 2, "sense": 2, "hold": 1},
         "nodes_v": {"replica": 0.86},
     }
 
@@ -201,9 +202,10 @@ def test_switches_and_capacitors(written):
     pmos_nets = sorted(unit["nets"][2] for unit in switches if unit["model"] == PMOS)
     assert pmos_nets == ["outn", "outp", "vcm", "vcm"]
     assert sum(unit["model"] == NMOS for unit in switches) == 8
-    assert sorted(capacitors) == ["xrefresh_n", "xrefresh_p", "xsense_n", "xsense_p"]
-    assert capacitors["xsense_p"]["parameters"] == {"w": "10.27u", "l": "10.27u"}
-    assert capacitors["xrefresh_n"]["parameters"] == {"w": "2.55u", "l": "2.55u"}
+    assert sorted(capacitors) == ["xrefresh_n1", "xrefresh_n2", "xrefresh_p1", "xrefresh_p2", "xsense_n1",
+                                  "xsense_n2", "xsense_p1", "xsense_p2"]
+    assert capacitors["xsense_p2"]["parameters"] == {"w": "7.26u", "l": "7.26u"}
+    assert capacitors["xrefresh_n1"]["parameters"] == {"w": "1.82u", "l": "1.82u"}
 
 
 # Connections

@@ -8,6 +8,7 @@ from lerk_sizer.refresh import RefreshError
 CONDITIONS = {"output_common_mode_v": 1.65, "clock_hz": 20e6}
 TYPICAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "params": {"cload": 2e-12}}
 REFRESH_F = 10e-15
+UNITS = {"refresh": 1, "sense": 1}
 
 
 def ideal_cell(capacitance="10f"):
@@ -36,7 +37,7 @@ def test_kit_switches_add_to_the_capacitor(tmp_path, kit_available):
     print("the kit's 1 um switches add a few fF to a 10 fF refresh capacitor at tt")
     sizes = {"switch_n": "w=1u l=0.45u ng=1", "switch_p": "w=1u l=0.45u ng=1", "refresh": "w=2.53u l=2.53u",
              "sense": "w=2.53u l=2.53u"}
-    excess, corner, shares = refresh.switch_share(CONDITIONS, [TYPICAL], sizes, REFRESH_F, tmp_path)
+    excess, corner, shares = refresh.switch_share(CONDITIONS, [TYPICAL], sizes, UNITS, REFRESH_F, tmp_path)
     print(f"the switches add {excess * 1e15:.2f} fF at {corner}")
     assert corner == "tt" and shares == {"tt": excess}
     assert 1e-15 < excess < 10e-15
@@ -54,7 +55,7 @@ def test_share_is_the_largest_over_the_corners(tmp_path, order):
 
     sizes = {"switch_n": "w=1u l=0.45u ng=1", "switch_p": "w=1u l=0.45u ng=1", "refresh": "w=2u l=2u",
              "sense": "w=2u l=2u"}
-    excess, corner, shares = refresh.switch_share(CONDITIONS, corners, sizes, REFRESH_F, tmp_path,
+    excess, corner, shares = refresh.switch_share(CONDITIONS, corners, sizes, UNITS, REFRESH_F, tmp_path,
                                                   measure=fake_measure)
     assert corner == "ss_2v97_125c"
     assert excess == pytest.approx(9e-15)

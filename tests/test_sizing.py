@@ -195,9 +195,9 @@ def test_mim_side_snaps_to_the_grid():
 
 
 def test_mim_side_minimum():
-    print("a capacitor below the 2 um square comes out at 2 um")
-    assert sizing.mim_side(1e-15) == 2.0
-    assert sizing.mim_side(sizing.mim_capacitance(1.99)) == 2.0
+    print("a capacitor below the 1.8 um square comes out at 1.8 um")
+    assert sizing.mim_side(1e-15) == 1.8
+    assert sizing.mim_side(sizing.mim_capacitance(1.79)) == 1.8
 
 
 # Refresh capacitor

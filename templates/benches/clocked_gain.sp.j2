@@ -25,8 +25,9 @@ vdrive_n outn inp dc -{{ gain_drive_v }}
 .control
 set numdgt=8
 
-* Tighten the tolerances, since the input difference is tens of microvolts
-option reltol=1e-6 vntol=1e-10 abstol=1e-15
+* Tighten the voltage tolerances, since the input difference is tens of microvolts. Leave the current tolerance
+* at 1 pA, since at 1 fA the extracted block's transient stops on a too small time step at its first picoseconds.
+option reltol=1e-6 vntol=1e-10 abstol=1e-12
 tran {{ gain_step }} {{ gain_stop }}
 {% with supply_current = "i(vsupply)[0]" %}{% include "benches/supply_current.sp.j2" %}{% endwith %}
 let error = v(inp) - v(inn)

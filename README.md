@@ -4,7 +4,7 @@ lerk-sizer takes the specification of a delta-sigma modulator's first-integrator
 
 Two designs are carried. `fc_ota` drives 2 pF per side and `fc_ota_lp` is the low-power variant for 1 pF per side. Every cell of the low-power variant carries the suffix `_lp`.
 
-The sizing stage sizes every device of the OTA from the kit's own device tables and writes the netlists of all four cells and the bench decks, and sign-off measures every row of the specification on the schematic netlists at all nine corners. The input pair `fc_pair` and the core `fc_core` around it are drawn, and both pass sign-off's DRC, LVS, extraction and LEF checks and the kit's own KLayout LVS deck. The switched-capacitor CMFB `sc_cmfb` and the top cell `fc_ota` are netlists only, and `signoff/pending` lists what they still lack.
+The sizing stage sizes every device of the OTA from the kit's own device tables and writes the netlists of all four cells and the bench decks. All four cells are drawn, the input pair `fc_pair`, the core `fc_core` around it, the switched-capacitor CMFB `sc_cmfb` and the top cell `fc_ota`, and all four pass sign-off's DRC, LVS, extraction and LEF checks and the kit's own KLayout LVS deck. A sign-off run in CI measures every row of the specification on the schematic netlists at all nine corners, since the whole block on its extracted netlist takes hours. `make signoff-extracted` runs the extracted block outside CI, and `signoff/pending` lists what is still open.
 
 ## The OTA
 
@@ -23,7 +23,7 @@ The OTA is a PMOS-input folded cascode. The pair folds into NMOS current sinks, 
 |---|---|---|
 | `fc_pair` | common-centroid input pair with dummies and its own guard ring | inp inn dp dn tail vss |
 | `fc_core` | the pair, tail, PMOS sources and cascodes, NMOS cascodes, fixed and `cmc`-driven sinks, and the bias | vdd vss inp inn outp outn ibias cmc vrep |
-| `sc_cmfb` | sense and refresh capacitors (`cap_cmim`), transmission gates on the refresh capacitors' vcm and output side and NMOS switches on their `vrep` and `cmc` side | vdd vss outp outn vcm vrep cmc phi1 phi1b phi2 phi2b |
+| `sc_cmfb` | sense and refresh capacitors, each two `cap_cmim` units in parallel, transmission gates on the refresh capacitors' vcm and output side and NMOS switches on their `vrep` and `cmc` side | vdd vss outp outn vcm vrep cmc phi1 phi1b phi2 phi2b |
 | `fc_ota` | `fc_core` and `sc_cmfb` joined by `cmc` and `vrep` | vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b |
 
 The bias has four branches from vdd, each carrying the reference current. They make the PMOS gate voltage `vbp`, the PMOS cascode gate `vbpc` from a diode, the NMOS cascode gate `vbnc` from a diode, and `vrep` from a replica of the sinks. The sinks' own gate is the `ibias` pin, the drain of the reference's low-voltage cascode.
@@ -150,6 +150,77 @@ The last runs were `make signoff` on 2026-12-25 with the folded core, which runs
 
 Most of the wiring capacitance sits on the nets of the long rows. In `fc_core` vdd has about 1.9 pF, vbp 1.4 pF, vss 1.1 pF, tail 0.81 pF, sp and sn 0.6 pF each, dp and dn 0.43 pF each and outp and outn 0.24 pF each. Each figure sums every capacitor of the extracted netlist from that run that touches the net. Much of the fold nodes' share comes from Metal2 buses side by side in the sink and cascode rows, 78 fF between dp and dn and about 49 fF from each of them to each output. The prediction assumes 20 fF of wiring at each fold node and 30 fF at each output, so the drawn core's wiring is not yet in any figure, and `signoff/pending` holds that as an open row.
 
+## Layout of the CMFB and the top cell
+
+`lerk_sizer/layout/cmfb.py` draws `sc_cmfb` and `lerk_sizer/layout/top.py` draws the top cell `fc_ota`, after the pair and the core, in the same `python3 -m lerk_sizer layout DESIGN`. The CMFB's switches are the kit's `nmosHV` and `pmosHV` PCells and its capacitors the kit's `cmim` PCell, at the sizes of `build/DESIGN/sizing.json`. `python3 -m lerk_sizer lef DESIGN` writes the LEF of all four cells, and the committed `lef/sc_cmfb.lef`, `lef/fc_ota.lef` and their `_lp` twins must equal the built ones, which sign-off's `rebuilt` check holds.
+
+![fc_ota as drawn](docs/fc_ota.png)
+
+The picture shows the whole block of `fc_ota`, with `sc_cmfb` at the lower left beside the core's routing region. `docs/sc_cmfb.png`, `docs/fc_ota_lp.png` and `docs/sc_cmfb_lp.png` show the others, and `make plots` writes them all from the GDS.
+
+### The CMFB
+
+The CMFB is mirror-symmetric about a vertical axis. Side p, which senses `outp`, lies to the left and side n to the right. A spine of vertical Metal3 tracks runs up the axis, one track for each net, and every part of the cell reaches its nets through horizontal lines to that spine. The tracks of side p mirror those of side n, `cmc` runs on the axis, and the tracks of the refresh capacitors' bottom plates have an empty place on each side.
+
+| Part, from the bottom up | Contents |
+|---|---|
+| NMOS switch row | the four NMOS switches of each side, mirrored about the spine, a dummy at both ends of each side, in a closed p-tap ring on vss |
+| PMOS switch row | the two PMOS switches of each side, mirrored, a dummy at both ends of each side, in a closed n-tap ring on vdd in its own n-well |
+| refresh array | the refresh capacitors |
+| sense array | the sense capacitors |
+
+The sizing draws each refresh and each sense capacitor as two equal units in parallel, so that the two sides form a common-centroid pair. Each array is one row of units ordered DABBAD, where A is side p, B is side n and D a dummy, between a row of six dummies below and six above. The dummies have both plates tied together on vss. Side p takes both plates out into the channel above its row and side n into the channel below, each on a TopMetal1 line for the top plate and a Metal5 line for the bottom plate, and each line drops to its spine track through a via stack. The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the kit's PCell covers one via alone with TopMetal1 narrower than the 1.64 um the rules require. The generator therefore covers every unit with TopMetal1 of its own.
+
+| Design | Refresh unit | Sense unit | `sc_cmfb` area |
+|---|---|---|---|
+| fc_ota | 1.88 um square, 2 a side, 11.2 fF | 10.61 um square, 2 a side, 341 fF | 9341 um2 |
+| fc_ota_lp | 1.85 um square, 2 a side, 10.9 fF | 9.30 um square, 2 a side, 262 fF | 8132 um2 |
+
+The upper side of each ring lies 4.2 um above its switches' diffusion, far inside the 20 um of the kit's latch-up rules LU.a and LU.b.
+
+### The top cell
+
+The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at the bottom, beside the core's routing region. A channel below both cells joins `cmc`, `vrep`, the outputs and the supplies on horizontal Metal2 lines, each reached from both cells' Metal3 pins through via2. The CMFB's output pins lie 14 um apart about its axis while the core's sit side by side, so the output that runs less far along the channel drops lower by half the difference. Both outputs' routes then have the same length, layers and vias, 87.23 um in `fc_ota` and 83.30 um in `fc_ota_lp`, which the generator checks to 10 nm. The twelve ports reach the bottom edge as Metal3 pins, and `cmc` and `vrep` carry plain labels on their Metal2 lines, so that a bench reaches them as `xdut.cmc` and `xdut.vrep`.
+
+`make label-check` reads every bench template, collects every inner net that a template reaches as `xdut.NAME`, and fails if the drawn top cell lacks a label of that name on a shape of its own metal. A deeper name such as `xdut.xcore.vbnc` always fails, since only the top cell's labels reach inside the block. `tests/test_inner_labels.py` holds it to a top cell with the `cmc` or the `vrep` label removed, and to a label moved off its metal, which must fail.
+
+### Sign-off of the drawn cells
+
+`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on 2026-12-26 passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
+
+| Check | `fc_ota` | `fc_ota_lp` |
+|---|---|---|
+| drc | no violation in any cell | no violation in any cell |
+| lvs | all four cells match, ports in the configuration's order | the same |
+| pex, wiring of the whole block | 5182 fF, 13,418 resistors | 2472 fF, 4,479 resistors |
+| pex, wiring of `sc_cmfb` | 147 fF | 143 fF |
+| area of the top cell | 127,413 um2 | 80,375 um2 |
+| lef | all four cells | all four cells |
+
+The area row of the specification allows 40,000 um2, so the drawn block of `fc_ota` is 3.19 times too large and that of `fc_ota_lp` 2.01 times. The core takes 86,760 um2 and 54,615 um2 of it, and the CMFB most of the rest. `signoff/pending` keeps both stretch rows open with these figures.
+
+### The refresh load as drawn
+
+Whatever is drawn on a refresh capacitor's bottom plate is switched between vcm and an output every period, so it loads the output like the capacitor itself. The sizing stage measures the switched capacitance of the schematic CMFB. The same deck run on `build/extracted/sc_cmfb.spice` from `signoff extract` reads 15.2 fF more at the typical corner, 29.6 fF against 14.4 fF for `fc_ota` and 29.2 fF against 14.0 fF for `fc_ota_lp`. The extracted netlist holds 14.3 fF on the bottom plate's net of side p and 12.6 fF on that of side n, in the wiring from the switch rows up the spine to the refresh array. The first drawing, with tracks 0.5 um apart and no empty places, gave 21.0 fF more. The sizing does not read the drawn figure yet, so `signoff/pending` holds it open, and the clocked gain row below judges what it costs.
+
+### Timing trial on the extracted core
+
+Before the CMFB was drawn, the benches that run longest were timed on the drawn core. `signoff extract` wrote the RC-extracted `fc_core`, which joined the schematic `sc_cmfb` under the schematic `fc_ota`, and `/tmp` scripts ran each bench with ngspice at the typical corner under `taskset -c 0,1`, two runs at once. Each schematic run took the same bench on the schematic netlists beside it.
+
+The extraction keeps no drawn unit as one device. Every gate finger becomes one transistor, so a unit of 21 fingers gives 21 devices, and `fc_core` gives 1390 transistors for its 1390 fingers, with 12,924 resistors and 800 capacitors. `fc_core_lp` gives 617 transistors and 4,241 resistors. The core's schematic holds 36 devices, each with its finger count.
+
+| Bench | `fc_ota` schematic | `fc_ota` extracted core | `fc_ota_lp` schematic | `fc_ota_lp` extracted core |
+|---|---|---|---|---|
+| startup, 400 periods | 18.5 s | stopped at the trial's 600 s limit | 18.5 s | 941.4 s |
+| slew | 2.3 s | 396.7 s | 2.2 s | 121.7 s |
+| clocked gain, 20 periods | 7.9 s | stopped at 0.9 ps, time step too small | 7.4 s | 337.7 s |
+| loop | 0.6 s | 112.7 s | 0.5 s | 144.7 s |
+| one offset sample | 0.2 s | 17.0 s | 0.2 s | 6.0 s |
+
+The trial of `fc_ota_lp` ran after the clocked gain bench had its current tolerance raised to 1 pA, and its loop run found the operating point with the bias off, 2.0 % of the predicted current, which its `biased_loop` row fails. A run of the clocked gain bench of `fc_ota` with the new tolerance alone on one core took 270 s. The extracted runs are 30 to 290 times slower than the schematic ones. One sign-off of a design runs about 170 simulations with its faults: nine corners of the loop, cmloop, supply, swing, noise, slew, settle, startup and clocked gain benches, 39 offset runs, 30 PSRR samples, the prediction, and the faults' reruns of offset, loop and prediction. Weighted by the trial's times, that is about 7 hours of one core for `fc_ota`, of which the start-up bench alone takes at least 1.5 hours, and about 6 hours for `fc_ota_lp`, whose loop run took longer. Both designs then need about 6.5 hours on two cores and 1.6 hours on eight, against the 40 min and 15 min of the budget.
+
+Two changes to the simulation were tried and left out. The KLU solver ran the extracted slew bench in 124.7 s instead of 396.7 s, but the supply bench's operating point then failed both gmin and source stepping on the extracted top cell, where the default solver found it in 21 s. Extracting without wire resistance cut the start-up bench from 1090 s to 658 s in runs alone on one core with KLU, and the specification's extraction keeps the resistance. The drawing can give the extractor fewer resistors, but the transistors dominate: without any resistor the start-up bench still took 658 s against 18.5 s on the schematic. Multi-finger units don't help, since the extraction splits every finger. Fewer, wider fingers would, which is a change of the sizing's finger width and of the tables' finger-width axis. So CI keeps judging the rows on the schematic, and `make signoff-extracted` judges the extracted block outside CI. `signoff/pending` holds that as the row `lerk:ci:extracted_block`.
+
 ## Setting up
 
 You need the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
@@ -232,13 +303,15 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make sizing` | `build/DESIGN/sizing.json` | `python3 -m lerk_sizer size DESIGN` |
 | `make prediction` | `build/DESIGN/prediction.json`, and prints a table of every corner | `python3 -m lerk_sizer predict DESIGN` |
 | `make netlists` | `build/DESIGN/netlist/CELL.spice` of all four cells and `build/DESIGN/benches/BENCH.sp` of every bench, from `templates/` | `python3 -m lerk_sizer netlist DESIGN` |
-| `make layout` | `build/DESIGN/gds/fc_pair.gds` and `build/DESIGN/gds/fc_core.gds` | `python3 -m lerk_sizer layout DESIGN` |
-| `make lef` | `build/DESIGN/lef/fc_pair.lef` and `build/DESIGN/lef/fc_core.lef` | `python3 -m lerk_sizer lef DESIGN` |
+| `make layout` | `build/DESIGN/gds/CELL.gds` of all four cells | `python3 -m lerk_sizer layout DESIGN` |
+| `make lef` | `build/DESIGN/lef/CELL.lef` of all four cells | `python3 -m lerk_sizer lef DESIGN` |
 | `make ring-check` | nothing; prints PASS or FAIL with the place of a gap | `python3 -m lerk_sizer check-ring DESIGN` |
+| `make label-check` | nothing; prints PASS, or FAIL for each inner net a bench reaches that the top cell does not label on metal | `python3 -m lerk_sizer check-labels DESIGN` |
 | `make kit-lvs` | nothing; prints PASS or FAIL for each cell, with the deck's messages on a mismatch | `python3 -m lerk_sizer kit-lvs DESIGN` |
 | `make operating-check` | nothing; prints each corner's least headroom and PASS or FAIL | `python3 -m lerk_sizer operating-check DESIGN` |
 | `make bench-check` | nothing; prints the clocked gain against the loop bench and the offset sigma against the prediction, each with PASS or FAIL | `python3 -m lerk_sizer bench-check DESIGN` |
 | `make signoff` | `build/signoff/DESIGN/`, `build/logs/signoff-DESIGN.txt` | `signoff run signoff/DESIGN.toml` |
+| `make signoff-extracted` | `build/signoff/DESIGN/`, `build/logs/signoff-extracted-DESIGN.txt`, one design after the other, outside CI | `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` |
 | `make test` | nothing | `python3 -m pytest -v tests` |
 | `make pair-sweep` | prints the pair's table above | `python3 -m lerk_sizer.pair_sweep` |
 | `make plots` | `docs/gm_id_sg13_hv_nmos.png`, `docs/gm_id_sg13_hv_pmos.png`, and `docs/CELL.png` of every drawn cell of every design | `python3 -m lerk_sizer.plots` |
@@ -248,7 +321,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 
 The design list is every file under `specs/`. `make sizing` sizes the designs side by side, one process each, after it has built any table that is missing or stale, and `make prediction`, `make layout`, `make kit-lvs`, `make bench-check` and `make signoff` run one process a design the same way.
 
-The layout stage runs the kit's `pmosHV` PCell in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed `lef/fc_pair.lef` and `lef/fc_pair_lp.lef` must equal the built ones, which sign-off's `rebuilt` check holds.
+The layout stage runs the kit's PCells in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed LEF of every cell in `lef/` must equal the built one, which sign-off's `rebuilt` check holds.
 
 ## Sizing
 
@@ -318,9 +391,10 @@ The netlist stage also renders the bench decks of each design from `templates/be
 | slew | unity-gain feedback, a 2 V differential step, clocks running; no slew where the output takes less than nine tenths of the step | sr_v_us, the lesser of the rising and falling slew over the middle half of each edge, and cmc_rail_margin_v, the least distance of `cmc` from either rail once the hold has opened |
 | settle | a switched-capacitor integrator at the specification's clock rate, sampling capacitors of half the load and integrating capacitors of the load, a full-scale step of 1 V differential in the first transfer | ts_ns, the time from the start of phase 2 until the output stays within a thousandth of the step |
 | startup | clocks running from a discharged `cmc` for 400 periods | cm_error_mv, the output common mode against vcm over the last 20 periods |
+| clocked_gain | unity-gain feedback through a 0.1 V source in each feedback wire, clocks running for 20 periods | clocked_gain_db, the output difference over the input difference averaged over the last two periods, with the refresh capacitors switching as drawn |
 | predict | the loop deck, followed by `python3 -m lerk_sizer.compare_prediction` against `prediction.json` | gain_error_db, ugb_error_pct |
 
-The rows `startup` and `cmc_in_rails` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, and the second requires `cmc` to stay inside the rails in the slew bench.
+The rows `startup`, `cmc_in_rails` and `clocked_gain` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, the second requires `cmc` to stay inside the rails in the slew bench, and the third holds the clocked gain to the dc_gain row's 70 dB at all nine corners. The held-phase benches carry the refresh load as the resistor that the sizing computed, so only the clocked gain bench sees what the drawn refresh plates add. It tightens the voltage tolerances for its microvolt input difference and leaves the current tolerance at 1 pA, since at 1 fA its transient on the extracted block stopped on a too small time step in its first picosecond.
 
 In the sign-off run of 2026-12-26 on the schematic netlists (`make signoff` after `make build` with the 1 um CMFB switches), every binding row but the start-up row of `fc_ota` held at all nine corners. The run of 2026-12-25, before the benches printed their vdd current, gave the same figures.
 
@@ -498,13 +572,13 @@ The first cut sizes the PMOS input pair of each design for the gm that puts the 
 
 ## The kit's LVS deck
 
-`make kit-lvs` runs the kit's own KLayout LVS runner, `libs.tech/klayout/tech/lvs/run_lvs.py` under `$PDK_ROOT/ihp-sg13g2`, on each drawn cell of a design against the netlist that the netlist stage wrote for it. The drawn cells are the input pair and the core, so the step compares `build/DESIGN/gds/fc_pair.gds` with `build/DESIGN/netlist/fc_pair.spice` and `fc_core.gds` with `fc_core.spice`, whose copy for the deck is preceded by the pair's netlist, or the `_lp` cells for `fc_ota_lp`. Each cell runs in its own folder under a new temporary folder, whose path the step prints. The deck runs in its default flat mode, which uses one thread, and in strict port mode. A run still going after 600 s is stopped and fails.
+`make kit-lvs` runs the kit's own KLayout LVS runner, `libs.tech/klayout/tech/lvs/run_lvs.py` under `$PDK_ROOT/ihp-sg13g2`, on each drawn cell of a design against the netlist that the netlist stage wrote for it. It compares `build/DESIGN/gds/CELL.gds` with `build/DESIGN/netlist/CELL.spice` for all four cells, or the `_lp` cells for `fc_ota_lp`. The copy for the deck of the core is preceded by the pair's netlist, and that of the top cell by the netlists of the pair, the core and the CMFB. Each cell runs in its own folder under a new temporary folder, whose path the step prints. The deck runs in its default flat mode, which uses one thread, and in strict port mode. A run still going after 600 s is stopped and fails.
 
 The kit's reader takes transistors from M lines and MIM capacitors from C lines only, and reads the netlist's X lines of `sg13_hv_pmos`, `sg13_hv_nmos` and `cap_cmim` as calls of an empty subcircuit. The step therefore hands the deck a copy of the netlist in the run folder, in which those lines begin with M or C instead. The netlist under `build/` stays as written.
 
 The runner exits with 0 whether the netlists match or not, so the step reads the verdict from the deck's own output. A cell passes only when the deck's log holds the line `INFO : Congratulations! Netlists match.` and the report `CELL.lvsdb` marks every circuit pair as a match. The line `ERROR : Netlists don't match` fails the cell, and the step prints the report's messages, such as the nets that found no partner. A missing GDS, netlist, kit or klayout, a non-zero exit, a time-out, a missing or unreadable log or report, and a log that holds neither line or both also fail it.
 
-In the run of `python3 -m lerk_sizer kit-lvs fc_ota fc_ota_lp` on 2026-12-25 both pairs and both cores matched their netlists. The table gives the pairs' devices as the deck extracted them.
+In the runs of `python3 -m lerk_sizer kit-lvs fc_ota` and `python3 -m lerk_sizer kit-lvs fc_ota_lp` on 2026-12-26 all four cells of both designs matched their netlists. The table gives the pairs' devices as the deck extracted them.
 
 | Design | Cell | Extracted from the layout | Verdict |
 |---|---|---|---|
@@ -523,12 +597,11 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 | half-width input device | `half_width_input_device.patch` gives device A of the pair half the fingers of device B in the sizing stage, so the schematic and the layout follow | `spec:offset_systematic` on the offset bench, with the figures recorded in the patch's header |
 | swapped tables | `swapped_tables.patch` makes the prediction stage read the PMOS table for the NMOS and back | `spec:bandwidth_prediction` on the predict bench, with the figures recorded in the patch's header |
 | shorted cascode in LVS | `shorted_cascode_lvs.patch` draws Metal1 from drain to source of the first unit of the NMOS cascode `xncascode_p` in the core's generator | `lvs`, with what sign-off printed recorded in the patch's header |
-
-The other planted faults of the block are rows of `signoff/pending` until their parts exist.
+| shorted cascode in the gain | `shorted_cascode_gain.patch`, the same short | `spec:dc_gain` on the extracted block. CI leaves the top cell undrawn, so the loop bench there runs on the schematic and can't see the short, and `signoff/pending` holds the fault open in both designs |
 
 ## Open items
 
-`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the cells and views not drawn yet, the faults not built yet, the misses of the project's own checks, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
+`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the views not built yet, the extracted block that CI does not run, the misses of the project's own checks, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
 
 `docs/review.md` follows each finding of the design review to the test or run that covers it.
 

@@ -50,11 +50,15 @@ If a table is missing or stale and can't be built, for example because `PDK_ROOT
 
 ## Drawn cells
 
-`make plots` also draws every cell that the layout stage has drawn, from its GDS with all levels flattened. It shows the n-well, active, poly, Metal1 to Metal3 and the MIM layer, each in its own colour, and gives the cell's size in the title.
+`make plots` also draws every cell that the layout stage has drawn, from its GDS with all levels flattened. It shows the n-well, active, poly, Metal1 to Metal3, Metal5, the MIM layer and TopMetal1, each in its own colour, and gives the cell's size in the title.
 
 | File | Cell |
 |---|---|
 | `fc_pair.png` | the input pair of `fc_ota` |
 | `fc_core.png` | the core of `fc_ota` |
+| `sc_cmfb.png` | the CMFB of `fc_ota` |
+| `fc_ota.png` | the whole block of `fc_ota` |
 | `fc_pair_lp.png` | the input pair of `fc_ota_lp` |
 | `fc_core_lp.png` | the core of `fc_ota_lp` |
+| `sc_cmfb_lp.png` | the CMFB of `fc_ota_lp` |
+| `fc_ota_lp.png` | the whole block of `fc_ota_lp` |

@@ -6,8 +6,8 @@ This table follows each finding of the design review of the architecture to the 
 |---|---|---|---|
 | R1 | Table quantities named wrongly | Covered | The tables save PSP 103's own names (`ids`, `vdss`). Before the first sweep the build compares them with the model's `show` list, and `tests/test_tables.py::test_quantity_missing_from_show_list_fails_the_build` asks for `vdsat` as well and expects the build to stop before any sweep. `tests/test_tables.py::test_sweep_of_a_missing_quantity_fails` runs a sweep deck that saves `vdsat`, which ngspice leaves as an empty vector with exit code 0 and no message, and expects the job to fail. `tests/test_spice.py::test_missing_quantity_fails_despite_exit_code` does the same for a printed quantity. |
 | R2 | Tabled capacitances lack overlap | Covered | The table writer adds cgsol and cgdol into cgg, cgs, cgd and cdd, and the gate-bulk overlap `lp_cgbov` into cgg. `tests/test_lookup.py::test_gate_capacitance_agrees_with_an_ac_run` compares the tabled cgg and cgd of both devices with a 1 MHz AC run at the same bias and checks that the intrinsic cgg alone would miss it. |
-| R3 | Views depend on sign-off output | Covered for the LEF | The pair's LEF is written from the drawn GDS before sign-off, and `[[rebuilt]]` in both sign-off configurations holds `lef/fc_pair.lef` and `lef/fc_pair_lp.lef` to the ones CI builds. The symbol and the Verilog-A model are open views in `signoff/pending`. |
-| R4 | Inner nets of benches unlabelled | Open | The benches reach `xdut.cmc` and `xdut.vrep`, which are nets of the top cell's netlist. The test that every inner net named in a bench template carries a GDS label waits for the drawn top cell. Every port of `fc_pair` is labelled on metal, which `tests/test_pair.py::test_every_port_is_labelled_on_metal` checks, and `fc_core` carries `cmc` and `vrep` as labelled Metal3 pins, which `tests/test_core.py::test_cmc_and_vrep_are_labelled` checks. |
+| R3 | Views depend on sign-off output | Covered for the LEF | The LEF of all four cells is written from the drawn GDS before sign-off, and `[[rebuilt]]` in both sign-off configurations holds `lef/fc_pair.lef`, `lef/fc_core.lef`, `lef/sc_cmfb.lef`, `lef/fc_ota.lef` and their `_lp` twins to the ones CI builds. The symbol and the Verilog-A model are open views in `signoff/pending`. |
+| R4 | Inner nets of benches unlabelled | Covered on the drawn top cell | The top cell labels `cmc` and `vrep` on their Metal2 lines. `make label-check` reads every bench template and fails if the drawn top cell of a design lacks a label on metal for an inner net that a template reaches as `xdut.NAME`. `tests/test_inner_labels.py` holds it to a top cell with the `cmc` or the `vrep` label removed and to a label moved off its metal, which must fail. The fault `shorted_cascode_gain` judges dc_gain only on the extracted block, which `make signoff-extracted` runs; CI leaves the top cell undrawn, so there the fault is a row of `signoff/pending`. |
 | R5 | Swing read from a closed loop | Covered | The swing bench holds the output level in open loop through a DC feedback path of 1 TH inductors and reads the gain at 10 Hz at each level. `tests/test_swing.py::test_bench_on_a_known_gain_curve` runs it on a tanh stage whose gain falls 6 dB at a known level, and the other tests of that file hold the span's reading to hand calculations. |
 | R6 | Inductor in transient benches | Covered on the schematic | The slew bench holds `cmc` through a switch that opens in the first picosecond, and the start-up bench holds nothing. The project's own row `cmc_in_rails` in both sign-off configurations reads the least distance of `cmc` from either rail in the slew bench after the switch has opened, at all nine corners, and must stay above 0 V. |
 | R7 | AC benches see one clock phase | Covered | The loop, cmloop, noise and PSRR benches run once with each phase held and print their figures for both, and sign-off judges every printed value. `tests/test_benches.py::test_loop_probe_against_open_loop_and_hand` checks that the loop bench prints two sets. Case S1 below adds that holding either phase still misses the refresh load, which the benches carry as a resistor. |
@@ -18,8 +18,8 @@ This table follows each finding of the design review of the architecture to the 
 | S1 | Frozen-phase AC benches miss the CMFB refresh load | Covered on the schematic | Sizing, prediction and the AC benches carry 1/(fclk C) at each output, where C is the refresh capacitor plus what its switches add, measured by `lerk_sizer/refresh.py` at every corner with the largest kept. `make bench-check` runs the `clocked_gain` bench, the clocks running, at the typical corner and fails where its gain lies more than 1 dB from the loop bench's. `tests/test_refresh.py::test_ideal_switches_switch_the_capacitor_alone` holds the measurement to fclk C dV with ideal switches, and `tests/test_benches.py::test_clocked_gain_against_gm_ro` holds the clocked bench to gm ro. |
 | S2 | No bench shows that the CMFB regulates | Covered on the schematic | The `startup` row of both sign-off configurations runs the clocks for 400 periods from a discharged `cmc` with nothing holding it, at all nine corners, and allows 20 mV between the output common mode and vcm. `fc_ota_lp` holds it, and `fc_ota` misses it at 21.8 mV at ff_3v63_125c, which `signoff/pending` keeps as a row. |
 | S3 | A new specification has nothing to sign off against | Covered for the limits | `python3 -m lerk_sizer limits DESIGN` writes the limits file of a new design from its specification, and the reader refuses a locked design whose specification differs from the lock. `tests/test_specification.py` takes `tests/cases/specs/fc_ota_4p.toml` through the generated limits, runs `signoff validate` on them, and refuses the same design without a limits file or with a stale one. No new specification has been taken through a whole sign-off run yet. |
-| T1 | The extracted gain row uses the schematic's refresh load | Open | The refresh capacitors' bottom plates are drawn with `sc_cmfb`, which is the row `lerk:cell:sc_cmfb` of `signoff/pending`. |
-| T2 | Bench time on the RC-extracted block was never measured | Open | The timing trial needs the extracted `fc_core` joined to the schematic `sc_cmfb`. Only the `cmloop` bench runs on the extracted core today. |
+| T1 | The extracted gain row uses the schematic's refresh load | Open | The `clocked_gain` bench is a gating project row in both sign-off configurations at all nine corners, with the dc_gain row's limit, and runs on the extracted top cell in `make signoff-extracted`. The refresh deck run on the extracted `sc_cmfb` reads 15.2 fF more per output at the typical corner than on its schematic, which the sizing does not read yet, the row `lerk:sizing:refresh_extracted` of `signoff/pending`. |
+| T2 | Bench time on the RC-extracted block was never measured | Measured, over budget | The README's section Timing trial gives the start-up, slew, clocked gain and loop benches and one offset sample on the extracted core joined to the schematic CMFB, under `taskset -c 0,1`, and the extrapolation to a whole sign-off. It lies far beyond the CI budget, so CI judges the rows on the schematic and `make signoff-extracted` runs the extracted block outside CI, the row `lerk:ci:extracted_block` of `signoff/pending`. |
 | T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
 | T4 | The sizing could read an extraction left by an earlier run | Open | The sizing reads no extraction yet, so nothing can be stale. The hash check comes with the loop of T3. |
 | T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c, sees 3.65 % and the row fail, and sees the nodeset restore it. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core itself has no start-up device, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
