@@ -6,7 +6,7 @@ import gdstk
 
 from . import devices, layers
 from .geometry import Drawing, move_to_origin, snap
-from .pair import device_geometry, grow, landing, tap_ring
+from .pair import LANDING_HALF, device_geometry, grow, landing, tap_ring
 
 PORTS = ("vdd", "vss", "outp", "outn", "vcm", "vrep", "cmc", "phi1", "phi1b", "phi2", "phi2b")
 
@@ -18,7 +18,8 @@ PORTS = ("vdd", "vss", "outp", "outn", "vcm", "vrep", "cmc", "phi1", "phi1b", "p
 SPINE = ("outp", None, "refresh_bottom_p", None, "vss", "phi1", "phi2", "vcm", "refresh_top_p", "cmc",
          "refresh_top_n", "vrep", "phi2b", "phi1b", "vdd", None, "refresh_bottom_n", None, "outn")
 
-# Switches of one side from the spine outwards: instance, kind, drain, gate, source, with SIDE for p or n
+# Switch rows from the bottom up, and the switches of one side from the spine outwards as instance, drain, gate
+# and source, SIDE standing for p or n
 SWITCH_ROWS = (
     ("nmos", (("xcharge_vrep_n", "refresh_top_SIDE", "phi1", "vrep"),
               ("xshare_cmc_n", "refresh_top_SIDE", "phi2", "cmc"),
@@ -101,12 +102,11 @@ class Spine:
         draw.via2(x0, low, x1, high)
         self.reach(net, low, high)
 
-    def stack(self, draw, net, low, high, top=layers.METAL5):
+    def stack(self, draw, net, low, high):
         # Via3 and via4 from the track up to Metal5
         x0, x1 = track_x(net)
         draw.via(layers.METAL3, layers.VIA3, layers.METAL4, x0, low, x1, high)
-        if top == layers.METAL5:
-            draw.via(layers.METAL4, layers.VIA4, layers.METAL5, x0, low, x1, high)
+        draw.via(layers.METAL4, layers.VIA4, layers.METAL5, x0, low, x1, high)
         self.reach(net, low, high)
 
 
@@ -117,6 +117,13 @@ def switch_devices(kind, members, side):
         found.append({"instance": f"{instance}_{side}", "kind": kind, "drain": drain.replace("SIDE", side),
                       "gate": gate, "source": source.replace("SIDE", side)})
     return found
+
+
+def level_name(net):
+    # The level a net takes below a switch row, shared by the two sides' nets of one kind
+    if net in ("outp", "outn"):
+        return "out"
+    return net[:-2] if net.endswith(("_p", "_n")) else net
 
 
 def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y, spine):
@@ -150,10 +157,8 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
     level_nets = []
     for place in places:
         for net in place["nets"]:
-            base = net[:-2] if net.endswith(("_p", "_n")) else net
-            base = "out" if net in ("outp", "outn") else base
-            if base not in level_nets and net != rail:
-                level_nets.append(base)
+            if level_name(net) not in level_nets and net != rail:
+                level_nets.append(level_name(net))
     level_nets.append(rail)
     gate_nets = []
     for place in places:
@@ -161,8 +166,7 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
             gate_nets.append(place["device"]["gate"])
 
     def level_of(net):
-        base = "out" if net in ("outp", "outn") else (net[:-2] if net.endswith(("_p", "_n")) else net)
-        centre = origin_y - FIRST_LEVEL - level_nets.index(base) * LEVEL_PITCH
+        centre = origin_y - FIRST_LEVEL - level_nets.index(level_name(net)) * LEVEL_PITCH
         return snap(centre - LEVEL_WIDTH / 2), snap(centre + LEVEL_WIDTH / 2)
 
     def gate_level(net):
@@ -195,7 +199,7 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
             net = place["device"]["gate"]
             low, high = gate_level(net)
             stub = snap((poly_x0 + poly_x1) / 2)
-            draw.rect(layers.METAL1, stub - 0.145, metal_low, stub + 0.145, high)
+            draw.rect(layers.METAL1, stub - LANDING_HALF, metal_low, stub + LANDING_HALF, high)
             landing(draw, (stub, stub), (low, high))
             reach.setdefault(net, []).append(stub)
 
@@ -224,12 +228,13 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
             draw.via1(ring[0], low, ring[0] + RING_WIDTH, high)
             draw.via1(ring[2] - RING_WIDTH, low, ring[2], high)
         else:
-            draw.rect(layers.METAL2, min(xs + [track[0]]) - 0.145, low, max(xs + [track[1]]) + 0.145, high)
+            draw.rect(layers.METAL2, min(xs + [track[0]]) - LANDING_HALF, low, max(xs + [track[1]]) + LANDING_HALF,
+                      high)
         spine.via2(draw, net, low, high)
     return outer
 
 
-def draw_array(draw, top, name, pattern, nets, cell, side, bottom, spine):
+def draw_array(draw, top, pattern, nets, cell, side, bottom, spine):
     # A row of units between two channels and two rows of dummies, centred on the axis
     pitch = side + UNIT_GAP
     columns = len(pattern)
@@ -266,7 +271,7 @@ def draw_array(draw, top, name, pattern, nets, cell, side, bottom, spine):
         top_line = sorted((edge + channel * TOP_LINE_START, edge + channel * (TOP_LINE_START + TOP_LINE_WIDTH)))
         plate_line = sorted((edge + channel * PLATE_LINE_START,
                              edge + channel * (PLATE_LINE_START + PLATE_LINE_WIDTH)))
-        top_tab = min(TOP_TAB_WIDTH * 1.25, side - 2 * MIM_TOP_INSET)
+        top_tab = tab_width(side)
         tab_xs = []
         for column in columns_of:
             x = x_of[column]
@@ -281,8 +286,8 @@ def draw_array(draw, top, name, pattern, nets, cell, side, bottom, spine):
                       plate_line[1] if channel > 0 else plate_line[0])
             tab_xs += [centre - top_tab / 2, centre + top_tab / 2, plate_x, plate_x + PLATE_TAB_WIDTH]
 
-        # Lines along the channel over the spine, and down to their tracks
-        # Turn each island towards the axis, so that the two sides stay mirror images
+        # Lines along the channel over the spine and down to their tracks, each TopVia1 island turned towards the
+        # axis so that the two sides stay mirror images
         top_x0, top_x1 = track_x(top_net)
         centre_x = (top_x0 + top_x1) / 2
         toward = 1 if centre_x <= 0 else -1
@@ -306,9 +311,14 @@ def draw_array(draw, top, name, pattern, nets, cell, side, bottom, spine):
             snap(rows["high"] + side + PLATE_MARGIN + DUMMY_TAB_LENGTH))
 
 
+def tab_width(side):
+    # TopMetal1 tab of a unit, no wider than the unit's own TopMetal1
+    return min(TOP_TAB_WIDTH * 1.25, side - 2 * MIM_TOP_INSET)
+
+
 def dummy_tab(draw, x, y, side, direction, outward=0):
     # TopMetal1 from the dummy's top plate out past its MIM, through a TopVia1 onto its own Metal5
-    half_tab = min(TOP_TAB_WIDTH * 1.25, side - 2 * MIM_TOP_INSET) / 2
+    half_tab = tab_width(side) / 2
     half = TOP_VIA_SIZE / 2
     centre_x, centre_y = x + side / 2, y + side / 2
     if direction:
@@ -378,7 +388,7 @@ def build(sizing, work_folder):
         band_bottom = snap(bands[-1][3] + BLOCK_GAP)
     for capacitor, pattern, nets in ARRAYS:
         bottom = band_bottom + PLATE_MARGIN + DUMMY_TAB_LENGTH
-        bands.append(draw_array(draw, top, capacitor, pattern, nets, cells[f"{name}_{capacitor}"],
+        bands.append(draw_array(draw, top, pattern, nets, cells[f"{name}_{capacitor}"],
                                 sides[capacitor], bottom, spine))
         band_bottom = snap(bands[-1][3] + BLOCK_GAP)
 
