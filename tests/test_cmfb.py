@@ -1,22 +1,12 @@
 # CMFB and top cell layouts
 
-import json
-import pathlib
-
 import gdstk
 import pytest
 
 from lerk_sizer import lef
 from lerk_sizer.layout import cmfb, layers, top
 from lerk_sizer.layout.geometry import Drawing, labelled_pins
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIXTURES = ROOT / "tests" / "fixtures"
-DESIGNS = ("fc_ota", "fc_ota_lp")
-
-
-def load_sizing(name):
-    return json.loads((FIXTURES / f"{name}_sizing.json").read_text())
+from test_core import DESIGNS, ROOT, load_sizing
 
 
 @pytest.fixture(scope="module", params=DESIGNS)

@@ -6,18 +6,12 @@ import re
 import gdstk
 
 from ..layout import layers
+from ..layout.geometry import labels_on
 
 BENCH_TEMPLATES = pathlib.Path(__file__).resolve().parent.parent.parent / "templates" / "benches"
 
 # A bench reaches an inner net of the block as v(xdut.NAME), or deeper as xdut.x1.NAME
 REACHED = re.compile(r"\bxdut\.([A-Za-z0-9_.]+)")
-
-# Metals whose text layer names a net, with the drawing layer under the text
-TEXT_LAYERS = {
-    "Metal1": (layers.METAL1_TEXT, layers.METAL1),
-    "Metal2": (layers.METAL2_TEXT, layers.METAL2),
-    "Metal3": (layers.METAL3_TEXT, layers.METAL3),
-}
 
 
 class LabelError(RuntimeError):
@@ -51,15 +45,8 @@ def metal_labels(gds_path, cell_name):
     cell = cells[0]
 
     found = set()
-    for text_layer, drawing in TEXT_LAYERS.values():
-        boxes = [polygon.bounding_box() for polygon in cell.polygons
-                 if (polygon.layer, polygon.datatype) == drawing]
-        for label in cell.labels:
-            if (label.layer, label.texttype) != text_layer:
-                continue
-            x, y = label.origin
-            if any(box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1] for box in boxes):
-                found.add(label.text)
+    for drawing, _, text_layer in layers.PIN_LAYERS.values():
+        found |= {text for text, under in labels_on(cell, text_layer, drawing) if under}
     return found
 
 

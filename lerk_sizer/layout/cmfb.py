@@ -5,7 +5,8 @@ import pathlib
 import gdstk
 
 from . import devices, layers
-from .geometry import Drawing, move_to_origin, snap
+from .geometry import Drawing, frame, library_of, snap
+from .core import gate_bar
 from .pair import LANDING_HALF, device_geometry, grow, landing, tap_ring
 
 PORTS = ("vdd", "vss", "outp", "outn", "vcm", "vrep", "cmc", "phi1", "phi1b", "phi2", "phi2b")
@@ -177,11 +178,7 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
     reach = {}
     for place in places:
         poly_x0, poly_x1 = place["poly"][0][0], place["poly"][-1][1]
-        draw.rect(layers.GATPOLY, poly_x0, origin_y + width + 0.18, poly_x1, origin_y + width + 0.53)
-        metal_low, metal_high = snap(origin_y + width + 0.25), snap(origin_y + width + 0.51)
-        draw.rect(layers.METAL1, poly_x0, metal_low, poly_x1, metal_high)
-        draw.contacts(poly_x0 + layers.CONT_POLY_ENCLOSURE, metal_low + layers.CONT_METAL1_END,
-                      poly_x1 - layers.CONT_POLY_ENCLOSURE, metal_high - layers.CONT_METAL1_END)
+        metal_low, metal_high = gate_bar(draw, poly_x0, poly_x1, origin_y + width)
         if place["device"] is None:
             # Tie the dummy's gate to both its strips
             draw.rect(layers.METAL1, place["strips"][0][0], metal_low, place["strips"][-1][1], metal_high)
@@ -406,13 +403,8 @@ def build(sizing, work_folder):
         x0, x1 = track_x(net)
         draw.pin(net, "Metal3", x0, port_bottom, x1, port_bottom + PIN_LENGTH)
 
-    (x0, y0), (x1, y1) = top.bounding_box()
-    draw.rect(layers.BOUNDARY, x0, y0, x1, y1)
-    move_to_origin(top)
-
-    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    frame(top)
+    return library_of(top)
 
 
 def write(sizing, folder):

@@ -6,7 +6,7 @@ import pathlib
 import gdstk
 
 from . import devices, layers, pair
-from .geometry import Drawing, labelled_pins, move_to_origin, snap
+from .geometry import Drawing, frame, labelled_pins, library_of, snap
 from .pair import device_geometry, grow, landing, tap_ring
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmc", "vrep")
@@ -261,6 +261,16 @@ def row_length(row, geometry):
     return sum(widths) + UNIT_GAP * (len(widths) - 1)
 
 
+def gate_bar(draw, poly_x0, poly_x1, diffusion_top):
+    # Join a unit's gate fingers above its diffusion with poly, contacted to Metal1, and give the Metal1's span
+    draw.rect(layers.GATPOLY, poly_x0, diffusion_top + 0.18, poly_x1, diffusion_top + 0.53)
+    metal_low, metal_high = snap(diffusion_top + 0.25), snap(diffusion_top + 0.51)
+    draw.rect(layers.METAL1, poly_x0, metal_low, poly_x1, metal_high)
+    draw.contacts(poly_x0 + layers.CONT_POLY_ENCLOSURE, metal_low + layers.CONT_METAL1_END,
+                  poly_x1 - layers.CONT_POLY_ENCLOSURE, metal_high - layers.CONT_METAL1_END)
+    return metal_low, metal_high
+
+
 def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
     # Place a row of units between two dummies, bottom diffusion edge at origin_y, gates at the top
     width = row["finger_width_um"]
@@ -309,11 +319,7 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
     # Gate bars, dummies on the rail, strips on their buses and gate stubs on their lines
     for place in placements:
         poly_x0, poly_x1 = place["poly"][0][0], place["poly"][-1][1]
-        draw.rect(layers.GATPOLY, poly_x0, origin_y + width + 0.18, poly_x1, origin_y + width + 0.53)
-        metal_low, metal_high = snap(origin_y + width + 0.25), snap(origin_y + width + 0.51)
-        draw.rect(layers.METAL1, poly_x0, metal_low, poly_x1, metal_high)
-        draw.contacts(poly_x0 + layers.CONT_POLY_ENCLOSURE, metal_low + layers.CONT_METAL1_END,
-                      poly_x1 - layers.CONT_POLY_ENCLOSURE, metal_high - layers.CONT_METAL1_END)
+        metal_low, metal_high = gate_bar(draw, poly_x0, poly_x1, origin_y + width)
 
         if place["letter"] is None:
             # Tie the dummy's gate and strips to the ring beside it, which is on the rail
@@ -543,13 +549,8 @@ def build(sizing, work_folder, pair_cell=None):
         x0, x1 = tracks.x(net)
         draw.pin(net, "Metal3", x0, bottom, x1, bottom + PIN_LENGTH)
 
-    (x0, y0), (x1, y1) = top.bounding_box()
-    draw.rect(layers.BOUNDARY, x0, y0, x1, y1)
-    move_to_origin(top)
-
-    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    frame(top)
+    return library_of(top)
 
 
 def write(sizing, folder, pair_path=None):

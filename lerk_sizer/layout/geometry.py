@@ -96,16 +96,35 @@ def move_to_origin(cell):
         label.origin = (snap(label.origin[0] + dx), snap(label.origin[1] + dy))
 
 
+def frame(cell):
+    # Draw the boundary round everything and move the cell's lower-left corner to the origin
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    Drawing(cell).rect(layers.BOUNDARY, x0, y0, x1, y1)
+    move_to_origin(cell)
+
+
+def library_of(cell):
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    return library
+
+
+def labels_on(cell, text_layer, shape_layer):
+    # Each label of a cell on a text layer, with the shapes of another layer under the label's origin
+    shapes = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == shape_layer]
+    found = []
+    for label in cell.labels:
+        if (label.layer, label.texttype) != text_layer:
+            continue
+        x, y = label.origin
+        found.append((label.text, [box for box in shapes
+                                   if box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1]]))
+    return found
+
+
 def labelled_pins(cell):
     # Each pin label of a cell, with its metal and the pin shapes under the label's origin
     found = []
     for metal, (_, pin_layer, text_layer) in layers.PIN_LAYERS.items():
-        shapes = [polygon.bounding_box() for polygon in cell.polygons
-                  if (polygon.layer, polygon.datatype) == pin_layer]
-        for label in cell.labels:
-            if (label.layer, label.texttype) != text_layer:
-                continue
-            x, y = label.origin
-            under = [box for box in shapes if box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1]]
-            found.append((label.text, metal, under))
+        found += [(text, metal, under) for text, under in labels_on(cell, text_layer, pin_layer)]
     return found

@@ -5,7 +5,7 @@ import pathlib
 import gdstk
 
 from . import layers
-from .geometry import Drawing, labelled_pins, move_to_origin, snap
+from .geometry import Drawing, frame, labelled_pins, library_of, snap
 
 # Ports in the netlist's order, and the nets the core and the CMFB share
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b")
@@ -120,25 +120,16 @@ def build(core_cell, cmfb_cell, name):
         draw.rect(layers.METAL3, box[0], bottom, box[2], box[1] + PIN_LENGTH)
         draw.pin(net, "Metal3", box[0], bottom, box[2], bottom + PIN_LENGTH)
 
-    (x0, y0), (x1, y1) = top.bounding_box()
-    draw.rect(layers.BOUNDARY, x0, y0, x1, y1)
-    move_to_origin(top)
+    frame(top)
     return top, lengths
 
 
 def write(sizing, folder):
     folder = pathlib.Path(folder)
     suffix = sizing["suffix"]
-    cells = {}
-    library = gdstk.Library("fc_ota" + suffix, unit=1e-6, precision=1e-9)
-    for base in ("fc_core", "sc_cmfb"):
-        source = gdstk.read_gds(str(folder / f"{base}{suffix}.gds"))
-        cells[base] = source.top_level()[0]
-        for cell in [cells[base], *cells[base].dependencies(True)]:
-            if cell.name not in {found.name for found in library.cells}:
-                library.add(cell)
+    cells = {base: gdstk.read_gds(str(folder / f"{base}{suffix}.gds")).top_level()[0]
+             for base in ("fc_core", "sc_cmfb")}
     top, lengths = build(cells["fc_core"], cells["sc_cmfb"], "fc_ota" + suffix)
-    library.add(top)
     path = folder / f"fc_ota{suffix}.gds"
-    library.write_gds(str(path))
+    library_of(top).write_gds(str(path))
     return path, lengths

@@ -217,7 +217,7 @@ The extraction keeps no drawn unit as one device. Every gate finger becomes one 
 | loop | 0.6 s | 112.7 s | 0.5 s | 144.7 s |
 | one offset sample | 0.2 s | 17.0 s | 0.2 s | 6.0 s |
 
-The trial of `fc_ota_lp` ran after the clocked gain bench had its current tolerance raised to 1 pA, and its loop run found the operating point with the bias off, 2.0 % of the predicted current, which its `biased_loop` row fails. A run of the clocked gain bench of `fc_ota` with the new tolerance alone on one core took 270 s. The extracted runs are 30 to 290 times slower than the schematic ones. One sign-off of a design runs about 170 simulations with its faults: nine corners of the loop, cmloop, supply, swing, noise, slew, settle, startup and clocked gain benches, 39 offset runs, 30 PSRR samples, the prediction, and the faults' reruns of offset, loop and prediction. Weighted by the trial's times, that is about 7 hours of one core for `fc_ota`, of which the start-up bench alone takes at least 1.5 hours, and about 6 hours for `fc_ota_lp`, whose loop run took longer. Both designs then need about 6.5 hours on two cores and 1.6 hours on eight, against the 40 min and 15 min of the budget.
+The trial of `fc_ota_lp` ran after the clocked gain bench had its current tolerance raised to 1 pA, and its loop run found the operating point with the bias off, 2.0 % of the predicted current, which its `biased_loop` row fails. A run of the clocked gain bench of `fc_ota` with the new tolerance alone on one core took 270 s, and a run of its start-up bench alone on one core was still going after 40 minutes when the trial stopped it. The extracted runs are 30 to 290 times slower than the schematic ones. One sign-off of a design runs about 170 simulations with its faults: nine corners of the loop, cmloop, supply, swing, noise, slew, settle, startup and clocked gain benches, 39 offset runs, 30 PSRR samples, the prediction, and the faults' reruns of offset, loop and prediction. Weighted by the trial's times, that is about 7 hours of one core for `fc_ota`, of which the start-up bench alone takes at least 1.5 hours, and about 6 hours for `fc_ota_lp`, whose loop run took longer. Both designs then need about 6.5 hours on two cores and 1.6 hours on eight, against the 40 min and 15 min of the budget.
 
 Two changes to the simulation were tried and left out. The KLU solver ran the extracted slew bench in 124.7 s instead of 396.7 s, but the supply bench's operating point then failed both gmin and source stepping on the extracted top cell, where the default solver found it in 21 s. Extracting without wire resistance cut the start-up bench from 1090 s to 658 s in runs alone on one core with KLU, and the specification's extraction keeps the resistance. The drawing can give the extractor fewer resistors, but the transistors dominate: without any resistor the start-up bench still took 658 s against 18.5 s on the schematic. Multi-finger units don't help, since the extraction splits every finger. Fewer, wider fingers would, which is a change of the sizing's finger width and of the tables' finger-width axis. So CI keeps judging the rows on the schematic, and `make signoff-extracted` judges the extracted block outside CI. `signoff/pending` holds that as the row `lerk:ci:extracted_block`.
 
