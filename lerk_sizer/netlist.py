@@ -18,10 +18,11 @@ BENCHES = ("loop", "cmloop", "supply", "offset", "swing", "startup", "noise", "p
 STARTUP_PERIODS = 400
 STARTUP_AVERAGED_PERIODS = 20
 
-# Clock periods of the clocked gain bench, the last two of which it averages, and the source in each
-# feedback wire, in V
+# Clock periods of each half of the clocked gain bench, which flips the sign of its drive between the halves and
+# averages the last two periods of each, the source in each feedback wire, in V, and the time the flip takes
 GAIN_PERIODS = 20
 GAIN_DRIVE_V = 0.1
+GAIN_FLIP_S = 1e-9
 
 # Edge and gap of the non-overlapping clocks, in s
 CLOCK_EDGE_S = 0.5e-9
@@ -158,8 +159,11 @@ def write_benches(sizing, folder):
         "transfer_end": f"{period / 2 + CLOCK_EDGE_S + width:.6g}",
         "settle_step": f"{period / 1000:.6g}", "settle_stop": f"{period:.6g}",
         "gain_drive_v": f"{GAIN_DRIVE_V:g}", "gain_step": f"{period / 200:.6g}",
-        "gain_stop": f"{GAIN_PERIODS * period:.6g}", "gain_from": f"{(GAIN_PERIODS - 2) * period:.6g}",
-        "gain_earlier_from": f"{(GAIN_PERIODS - 4) * period:.6g}",
+        "gain_half": f"{GAIN_PERIODS * period:.6g}", "gain_flipped": f"{GAIN_PERIODS * period + GAIN_FLIP_S:.6g}",
+        "gain_stop": f"{2 * GAIN_PERIODS * period:.6g}",
+        "gain_windows": {half: {"earlier": (f"{(end - 4) * period:.6g}", f"{(end - 2) * period:.6g}"),
+                                "last": (f"{(end - 2) * period:.6g}", f"{end * period:.6g}")}
+                         for half, end in (("first", GAIN_PERIODS), ("second", 2 * GAIN_PERIODS))},
     }
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

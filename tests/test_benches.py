@@ -44,12 +44,12 @@ SIZING = {"design": "behavioural", "suffix": "", "capacitors_f": {"refresh": 1e-
                          "clock_hz": 1e6, "load_f": LOAD_F}}
 
 
-def bench(tmp_path, name, input_ohm=0.0, limit=LIMIT_A):
+def bench(tmp_path, name, input_ohm=0.0, limit=LIMIT_A, offset_v=0.0):
     # Render one bench and put the behavioural stage in place of the OTA, with sign-off's values
     path = [path for path in netlist.write_benches(SIZING, tmp_path / "benches") if path.stem == name][0]
     lines = [line for line in path.read_text().splitlines() if not line.startswith("xdut ")]
     stage = transconductor(limit) + (f"rinput inp inp_inner {input_ohm:g}\n" if input_ohm else
-                                      "vinput inp inp_inner 0\n")
+                                      f"vinput inp inp_inner {offset_v:g}\n")
     text = "\n".join([lines[0], f".param vdd=3.3 cload={LOAD_F:g}", stage] + lines[1:]) + "\n"
     return spice.run(text, tmp_path / name, name=name)
 
@@ -156,3 +156,15 @@ def test_clocked_gain_against_gm_ro(tmp_path, kit_available):
     # 1 mS x 10 Mohm = 10000, or 80 dB, with nothing switching at the outputs
     assert last[0] == pytest.approx(20 * math.log10(GM * OUTPUT_OHM), abs=0.05)
     assert earlier[0] == pytest.approx(last[0], abs=0.01)
+
+
+@pytest.mark.parametrize("offset_v", [30e-6, -30e-6])
+def test_clocked_gain_leaves_out_the_offset(tmp_path, kit_available, offset_v):
+    print(f"clocked gain bench on the gm stage with {offset_v * 1e6:+.0f} uV of input offset, against gm ro")
+    output = bench(tmp_path, "clocked_gain", offset_v=offset_v)
+    last = values(output, "clocked_gain_db")
+    assert last[0] == pytest.approx(20 * math.log10(GM * OUTPUT_OHM), abs=0.05)
+
+    # The first half alone reads the offset as part of the 20 uV input difference, far from gm ro
+    first = values(output, "first_last_difference")[0] / values(output, "first_last_error")[0]
+    assert abs(20 * math.log10(abs(first)) - 80) > 3

@@ -18,9 +18,11 @@ vrelease release 0 pwl(0 1 1p 0)
 .nodeset v(outp)={{ vcm }} v(outn)={{ vcm }} v(xdut.cmc)={{ vrep_estimate }} v(xdut.vrep)={{ vrep_estimate }}
 
 * Outputs fed back to the opposite inputs through equal and opposite sources, so that the output difference
-* settles just short of their sum and the input difference is what the loop gain leaves
-vdrive_p outp inn dc {{ gain_drive_v }}
-vdrive_n outn inp dc -{{ gain_drive_v }}
+* settles just short of their sum and the input difference is what the loop gain leaves. The sources change sign
+* halfway, and the gain comes from the change between the halves, which leaves out the block's own offset. On the
+* extracted block that offset is as large as the input difference.
+vdrive_p outp inn pwl(0 {{ gain_drive_v }} {{ gain_half }} {{ gain_drive_v }} {{ gain_flipped }} -{{ gain_drive_v }})
+vdrive_n outn inp pwl(0 -{{ gain_drive_v }} {{ gain_half }} -{{ gain_drive_v }} {{ gain_flipped }} {{ gain_drive_v }})
 
 .control
 set numdgt=8
@@ -33,13 +35,15 @@ tran {{ gain_step }} {{ gain_stop }}
 let error = v(inp) - v(inn)
 let difference = v(outp) - v(outn)
 
-* Average over whole periods, the last two and the two before them
-meas tran earlier_error avg error from={{ gain_earlier_from }} to={{ gain_from }}
-meas tran earlier_difference avg difference from={{ gain_earlier_from }} to={{ gain_from }}
-meas tran last_error avg error from={{ gain_from }} to={{ gain_stop }}
-meas tran last_difference avg difference from={{ gain_from }} to={{ gain_stop }}
-let earlier_gain_db = db(earlier_difference / earlier_error)
-let clocked_gain_db = db(last_difference / last_error)
+* Average over whole periods at the end of each half, the last two and the two before them
+{%- for half, windows in gain_windows.items() %}
+{%- for window, (start, end) in windows.items() %}
+meas tran {{ half }}_{{ window }}_error avg error from={{ start }} to={{ end }}
+meas tran {{ half }}_{{ window }}_difference avg difference from={{ start }} to={{ end }}
+{%- endfor %}
+{%- endfor %}
+let earlier_gain_db = db((second_earlier_difference - first_earlier_difference) / (second_earlier_error - first_earlier_error))
+let clocked_gain_db = db((second_last_difference - first_last_difference) / (second_last_error - first_last_error))
 print earlier_gain_db clocked_gain_db
 .endc
 .end
