@@ -197,7 +197,7 @@ The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at 
 | area of the top cell | 127,413 um2 | 80,375 um2 |
 | lef | all four cells | all four cells |
 
-The area row of the specification allows 40,000 um2, so the drawn block of `fc_ota` is 3.19 times too large and that of `fc_ota_lp` 2.01 times. The core takes 86,760 um2 and 54,615 um2 of it, and the CMFB most of the rest. `signoff/pending` keeps both stretch rows open with these figures.
+The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 3.19 times too large and that of `fc_ota_lp` 2.68 times. The core takes 86,760 um2 and 54,615 um2 of it, and the CMFB most of the rest. `signoff/pending` keeps both stretch rows open with these figures.
 
 ### The refresh load as drawn
 
@@ -220,6 +220,28 @@ The extraction keeps no drawn unit as one device. Every gate finger becomes one 
 The trial of `fc_ota_lp` ran after the clocked gain bench had its current tolerance raised to 1 pA, and its loop run found the operating point with the bias off, 2.0 % of the predicted current, which its `biased_loop` row fails. A run of the clocked gain bench of `fc_ota` with the new tolerance alone on one core took 270 s, and a run of its start-up bench alone on one core was still going after 40 minutes when the trial stopped it. The extracted runs are 30 to 290 times slower than the schematic ones. One sign-off of a design runs about 170 simulations with its faults: nine corners of the loop, cmloop, supply, swing, noise, slew, settle, startup and clocked gain benches, 39 offset runs, 30 PSRR samples, the prediction, and the faults' reruns of offset, loop and prediction. Weighted by the trial's times, that is about 7 hours of one core for `fc_ota`, of which the start-up bench alone takes at least 1.5 hours, and about 6 hours for `fc_ota_lp`, whose loop run took longer. Both designs then need about 6.5 hours on two cores and 1.6 hours on eight, against the 40 min and 15 min of the budget.
 
 Two changes to the simulation were tried and left out. The KLU solver ran the extracted slew bench in 124.7 s instead of 396.7 s, but the supply bench's operating point then failed both gmin and source stepping on the extracted top cell, where the default solver found it in 21 s. Extracting without wire resistance cut the start-up bench from 1090 s to 658 s in runs alone on one core with KLU, and the specification's extraction keeps the resistance. The drawing can give the extractor fewer resistors, but the transistors dominate: without any resistor the start-up bench still took 658 s against 18.5 s on the schematic. Multi-finger units don't help, since the extraction splits every finger. Fewer, wider fingers would, which is a change of the sizing's finger width and of the tables' finger-width axis. So CI keeps judging the rows on the schematic, and `make signoff-extracted` judges the extracted block outside CI. `signoff/pending` holds that as the row `lerk:ci:extracted_block`.
+
+### Sign-off after extraction
+
+`make signoff-extracted` runs `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` on each design, so that every bench runs on the RC-extracted top cell at all nine corners with its samples and faults. It was run on 2026-12-26 in two copies of the project side by side, on six or seven cores shared with other runs, before the clocked gain bench flipped its drive. The run of `fc_ota_lp` finished after 2.1 hours, SIGNOFF OPEN with all five faults caught. The run of `fc_ota` was stopped after 2.2 hours, with the loop, cmloop, supply, offset, noise and predict benches done at every corner and sample, the slew and settle benches at five corners and the PSRR bench at nine of its 30 samples. Each start-up run of `fc_ota_lp` passed sign-off's 30 min limit under that load and gave no figure, and every swing run of both designs ended killed, with exit code -9, and no figure. The configurations now give the transient benches longer limits for this run. The clocked gain figures below come from `signoff sim ... clocked_gain -D block_layout=...` with the flipped drive, on two cores.
+
+| Row | Limit | `fc_ota` schematic | `fc_ota` extracted | `fc_ota_lp` schematic | `fc_ota_lp` extracted |
+|---|---|---|---|---|---|
+| dc_gain (dB) | at least 70 | 72.21 at fs_2v97_125c | 72.07 at fs_2v97_125c | 72.08 at fs_2v97_125c | 72.00 at fs_2v97_125c |
+| unity_gain_bandwidth (MHz) | at least 60 and 40 | 121.7 at ss_2v97_125c | 112.0 at ss_2v97_125c | 99.8 at ss_2v97_125c | 92.8 at ss_2v97_125c |
+| phase_margin (deg) | at least 60 | 63.3 at ff_3v63_m40c | **58.0 at ff_3v63_m40c** | 66.5 at ff_3v63_m40c | 63.3 at ff_3v63_m40c |
+| supply_current (mA) | at most 1.5 and 0.6 | 1.205 at ff_3v63_m40c | 1.183 at ff_3v63_125c | 0.501 at ff_3v63_m40c | 0.499 at ff_3v63_125c |
+| offset_systematic (mV) | at most 1 | 0.000 | 0.007 at ff_3v63_125c | 0.000 | 0.037 at ss_2v97_m40c |
+| offset_sigma, 30 samples (mV) | at most 2 | 1.196 | 0.671 | 1.352 | 0.805 |
+| gain_prediction and bandwidth_prediction at tt | 3 dB and 20 % | 0.01 dB, 6.4 % | not reached | 0.00 dB, 6.5 % | 0.08 dB, 1.0 % |
+| clocked_gain (dB) | at least 70 | 72.20 at fs_2v97_125c | see below | 72.09 at fs_2v97_125c | **68.67 at ss_2v97_125c**, of six corners |
+| cmc_in_rails (V) | at least 0 | 0.738 at ff_3v63_125c | 0.759 at fs_2v97_125c, of five | 0.731 at ff_3v63_125c | 0.734 at ff_3v63_125c |
+| biased_settle (%) | at least 50 | 100.3 | **-3.9 at sf_3v63_m40c**, of five | 100.3 | **-7.7 at tt**, of eight |
+| output_swing, startup | | met, and missed at 21.8 mV | no figure | met | no figure |
+
+Three rows move past their limits on the extracted block. The phase margin of `fc_ota` loses 5.3 degrees to the drawn wiring on the fold nodes and outputs, which the sizing does not see yet. The worst clocked gain of `fc_ota_lp` falls 3.4 dB, since the drawn refresh plates switch 15 fF more than the sizing's refresh load. The settle bench's operating point fails gmin and source stepping on the extracted block, and ngspice's transient fallback leaves the bias dead at several corners, which the `biased_settle` row catches and which makes that bench's settling times meaningless there. The offset sigma falls on the extracted netlists, which hold one device per finger, each with its own mismatch draw. The cause of the drop was not traced in this session.
+
+Before the drive was flipped, the clocked gain bench read the extracted `fc_ota_lp` at 73.9 to 79.5 dB. The block's own offset on the extracted netlist, 37 uV at ss_2v97_m40c, is close to the 50 uV input difference that the loop leaves, so the ratio of output to input difference read the offset as gain. The bench now flips the sign of its drive after 20 periods and takes the gain from the change between the halves, which leaves the offset out. `tests/test_benches.py` holds it to gm ro on a stage with 30 uV of input offset of either sign, where the first half alone reads more than 3 dB off. On the schematic it reads 73.29 dB for `fc_ota` at tt, the same as before to 0.001 dB.
 
 ## Setting up
 
@@ -597,7 +619,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 | half-width input device | `half_width_input_device.patch` gives device A of the pair half the fingers of device B in the sizing stage, so the schematic and the layout follow | `spec:offset_systematic` on the offset bench, with the figures recorded in the patch's header |
 | swapped tables | `swapped_tables.patch` makes the prediction stage read the PMOS table for the NMOS and back | `spec:bandwidth_prediction` on the predict bench, with the figures recorded in the patch's header |
 | shorted cascode in LVS | `shorted_cascode_lvs.patch` draws Metal1 from drain to source of the first unit of the NMOS cascode `xncascode_p` in the core's generator | `lvs`, with what sign-off printed recorded in the patch's header |
-| shorted cascode in the gain | `shorted_cascode_gain.patch`, the same short | `spec:dc_gain` on the extracted block. CI leaves the top cell undrawn, so the loop bench there runs on the schematic and can't see the short, and `signoff/pending` holds the fault open in both designs |
+| shorted cascode in the gain | `shorted_cascode_gain.patch`, the same short | `spec:dc_gain` on the extracted block, 45.26 dB at ff_3v63_125c in `fc_ota_lp`, as recorded in the patch's header. CI leaves the top cell undrawn, so the loop bench there runs on the schematic and can't see the short, and `signoff/pending` holds the fault open in both designs |
 
 ## Open items
 
