@@ -223,7 +223,7 @@ Two changes to the simulation were tried and left out. The KLU solver ran the ex
 
 ### Sign-off after extraction
 
-`make signoff-extracted` runs `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` on each design, so that every bench runs on the RC-extracted top cell at all nine corners with its samples and faults. It was run on 2026-12-26 in two copies of the project side by side, on six or seven cores shared with other runs, before the clocked gain bench flipped its drive. The run of `fc_ota_lp` finished after 2.1 hours, SIGNOFF OPEN with all five faults caught. The run of `fc_ota` was stopped after 2.2 hours, with the loop, cmloop, supply, offset, noise and predict benches done at every corner and sample, the slew and settle benches at five corners and the PSRR bench at nine of its 30 samples. Each start-up run of `fc_ota_lp` passed sign-off's 30 min limit under that load and gave no figure, and every swing run of both designs ended killed, with exit code -9, and no figure. The configurations now give the transient benches longer limits for this run. The clocked gain figures below come from `signoff sim ... clocked_gain -D block_layout=...` with the flipped drive, on two cores.
+`make signoff-extracted` runs `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` on each design, so that every bench runs on the RC-extracted top cell at all nine corners with its samples and faults. It was run on 2026-12-26 in two copies of the project side by side, on six or seven cores shared with other runs, before the clocked gain bench flipped its drive. The run of `fc_ota_lp` finished after 2.1 hours, SIGNOFF OPEN with all five faults caught. The run of `fc_ota` was stopped after 2.2 hours, with the loop, cmloop, supply, offset, noise and predict benches done at every corner and sample, the slew and settle benches at five corners and the PSRR bench at nine of its 30 samples. Each start-up run of `fc_ota_lp` passed sign-off's 30 min limit under that load and gave no figure, and every swing run of both designs ended killed, with exit code -9, and no figure. The configurations now give the transient benches longer limits for this run. The clocked gain figures of `fc_ota_lp` below come from `signoff sim signoff/fc_ota_lp.toml clocked_gain -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds` with the flipped drive, two corners at a time, 9 to 40 min a corner. The same runs of `fc_ota` at tt and ss_2v97_125c were stopped unfinished after 38 min.
 
 | Row | Limit | `fc_ota` schematic | `fc_ota` extracted | `fc_ota_lp` schematic | `fc_ota_lp` extracted |
 |---|---|---|---|---|---|
@@ -234,7 +234,7 @@ Two changes to the simulation were tried and left out. The KLU solver ran the ex
 | offset_systematic (mV) | at most 1 | 0.000 | 0.007 at ff_3v63_125c | 0.000 | 0.037 at ss_2v97_m40c |
 | offset_sigma, 30 samples (mV) | at most 2 | 1.196 | 0.671 | 1.352 | 0.805 |
 | gain_prediction and bandwidth_prediction at tt | 3 dB and 20 % | 0.01 dB, 6.4 % | not reached | 0.00 dB, 6.5 % | 0.08 dB, 1.0 % |
-| clocked_gain (dB) | at least 70 | 72.20 at fs_2v97_125c | see below | 72.09 at fs_2v97_125c | **68.67 at ss_2v97_125c**, of six corners |
+| clocked_gain (dB) | at least 70 | 72.20 at fs_2v97_125c | no figure | 72.09 at fs_2v97_125c | **68.66 at fs_2v97_125c** |
 | cmc_in_rails (V) | at least 0 | 0.738 at ff_3v63_125c | 0.759 at fs_2v97_125c, of five | 0.731 at ff_3v63_125c | 0.734 at ff_3v63_125c |
 | biased_settle (%) | at least 50 | 100.3 | **-3.9 at sf_3v63_m40c**, of five | 100.3 | **-7.7 at tt**, of eight |
 | output_swing, startup | | met, and missed at 21.8 mV | no figure | met | no figure |
@@ -418,14 +418,14 @@ The netlist stage also renders the bench decks of each design from `templates/be
 
 The rows `startup`, `cmc_in_rails` and `clocked_gain` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, the second requires `cmc` to stay inside the rails in the slew bench, and the third holds the clocked gain to the dc_gain row's 70 dB at all nine corners. The held-phase benches carry the refresh load as the resistor that the sizing computed, so only the clocked gain bench sees what the drawn refresh plates add. It tightens the voltage tolerances for its microvolt input difference and leaves the current tolerance at 1 pA, since at 1 fA its transient on the extracted block stopped on a too small time step in its first picosecond.
 
-In the sign-off run of 2026-12-26 on the schematic netlists (`make signoff` after `make build` with the 1 um CMFB switches), every binding row but the start-up row of `fc_ota` held at all nine corners. The run of 2026-12-25, before the benches printed their vdd current, gave the same figures.
+In the sign-off run on the schematic netlists inside the two-core CI timing of 2026-12-26, after the CMFB's capacitors became two units each, every binding row but the start-up row of `fc_ota` held at all nine corners, the clocked gain row included. The runs of 2026-12-25 and of the morning of 2026-12-26 gave the same figures within the last digit shown.
 
 | Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Least swing (Vpp) | Offset sigma, 30 samples (mV) | Gain and UGB error at tt |
 |---|---|---|---|---|---|---|---|
-| fc_ota | 72.22 at fs_2v97_125c | 121.7 at ss_2v97_125c | 63.3 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.21 at ss_2v97_125c | 1.20 | 0.01 dB, 6.4 % |
+| fc_ota | 72.21 at fs_2v97_125c | 121.7 at ss_2v97_125c | 63.3 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.21 at ss_2v97_125c | 1.20 | 0.01 dB, 6.4 % |
 | fc_ota_lp | 72.08 at fs_2v97_125c | 99.8 at ss_2v97_125c | 66.5 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.35 | 0.00 dB, 6.5 % |
 
-The start-up row holds for `fc_ota_lp`, at most 15.2 mV at ff_3v63_125c, and misses for `fc_ota`, whose output common mode settles 21.8 mV from vcm at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
+The start-up row holds for `fc_ota_lp`, at most 15.6 mV at ff_3v63_125c, and misses for `fc_ota`, whose output common mode settles 21.8 mV from vcm at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
 
 ### Biased start
 
@@ -631,20 +631,21 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of both drawn cells. The ring check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own.
+The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-Both columns are of the commit that gave every bench its vdd-current row. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
+The all-core column is of the commit that recorded the extracted block's figures, whose code the last commit keeps, and nothing else ran on the machine meanwhile. The two-core column is of an earlier commit of this session, three before it. Its code lacks the shared frame and gate-bar helpers, which draw the same shapes, the clocked gain bench's flipped drive, which doubles that bench's 20 periods, and the time limits of the transient benches, and the extracted sign-off ran on the other six cores throughout. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 1.5 s | 3 min | 1.6 s | 3 min |
-| device tables | 68.6 s | 1.5 min | 231.1 s | 5 min |
-| build of both designs | 86.4 s | 2 min | 101.0 s | 3 min |
-| kit LVS of both designs | 12.8 s | within the build's | 9.9 s | within the build's |
-| operating check of both designs | 6.5 s | within the build's | 5.4 s | within the build's |
-| bench check of both designs | 13.4 s | within the build's | 15.3 s | within the build's |
-| pytest | 102.7 s | 3 min | 103.4 s | 5 min |
-| sign-off of both designs, with faults | 471.7 s | 15 min | 1453.5 s | 40 min |
-| total `.ci/run` | 839.8 s | 25 min | 2111.3 s | 56 min |
+| package install | 1.6 s | 3 min | 1.7 s | 3 min |
+| device tables | 69.0 s | 1.5 min | 259.5 s | 5 min |
+| build of both designs | 85.7 s | 2 min | 112.6 s | 3 min |
+| kit LVS of both designs | 24.8 s | within the build's | 21.1 s | within the build's |
+| label check of both designs | 1.1 s | within the build's | 1.0 s | within the build's |
+| operating check of both designs | 6.3 s | within the build's | 6.0 s | within the build's |
+| bench check of both designs | 16.6 s | within the build's | 17.2 s | within the build's |
+| pytest | 113.0 s | 3 min | 133.3 s | 5 min |
+| sign-off of both designs, with faults | 583.8 s | 15 min | 1906.8 s | 40 min |
+| total `.ci/run` | 894.6 s | 25 min | 2207.8 s | 56 min |
 
-On all cores the build and its checks take 119 s together, just within the build's 2 min, and sign-off takes 7.9 min of its 15 min. On two cores the build and its checks take 132 s of the build's 3 min, sign-off takes 24.2 min of its 40 min, and the whole run takes 35.2 min of its 56 min. Nothing else ran on the machine during either run. Sign-off grew from the 363.9 s of the last timing, mostly in the cmloop bench, which runs on the extracted core and now computes one more operating point from its hint. A `make signoff` of the commit before these rows took 393 s on the same day, with the cmloop runs of `fc_ota` at 120 to 245 s a corner, against 162 to 313 s in the CI run of the all-core timing. The device tables and the build took some 10 percent longer than in the last timing with no change to either.
+On all cores the build and its checks take 134.5 s against the build's 2 min, 14.5 s over, since the kit's LVS deck now runs on all four cells of each design one after another and the top cell's run repeats the whole block flat. `signoff/pending` holds that as the row `lerk:ci:build_budget`. Sign-off takes 9.7 min of its 15 min, up from 7.9 min with the CMFB's and the top cell's drawing checked, the clocked gain row and the fifth fault. On two cores the build and its checks take 158 s of the build's 3 min, sign-off takes 31.8 min of its 40 min and the whole run 36.8 min of its 56 min, with the extracted sign-off on the other cores. On all cores the whole run takes 14.9 min of its 25 min. The whole block on its extracted netlist lies far outside this budget, as the section Timing trial on the extracted core says, so it is not in CI.
