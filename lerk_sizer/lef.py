@@ -4,7 +4,7 @@ import pathlib
 
 import gdstk
 
-from .layout import layers
+from .layout import layers, top
 from .layout.geometry import labelled_pins
 
 # Pin order, direction and use of each cell kind
@@ -58,7 +58,7 @@ PINS = {
 }
 
 # Inner nets of each kind that are labelled on metal for benches to reach, and are no pins
-INNER = {"fc_ota": ("cmc", "vrep")}
+INNER = {"fc_ota": top.INNER}
 
 
 class LefError(RuntimeError):
