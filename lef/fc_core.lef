@@ -6,7 +6,7 @@ MACRO fc_core
   CLASS BLOCK ;
   FOREIGN fc_core 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 223.320 BY 388.500 ;
+  SIZE 223.320 BY 386.900 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -82,17 +82,17 @@ MACRO fc_core
   END vrep
   OBS
     LAYER Metal1 ;
-      RECT 35.700 42.800 222.220 387.400 ;
+      RECT 35.700 41.200 222.220 385.800 ;
     LAYER Metal2 ;
-      RECT 0.000 1.600 222.220 386.100 ;
+      RECT 0.000 1.600 222.220 384.500 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 220.720 386.100 ;
+      RECT 0.000 0.000 220.720 384.500 ;
     LAYER Metal4 ;
-      RECT 26.400 1.600 220.720 384.900 ;
+      RECT 26.400 1.600 220.720 383.300 ;
     LAYER Metal5 ;
-      RECT 26.400 0.000 220.720 384.900 ;
+      RECT 26.400 0.000 220.720 383.300 ;
     LAYER TopMetal1 ;
-      RECT 37.200 1.000 78.600 38.800 ;
+      RECT 37.200 0.830 77.170 37.370 ;
   END
 END fc_core
 

@@ -6,7 +6,7 @@ MACRO fc_core_lp
   CLASS BLOCK ;
   FOREIGN fc_core_lp 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 230.540 BY 236.900 ;
+  SIZE 230.540 BY 235.900 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -82,17 +82,17 @@ MACRO fc_core_lp
   END vrep
   OBS
     LAYER Metal1 ;
-      RECT 35.700 42.200 229.440 235.800 ;
+      RECT 35.700 41.200 229.440 234.800 ;
     LAYER Metal2 ;
-      RECT 0.000 1.600 229.440 234.500 ;
+      RECT 0.000 1.600 229.440 233.500 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 227.940 234.500 ;
+      RECT 0.000 0.000 227.940 233.500 ;
     LAYER Metal4 ;
-      RECT 26.400 1.600 227.940 233.300 ;
+      RECT 26.400 1.600 227.940 232.300 ;
     LAYER Metal5 ;
-      RECT 26.400 0.000 227.940 233.300 ;
+      RECT 26.400 0.000 227.940 232.300 ;
     LAYER TopMetal1 ;
-      RECT 37.200 0.700 78.300 38.500 ;
+      RECT 37.200 0.830 77.170 37.370 ;
   END
 END fc_core_lp
 

@@ -6,14 +6,14 @@ MACRO fc_ota
   CLASS BLOCK ;
   FOREIGN fc_ota 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 309.180 BY 412.100 ;
+  SIZE 332.940 BY 410.500 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 115.860 0.000 118.860 0.800 ;
+        RECT 139.620 0.000 142.620 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO fc_ota
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 112.260 0.000 115.260 0.800 ;
+        RECT 136.020 0.000 139.020 0.800 ;
     END
   END vss
   PIN inp
@@ -29,7 +29,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 111.060 0.000 111.660 0.800 ;
+        RECT 134.820 0.000 135.420 0.800 ;
     END
   END inp
   PIN inn
@@ -37,7 +37,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 109.860 0.000 110.460 0.800 ;
+        RECT 133.620 0.000 134.220 0.800 ;
     END
   END inn
   PIN outp
@@ -45,7 +45,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 108.660 0.000 109.260 0.800 ;
+        RECT 132.420 0.000 133.020 0.800 ;
     END
   END outp
   PIN outn
@@ -53,7 +53,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 107.460 0.000 108.060 0.800 ;
+        RECT 131.220 0.000 131.820 0.800 ;
     END
   END outn
   PIN vcm
@@ -61,7 +61,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.680 0.000 38.180 0.800 ;
+        RECT 49.560 0.000 50.060 0.800 ;
     END
   END vcm
   PIN ibias
@@ -69,7 +69,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 106.260 0.000 106.860 0.800 ;
+        RECT 130.020 0.000 130.620 0.800 ;
     END
   END ibias
   PIN phi1
@@ -77,7 +77,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.680 0.000 36.180 0.800 ;
+        RECT 47.560 0.000 48.060 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -85,7 +85,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 43.680 0.000 44.180 0.800 ;
+        RECT 55.560 0.000 56.060 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -93,7 +93,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.680 0.000 37.180 0.800 ;
+        RECT 48.560 0.000 49.060 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -101,22 +101,22 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 42.680 0.000 43.180 0.800 ;
+        RECT 54.560 0.000 55.060 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 15.050 25.100 308.080 411.000 ;
+      RECT 26.930 25.100 331.840 409.400 ;
     LAYER Metal2 ;
-      RECT 15.050 1.500 308.080 409.700 ;
+      RECT 26.930 1.500 331.840 408.100 ;
     LAYER Metal3 ;
-      RECT 30.680 0.000 306.580 409.700 ;
+      RECT 37.250 0.000 330.340 408.100 ;
     LAYER Metal4 ;
-      RECT 30.680 25.200 306.580 408.500 ;
+      RECT 37.250 25.200 330.340 406.900 ;
     LAYER Metal5 ;
-      RECT 0.000 23.600 306.580 408.500 ;
+      RECT 0.000 23.600 330.340 406.900 ;
     LAYER TopMetal1 ;
-      RECT 0.000 24.600 164.460 140.570 ;
+      RECT 0.000 24.430 186.790 125.410 ;
   END
 END fc_ota
 

@@ -6,7 +6,7 @@ MACRO fc_ota_lp
   CLASS BLOCK ;
   FOREIGN fc_ota_lp 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 308.540 BY 260.500 ;
+  SIZE 308.540 BY 259.500 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -106,17 +106,17 @@ MACRO fc_ota_lp
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 11.120 25.100 307.440 259.400 ;
+      RECT 11.120 25.100 307.440 258.400 ;
     LAYER Metal2 ;
-      RECT 11.120 1.500 307.440 258.100 ;
+      RECT 11.120 1.500 307.440 257.100 ;
     LAYER Metal3 ;
-      RECT 26.750 0.000 305.940 258.100 ;
+      RECT 21.440 0.000 305.940 257.100 ;
     LAYER Metal4 ;
-      RECT 26.750 25.200 305.940 256.900 ;
+      RECT 21.440 25.200 305.940 255.900 ;
     LAYER Metal5 ;
-      RECT 0.000 23.600 305.940 256.900 ;
+      RECT 0.000 23.600 305.940 255.900 ;
     LAYER TopMetal1 ;
-      RECT 0.000 24.300 156.300 136.550 ;
+      RECT 0.000 24.430 155.170 109.600 ;
   END
 END fc_ota_lp
 

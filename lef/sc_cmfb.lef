@@ -6,14 +6,14 @@ MACRO sc_cmfb
   CLASS BLOCK ;
   FOREIGN sc_cmfb 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 79.860 BY 116.970 ;
+  SIZE 103.620 BY 101.810 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 44.680 0.000 45.180 0.800 ;
+        RECT 56.560 0.000 57.060 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO sc_cmfb
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 34.680 0.000 35.180 0.800 ;
+        RECT 46.560 0.000 47.060 0.800 ;
     END
   END vss
   PIN outp
@@ -29,7 +29,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 30.680 0.000 31.180 0.800 ;
+        RECT 42.560 0.000 43.060 0.800 ;
     END
   END outp
   PIN outn
@@ -37,7 +37,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 48.680 0.000 49.180 0.800 ;
+        RECT 60.560 0.000 61.060 0.800 ;
     END
   END outn
   PIN vcm
@@ -45,7 +45,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.680 0.000 38.180 0.800 ;
+        RECT 49.560 0.000 50.060 0.800 ;
     END
   END vcm
   PIN vrep
@@ -53,7 +53,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 41.680 0.000 42.180 0.800 ;
+        RECT 53.560 0.000 54.060 0.800 ;
     END
   END vrep
   PIN cmc
@@ -61,7 +61,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.680 0.000 40.180 0.800 ;
+        RECT 51.560 0.000 52.060 0.800 ;
     END
   END cmc
   PIN phi1
@@ -69,7 +69,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.680 0.000 36.180 0.800 ;
+        RECT 47.560 0.000 48.060 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -77,7 +77,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 43.680 0.000 44.180 0.800 ;
+        RECT 55.560 0.000 56.060 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -85,7 +85,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.680 0.000 37.180 0.800 ;
+        RECT 48.560 0.000 49.060 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -93,22 +93,22 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 42.680 0.000 43.180 0.800 ;
+        RECT 54.560 0.000 55.060 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 15.050 1.500 64.810 32.600 ;
+      RECT 26.930 1.500 76.690 34.600 ;
     LAYER Metal2 ;
-      RECT 15.050 2.600 64.810 31.500 ;
+      RECT 26.930 2.600 76.690 33.500 ;
     LAYER Metal3 ;
-      RECT 30.680 0.000 49.180 101.760 ;
+      RECT 37.250 0.000 66.370 82.640 ;
     LAYER Metal4 ;
-      RECT 30.680 39.500 49.180 101.760 ;
+      RECT 37.250 9.500 66.370 82.640 ;
     LAYER Metal5 ;
-      RECT 0.000 36.900 79.860 116.970 ;
+      RECT 0.000 7.500 103.620 101.810 ;
     LAYER TopMetal1 ;
-      RECT 0.000 36.900 79.860 116.970 ;
+      RECT 0.000 7.500 103.620 101.810 ;
   END
 END sc_cmfb
 

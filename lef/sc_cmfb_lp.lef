@@ -6,7 +6,7 @@ MACRO sc_cmfb_lp
   CLASS BLOCK ;
   FOREIGN sc_cmfb_lp 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 72.000 BY 112.950 ;
+  SIZE 72.000 BY 86.000 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -98,17 +98,17 @@ MACRO sc_cmfb_lp
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 11.120 1.500 60.880 32.600 ;
+      RECT 11.120 1.500 60.880 34.600 ;
     LAYER Metal2 ;
-      RECT 11.120 2.600 60.880 31.500 ;
+      RECT 11.120 2.600 60.880 33.500 ;
     LAYER Metal3 ;
-      RECT 26.750 0.000 45.250 99.050 ;
+      RECT 21.440 0.000 50.560 72.100 ;
     LAYER Metal4 ;
-      RECT 26.750 39.500 45.250 99.050 ;
+      RECT 21.440 9.500 50.560 72.100 ;
     LAYER Metal5 ;
-      RECT 0.000 36.900 72.000 112.950 ;
+      RECT 0.000 7.500 72.000 86.000 ;
     LAYER TopMetal1 ;
-      RECT 0.000 36.900 72.000 112.950 ;
+      RECT 0.000 7.500 72.000 86.000 ;
   END
 END sc_cmfb_lp
 

@@ -7,7 +7,7 @@ import pathlib
 import sys
 import tempfile
 
-from . import netlist, sizing, specification, spice
+from . import drawn_refresh, netlist, sizing, specification, spice
 
 # Largest difference between the loop bench's gain with the refresh-load element and the clocked gain
 GAIN_TOLERANCE_DB = 1.0
@@ -88,16 +88,16 @@ def predicted_sigma(path, corner="tt"):
         raise BenchCheckError(f"{path}: no offset sigma of both phases at {corner} ({error})") from None
 
 
-def check_gain(name, typical, netlists, benches, work):
+def check_gain(name, typical, netlists, clocked_netlists, benches, work):
     loop = run_bench(benches / "loop.sp", typical, netlists, work / "loop")
-    clocked = run_bench(benches / "clocked_gain.sp", typical, netlists, work / "clocked_gain")
+    clocked = run_bench(benches / "clocked_gain.sp", typical, clocked_netlists, work / "clocked_gain")
     loop_gains = printed(loop, "dc_gain_db", 2)
     earlier, = printed(clocked, "earlier_gain_db", 1)
     last, = printed(clocked, "clocked_gain_db", 1)
     worst, holds = judge_gain(loop_gains, earlier, last)
     print(f"bench-check {name}: loop bench {' and '.join(f'{gain:.2f}' for gain in loop_gains)} dB in the held "
-          f"phases, clocked {last:.2f} dB, {worst:+.2f} dB apart: {'PASS' if holds else 'FAIL'} against "
-          f"{GAIN_TOLERANCE_DB:g} dB", flush=True)
+          f"phases, clocked with the drawn CMFB {last:.2f} dB, {worst:+.2f} dB apart: "
+          f"{'PASS' if holds else 'FAIL'} against {GAIN_TOLERANCE_DB:g} dB", flush=True)
     return holds
 
 
@@ -134,8 +134,18 @@ def main(name, build_folder):
     typical = next(corner for corner in spec.corners if corner["name"] == "tt")
     work = pathlib.Path(tempfile.mkdtemp(prefix=f"lerk-bench-check-{name}-"))
 
+    # Clock the drawn CMFB, whose wiring the loop bench's refresh load stands for since the sizing measured it
+    cmfb_cell = netlist.cell_name(sizing_data, "sc_cmfb")
+    try:
+        drawn_cmfb = drawn_refresh.extract(name, cmfb_cell, build_folder)
+    except drawn_refresh.DrawnRefreshError as error:
+        print(f"bench-check {name}: error: {error}", file=sys.stderr)
+        print(f"bench-check {name}: FAIL")
+        return 1
+    clocked_netlists = [drawn_cmfb if path.stem == cmfb_cell else path for path in netlists]
+
     status = 0
-    for check in (lambda: check_gain(name, typical, netlists, benches, work),
+    for check in (lambda: check_gain(name, typical, netlists, clocked_netlists, benches, work),
                   lambda: check_offset(name, typical, netlists, benches, work, folder / "prediction.json")):
         try:
             if not check():

@@ -4,8 +4,8 @@ import argparse
 import pathlib
 import sys
 
-from . import (bench_check, kit, kit_lvs, lef, netlist, operating_check, prediction, sizing, specification,
-               spice, tables)
+from . import (bench_check, drawn_refresh, kit, kit_lvs, lef, netlist, operating_check, prediction, sizing,
+               specification, spice, tables)
 from .checks import guard_ring, inner_labels
 from .layout import cmfb, core, pair, top
 
@@ -14,13 +14,13 @@ BUILD = pathlib.Path("build")
 
 def stage_size(name):
     spec = specification.read(name)
-    chosen, misses = sizing.search(spec, BUILD / name)
+    chosen, misses = drawn_refresh.size(spec, BUILD)
     path = sizing.write(sizing.annotate(chosen, spec), BUILD)
     currents = chosen["currents_a"]
     capacitors = chosen["capacitors_f"]
     print(f"size {name}: pair {currents['pair'] * 1e6:.0f} uA a side, tail {currents['tail'] * 1e6:.0f} uA, "
-          f"refresh {capacitors['refresh'] * 1e15:.1f} fF and {capacitors['refresh_excess'] * 1e15:.1f} fF from its "
-          f"switches, sense {capacitors['sense'] * 1e15:.0f} fF, into {path}")
+          f"refresh {capacitors['refresh'] * 1e15:.1f} fF, sized for {capacitors['refresh_excess'] * 1e15:.1f} fF more "
+          f"from its switches and wiring, sense {capacitors['sense'] * 1e15:.0f} fF, into {path}")
     for row, figure, value, aim in misses:
         print(f"size {name}: short of {row}, {figure} {value:.3g} against the sizing's aim of {aim:.3g}")
 

@@ -1,5 +1,6 @@
 # Kit KLayout LVS of the drawn cells
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -9,7 +10,7 @@ import subprocess
 import sys
 import tempfile
 
-from . import kit, netlist, sizing
+from . import kit, netlist, sizing, spice
 from .operating_check import MOS_MODELS, CheckError, instance_model
 
 # Drawn cells by base name, each with the cells its netlist instantiates; the design's suffix is added to each
@@ -165,10 +166,10 @@ def main(name, build_folder):
         print(f"kit-lvs {name}: FAIL")
         return 1
 
-    # One run folder per cell
-    status = 0
+    # Run the cells side by side, one KLayout and one run folder each
     work = pathlib.Path(tempfile.mkdtemp(prefix=f"lerk-kit-lvs-{name}-"))
-    for base in CELLS:
+
+    def run(base):
         cell = netlist.cell_name(sizing_data, base)
         gds = build_folder / name / "gds" / f"{cell}.gds"
         spice = build_folder / name / "netlist" / f"{cell}.spice"
@@ -176,11 +177,21 @@ def main(name, build_folder):
                     for sub in SUBCELLS[base]]
         print(f"kit-lvs {name}: {cell} against {spice}, run in {work / cell}", flush=True)
         try:
-            matched, errors = check(gds, spice, cell, work / cell, includes=includes)
+            return cell, check(gds, spice, cell, work / cell, includes=includes), None
         except (LvsError, kit.KitError) as error:
+            return cell, None, error
+
+    # Report the cells in their fixed order, whatever order they finish in
+    status = 0
+    workers = max(1, min(len(CELLS), spice.workers_available()))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run, CELLS))
+    for cell, outcome, error in results:
+        if error is not None:
             print(f"kit-lvs {name} {cell}: error: {error}", file=sys.stderr)
             status = 1
             continue
+        matched, errors = outcome
         if matched:
             print(f"kit-lvs {name}: {cell} matches its netlist", flush=True)
             continue

@@ -60,6 +60,7 @@ class Table:
         self.axes = {name: np.asarray(contents[name], dtype=float) for name in AXES}
         self.data = {quantity: contents[quantity] for quantity in tables.QUANTITIES}
         self.floors = {}
+        self.splines = {}
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.temperature:g} C)"
@@ -115,9 +116,13 @@ class Table:
         gate_axis = self.axes["vgs"]
         plane_axes = (gate_axis, self.axes["vds"][drain_nodes])
 
+        # Keep each plane's spline, since the search asks the same planes many thousand times
         def plane(name, length_index, bulk_index, gate_values):
-            values = self.forward(name, self.data[name][width, length_index, :, drain_nodes, bulk_index])
-            return cubic(plane_axes, values, np.stack([gate_values, points["vds"]], axis=-1))
+            key = (name, width, length_index, drain_start, bulk_index)
+            if key not in self.splines:
+                values = self.forward(name, self.data[name][width, length_index, :, drain_nodes, bulk_index])
+                self.splines[key] = spline(plane_axes, values)
+            return clipped(self.splines[key], plane_axes, np.stack([gate_values, points["vds"]], axis=-1))
 
         # Compare every node at the same gate overdrive, since L and VSB mostly move the threshold
         node_pairs = [(i, j) for i in range(length_nodes.start, length_nodes.stop)
@@ -204,12 +209,19 @@ def window_starts(axis, coordinates):
     return np.clip(starts, 0, len(axis) - NODES)
 
 
-def cubic(grid_axes, values, points):
+def spline(grid_axes, values):
     # Solve the spline directly, since scipy's default iterative solver leaves errors near 1e-5
-    interpolator = RegularGridInterpolator(grid_axes, values, method="cubic", solver=spsolve)
+    return RegularGridInterpolator(grid_axes, values, method="cubic", solver=spsolve)
+
+
+def clipped(interpolator, grid_axes, points):
     points = np.stack([np.clip(points[..., index], axis[0], axis[-1]) for index, axis in enumerate(grid_axes)],
                       axis=-1)
     return interpolator(points)
+
+
+def cubic(grid_axes, values, points):
+    return clipped(spline(grid_axes, values), grid_axes, points)
 
 
 def cubic_each(grid_axes, values, points):

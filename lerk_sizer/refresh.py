@@ -83,10 +83,16 @@ def switch_share(conditions, corners, sizes, units, refresh_f, folder, measure=m
     # Largest capacitance the switches add to the refresh capacitor over the corners, and where
     folder = pathlib.Path(folder)
     cell_path = write_cell(sizes, units, folder)
+    return added_load(conditions, corners, cell_path, "sc_cmfb_refresh", refresh_f, folder, measure)
+
+
+def added_load(conditions, corners, cell_path, cell, refresh_f, folder, measure=measure):
+    # Largest capacitance that a CMFB cell switches beyond its refresh capacitor over the corners, and where
+    folder = pathlib.Path(folder)
 
     # Run the corners side by side, one ngspice each
     def share(corner):
-        return measure(conditions, corner, cell_path, "sc_cmfb_refresh", folder / corner["name"]) - refresh_f
+        return measure(conditions, corner, cell_path, cell, folder / corner["name"]) - refresh_f
 
     workers = max(1, min(len(corners), spice.workers_available()))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -379,34 +379,52 @@ def length_sets():
     return sorted(combinations, key=lambda lengths: (sum(lengths.values()), tuple(lengths.values())))
 
 
+def shortfall(misses):
+    # Rank of a candidate that misses: the fewer aims missed the better, then the nearer its furthest miss, as a
+    # share of that aim
+    return len(misses), max((abs(value - aim) / (abs(aim) or 1.0) for _, _, value, aim in misses), default=0.0)
+
+
+class Search:
+    # Candidates in their order, with the tables and the node voltages kept from one round to the next
+    def __init__(self, spec, folder=tables.FOLDER):
+        self.spec = spec
+        self.corners = [(prediction.Corner(corner["process"], corner["temp"], folder=folder, step_v=SEARCH_STEP_V),
+                         corner) for corner in spec.corners]
+        self.tt = next(corner for corner, limits_corner in self.corners if limits_corner["name"] == "tt")
+        self.caches = {"densities": {}, "nodes": {}}
+
+    def run(self, excess):
+        # Raise the lengths, and the current within each set of lengths, until every row holds with its margin,
+        # or else take the candidate that misses fewest aims by least
+        spec = self.spec
+        best = None
+        for lengths in length_sets():
+            for share in CURRENT_SHARES:
+                try:
+                    sizing, worst = try_candidate(spec, self.corners, self.tt, lengths, share, self.caches, excess)
+                except PredictionError as error:
+                    report(f"L {lengths['ncascode']:g}/{lengths['sink']:g} um, share {share:g}: {error}")
+                    continue
+                misses = judge(spec, worst)
+                label = (f"cascode L {lengths['ncascode']:g} um, sink L {lengths['sink']:g} um, pair "
+                         f"{sizing['currents_a']['pair'] * 1e6:.0f} uA")
+                if not misses:
+                    report(f"{label}: every row holds with margin")
+                    return sizing, []
+                report(f"{label}: short of " + ", ".join(f"{row} ({value:.3g} against {aim:.3g})"
+                                                         for row, _, value, aim in misses))
+                if best is None or shortfall(misses) < shortfall(best[1]):
+                    best = (sizing, misses)
+        if best is None:
+            raise SizingError(f"{spec.name}: no candidate could be predicted")
+        return best
+
+
 def search(spec, work_folder, folder=tables.FOLDER):
-    # Raise the lengths, and the current within each set of lengths, until every row holds with its margin
+    # One round against the refresh load of the schematic CMFB
     excess = refresh_excess(spec, pathlib.Path(work_folder) / "refresh")
-    corners = [(prediction.Corner(corner["process"], corner["temp"], folder=folder, step_v=SEARCH_STEP_V), corner)
-               for corner in spec.corners]
-    tt = next(corner for corner, limits_corner in corners if limits_corner["name"] == "tt")
-    caches = {"densities": {}, "nodes": {}}
-    best = None
-    for lengths in length_sets():
-        for share in CURRENT_SHARES:
-            try:
-                sizing, worst = try_candidate(spec, corners, tt, lengths, share, caches, excess)
-            except PredictionError as error:
-                report(f"L {lengths['ncascode']:g}/{lengths['sink']:g} um, share {share:g}: {error}")
-                continue
-            misses = judge(spec, worst)
-            label = (f"cascode L {lengths['ncascode']:g} um, sink L {lengths['sink']:g} um, pair "
-                     f"{sizing['currents_a']['pair'] * 1e6:.0f} uA")
-            if not misses:
-                report(f"{label}: every row holds with margin")
-                return sizing, []
-            report(f"{label}: short of " + ", ".join(f"{row} ({value:.3g} against {aim:.3g})"
-                                                     for row, _, value, aim in misses))
-            if best is None or len(misses) < len(best[1]):
-                best = (sizing, misses)
-    if best is None:
-        raise SizingError(f"{spec.name}: no candidate could be predicted")
-    return best
+    return Search(spec, folder).run(excess)
 
 
 def annotate(sizing, spec, folder=tables.FOLDER):

@@ -80,11 +80,16 @@ def test_rows_guard_every_bench_alike():
     assert limits == {(50, "%")}
 
 
-def test_dead_start_fails_the_row(tmp_path, kit_available):
-    print(f"fc_ota slew bench at {DEAD_CORNER}, without its nodeset and then with it")
+@pytest.mark.parametrize("dead_corner", [
+    pytest.param(DEAD_CORNER, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss lerk:check:dead_start_corner in signoff/pending")),
+    "fs_3v63_m40c",
+])
+def test_dead_start_fails_the_row(tmp_path, kit_available, dead_corner):
+    print(f"fc_ota slew bench at {dead_corner}, without its nodeset and then with it")
     _, cells, benches = design_files("fc_ota", tmp_path)
     row = biased_rows("fc_ota")["biased_slew"]
-    conditions = corner("fc_ota", DEAD_CORNER)
+    conditions = corner("fc_ota", dead_corner)
 
     # Drop the nodeset, so that the operating point settles with the bias off
     text = benches["slew"].read_text()

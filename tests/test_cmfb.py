@@ -41,8 +41,11 @@ def test_capacitor_units_at_the_sized_side(built, capacitor):
     print(f"{capacitor} units of {built['name']}: two a side and a ring of dummies, at the sized side")
     sizing = built["sizing"]
     placed = references(built["top"], f"_{capacitor}")
-    pattern = dict((name, found) for name, found, _ in cmfb.ARRAYS)[capacitor]
-    assert len(placed) == 3 * len(pattern)
+    if capacitor == "refresh":
+        assert len(placed) == (len(cmfb.QUAD) + 2) * (len(cmfb.QUAD[0]) + 2)
+    else:
+        pattern = dict((name, found) for name, found, _ in cmfb.ARRAYS)[capacitor]
+        assert len(placed) == 3 * len(pattern)
     side = sizing["capacitor_sides_um"][capacitor]
     mim = [polygon.bounding_box() for polygon in placed[0].cell.polygons
            if (polygon.layer, polygon.datatype) == layers.MIM]
@@ -60,6 +63,28 @@ def test_arrays_are_common_centroid_in_dummies(capacitor, pattern, nets):
         assert sum(places) / len(places) == middle
     assert pattern[0] == pattern[-1] == "D"
     assert nets["A"][1].endswith("p") and nets["B"][1].endswith("n")
+
+
+def test_refresh_quad_is_common_centroid_and_mirrored():
+    print(f"the refresh quad {' over '.join(cmfb.QUAD)}: both sides centred, side p the mirror of side n")
+    rows, columns = len(cmfb.QUAD), len(cmfb.QUAD[0])
+    for letter in "AB":
+        places = [(row, column) for row, found in enumerate(cmfb.QUAD) for column, each in enumerate(found)
+                  if each == letter]
+        assert sum(row for row, _ in places) / len(places) == (rows - 1) / 2
+        assert sum(column for _, column in places) / len(places) == (columns - 1) / 2
+    assert all(row == row.translate(str.maketrans("AB", "BA"))[::-1] for row in cmfb.QUAD)
+    assert cmfb.QUAD_NETS["A"][1].endswith("p") and cmfb.QUAD_NETS["B"][1].endswith("n")
+
+
+def test_refresh_units_in_a_closed_ring_of_dummies(built):
+    print(f"the refresh units of {built['name']} sit in the middle of a four by four grid, dummies all round")
+    placed = references(built["top"], "_refresh")
+    xs = sorted({round(reference.origin[0], 3) for reference in placed})
+    ys = sorted({round(reference.origin[1], 3) for reference in placed})
+    assert len(xs) == len(ys) == 4
+    assert len({(x, y) for x in xs for y in ys} - {(round(reference.origin[0], 3), round(reference.origin[1], 3))
+                                                   for reference in placed}) == 0
 
 
 def test_switches_are_mirrored_about_the_axis(built):

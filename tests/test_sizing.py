@@ -351,3 +351,47 @@ def test_new_chip_from_specification_to_netlists(kit_available, tmp_path):
     assert names == ["fc_core_4p.spice", "fc_ota_4p.spice", "fc_pair_4p.spice", "sc_cmfb_4p.spice"]
     assert all(written.is_file() and written.stat().st_size > 0 for written in paths)
     assert misses == []
+
+
+def test_shortfall_counts_the_misses_then_the_furthest():
+    print("69 dB against 72 dB and 62 deg against 63 deg rank as two misses, the furthest 3/72")
+    misses = [("dc_gain", "dc_gain_db", 69.0, 72.0), ("phase_margin", "pm_deg", 62.0, 63.0)]
+    count, furthest = sizing.shortfall(misses)
+    assert count == 2 and furthest == pytest.approx(3 / 72)
+    assert sizing.shortfall([]) == (0, 0.0)
+
+
+def run_search(monkeypatch, found):
+    # Search candidates whose misses are given in order, then none but far misses
+    found = found + [[("dc_gain", "dc_gain_db", 60.0, 72.0)]] * 100
+    calls = iter(range(1000))
+
+    def fake_candidate(spec, corners, tt, lengths, share, caches, excess):
+        index = next(calls)
+        return {"index": index, "currents_a": {"pair": 1e-4}}, {"index": index}
+
+    monkeypatch.setattr(sizing, "try_candidate", fake_candidate)
+    monkeypatch.setattr(sizing, "judge", lambda spec, worst: found[worst["index"]])
+    search = sizing.Search.__new__(sizing.Search)
+    search.spec, search.corners, search.tt, search.caches = limits(), [], None, {}
+    return search.run(5e-15)
+
+
+@pytest.mark.parametrize("order", ["fewer first", "fewer last"])
+def test_search_takes_the_candidate_with_fewer_misses(monkeypatch, order):
+    print(f"when every candidate misses, one aim missed beats two missed by less, {order}")
+    one = [("dc_gain", "dc_gain_db", 70.5, 72.0)]
+    two = [("dc_gain", "dc_gain_db", 70.9, 72.0), ("phase_margin", "pm_deg", 62.9, 63.0)]
+    chosen, misses = run_search(monkeypatch, [one, two] if order == "fewer first" else [two, one])
+    assert misses == one
+    assert chosen["index"] == (0 if order == "fewer first" else 1)
+
+
+@pytest.mark.parametrize("order", ["nearer first", "nearer last"])
+def test_search_takes_the_nearer_of_equal_counts(monkeypatch, order):
+    print(f"of two candidates that miss one aim each, the nearer miss wins, {order}")
+    nearer = [("dc_gain", "dc_gain_db", 71.0, 72.0)]
+    further = [("dc_gain", "dc_gain_db", 65.0, 72.0)]
+    chosen, misses = run_search(monkeypatch, [nearer, further] if order == "nearer first" else [further, nearer])
+    assert misses == nearer
+    assert chosen["index"] == (0 if order == "nearer first" else 1)

@@ -298,6 +298,12 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
             if net not in bus_nets:
                 bus_nets.append(net)
     bus_nets.sort(key=lambda net: net != rail)
+
+    # Put the rail between the last two buses, which are the two sides' fold nodes or sources, so that it shields
+    # them from each other along the whole row
+    if len(bus_nets) >= 3 and rail in bus_nets:
+        others = [net for net in bus_nets if net != rail]
+        bus_nets = others[:-1] + [rail] + others[-1:]
     pitch = width / len(bus_nets)
     bus_width = min(BUS_WIDTH, pitch - BUS_GAP)
     if bus_width < 2 * layers.VIA_METAL_END + layers.VIA_SIZE:
@@ -306,15 +312,15 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
                  snap(origin_y + pitch * (index + 0.5) + bus_width / 2))
            for index, net in enumerate(bus_nets)}
 
-    # Gate lines above the gate bars, one for each gate net
-    gate_nets = []
-    for letter in row["order"]:
-        if row["devices"][letter]["gate"] not in gate_nets:
-            gate_nets.append(row["devices"][letter]["gate"])
+    # Gate lines above the gate bars, one for each gate net of the units, at the places of the whole row's
+    present = {row["devices"][letter]["gate"] for letter in row["order"]}
     gate_line = {}
-    for index, net in enumerate(gate_nets):
+    for index, net in enumerate(gate_nets(row)):
         centre = origin_y + width + GATE_LINE_START + index * GATE_LINE_PITCH
-        gate_line[net] = (snap(centre - GATE_LINE_WIDTH / 2), snap(centre + GATE_LINE_WIDTH / 2))
+        if net in present:
+            gate_line[net] = (snap(centre - GATE_LINE_WIDTH / 2), snap(centre + GATE_LINE_WIDTH / 2))
+    top_line = snap(origin_y + width + GATE_LINE_START + (len(gate_nets(row)) - 1) * GATE_LINE_PITCH
+                    + GATE_LINE_WIDTH / 2)
 
     # Gate bars, dummies on the rail, strips on their buses and gate stubs on their lines
     for place in placements:
@@ -342,7 +348,6 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
         draw.via1(stub_x - pair.LANDING_HALF, via_low, stub_x + pair.LANDING_HALF, via_high)
 
     # Tap ring, and the n-well of a PMOS row
-    top_line = max(high for _, high in gate_line.values())
     inner = (x_start - SIDE_CLEAR, origin_y - DEVICE_TO_RING, array_x1 + SIDE_CLEAR, top_line + LINE_TO_RING)
     ring = grow(inner, RING_WIDTH)
     tap_ring(draw, ring, p_type=row["kind"] == "nmos")
@@ -384,10 +389,23 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
     return outer
 
 
+def gate_nets(row):
+    # Gate nets of a row in the order of its units, those of the whole row for a sub-row
+    if "gate_nets" in row:
+        return row["gate_nets"]
+    found = []
+    for letter in row["order"]:
+        if row["devices"][letter]["gate"] not in found:
+            found.append(row["devices"][letter]["gate"])
+    return found
+
+
 def fold_row(row, geometry):
-    # Sub-rows of a row, each centred on the row's axis
+    # Sub-rows of a row, each centred on the row's axis. Every sub-row keeps a place for each of the whole row's
+    # gate lines, so that the sub-rows are of one height and stack symmetrically about the middle one.
     pieces = fold(row["order"], fold_count(row_length(row, geometry)))
-    sub_rows = [dict(row, order=piece, name=f"{row['name']}_{index + 1}") for index, piece in enumerate(pieces)]
+    sub_rows = [dict(row, order=piece, name=f"{row['name']}_{index + 1}", gate_nets=gate_nets(row))
+                for index, piece in enumerate(pieces)]
     longest = max(row_length(sub_row, geometry) for sub_row in sub_rows)
     for sub_row in sub_rows:
         sub_row["x_start"] = snap((longest - row_length(sub_row, geometry)) / 2)
@@ -397,8 +415,7 @@ def fold_row(row, geometry):
 def row_height(row):
     # Height of a row's outer edge above its diffusion's lower edge, before it is drawn
     width = row["finger_width_um"]
-    gate_nets = {row["devices"][letter]["gate"] for letter in row["order"]}
-    top_line = width + GATE_LINE_START + (len(gate_nets) - 1) * GATE_LINE_PITCH + GATE_LINE_WIDTH / 2
+    top_line = width + GATE_LINE_START + (len(gate_nets(row)) - 1) * GATE_LINE_PITCH + GATE_LINE_WIDTH / 2
     margin = RING_WIDTH + (WELL_OVER_RING if row["kind"] == "pmos" else 0)
     return snap(top_line + LINE_TO_RING + margin)
 

@@ -38,6 +38,12 @@ cintegrate_n inp outn {{ integrate_f }}
 rlevel_p inp vin 1e12
 rlevel_n inn vin 1e12
 
+* Reset the integrating capacitors for the operating point, through switches that open with the hold switch. An
+* integrator has no feedback at DC, so without a reset the extracted block's operating point failed gmin and source
+* stepping and the transient fallback left its bias off.
+sreset_p inn outp release 0 hold_switch
+sreset_n inp outn release 0 hold_switch
+
 .control
 set numdgt=8
 tran {{ settle_step }} {{ settle_stop }}

@@ -1,0 +1,144 @@
+# Sizing against the refresh load as drawn
+
+import dataclasses
+import os
+import stat
+
+import pytest
+
+from lerk_sizer import drawn_refresh, sizing
+from lerk_sizer.drawn_refresh import DrawnRefreshError
+
+FEMTO = 1e-15
+REFRESH_F = 10 * FEMTO
+SCHEMATIC_F = 5 * FEMTO
+CORNERS = [{"name": "tt"}, {"name": "ss_2v97_125c"}]
+
+
+@dataclasses.dataclass
+class Case:
+    name: str = "fc_ota_case"
+    corners: list = dataclasses.field(default_factory=lambda: list(CORNERS))
+    load_f: float = 1e-12
+    clock_hz: float = 10e6
+    output_common_mode_v: float = 1.65
+    input_common_mode_v: float = 1.65
+    bias_current_a: float = 1e-5
+    current_budget_a: float = 5e-4
+
+
+class FakeSearch:
+    # Records the load each round sizes for
+    def __init__(self):
+        self.sized = []
+
+    def run(self, excess):
+        self.sized.append(excess)
+        return {"suffix": "_case", "capacitors_f": {"refresh": REFRESH_F, "refresh_excess": excess}}, []
+
+
+def run_rounds(monkeypatch, tmp_path, drawn_by_round):
+    # Drive the rounds with a drawing whose added load is given for each round
+    monkeypatch.setattr(sizing, "refresh_excess", lambda spec, folder: SCHEMATIC_F)
+    monkeypatch.setattr(drawn_refresh.netlist, "write_all", lambda chosen, folder: [])
+    search = FakeSearch()
+    drawings = []
+
+    def draw(chosen, folder):
+        drawings.append(folder)
+
+    def extract(design, cell, build_folder):
+        return tmp_path / f"{cell}.spice"
+
+    def measure(conditions, corner, cell_path, cell, folder):
+        added = drawn_by_round[len(drawings) - 1]
+        return REFRESH_F + (added if corner["name"] == "ss_2v97_125c" else added / 2)
+
+    chosen, misses = drawn_refresh.size(Case(), tmp_path, draw=draw, extract=extract, measure=measure,
+                                        search=search)
+    return chosen, search.sized
+
+
+def test_one_round_when_the_drawing_adds_no_more(monkeypatch, tmp_path):
+    print("a drawing that adds exactly the load sized for ends the rounds at once")
+    chosen, sized = run_rounds(monkeypatch, tmp_path, [SCHEMATIC_F])
+    assert sized == [SCHEMATIC_F]
+    assert [entry["round"] for entry in chosen["refresh_rounds"]] == [1]
+    assert chosen["refresh_rounds"][0]["corner"] == "ss_2v97_125c"
+
+
+def test_just_past_the_share_sizes_again(monkeypatch, tmp_path):
+    print("a drawing just past the share over the load sized for starts a second round at the drawn load")
+    past = SCHEMATIC_F * (1 + drawn_refresh.SHARE) * 1.001
+    chosen, sized = run_rounds(monkeypatch, tmp_path, [past, past])
+    assert sized == pytest.approx([SCHEMATIC_F, past], rel=1e-9)
+    assert len(chosen["refresh_rounds"]) == 2
+
+
+def test_just_inside_the_share_stops(monkeypatch, tmp_path):
+    print("a drawing just inside the share over the load sized for ends the rounds")
+    inside = SCHEMATIC_F * (1 + drawn_refresh.SHARE) * 0.999
+    chosen, sized = run_rounds(monkeypatch, tmp_path, [inside])
+    assert sized == [SCHEMATIC_F]
+
+
+def test_alternating_drawings_settle(monkeypatch, tmp_path):
+    print("drawings that alternate between 15 fF and 9 fF settle, since the load sized for only grows")
+    chosen, sized = run_rounds(monkeypatch, tmp_path, [15 * FEMTO, 9 * FEMTO, 15 * FEMTO])
+    assert sized == pytest.approx([SCHEMATIC_F, 15 * FEMTO], rel=1e-9)
+    assert chosen["capacitors_f"]["refresh_excess"] == pytest.approx(15 * FEMTO, rel=1e-9)
+
+
+def test_growing_drawing_fails_after_the_last_round(monkeypatch, tmp_path):
+    print("a drawing that keeps adding load fails after the last round, with its figures")
+    with pytest.raises(DrawnRefreshError, match=r"after 3 rounds"):
+        run_rounds(monkeypatch, tmp_path, [10 * FEMTO, 20 * FEMTO, 40 * FEMTO])
+
+
+def fake_signoff(monkeypatch, folder, script):
+    # Put a stand-in signoff command first on PATH
+    folder.mkdir()
+    path = folder / "signoff"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.fixture
+def stale_netlist(tmp_path, monkeypatch):
+    # An earlier drawing's netlist left in the extraction folder
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    path = tmp_path / "build" / "extracted" / "sc_cmfb_case.spice"
+    path.write_text(".subckt sc_cmfb_case vdd vss\n.ends\n")
+    return path
+
+
+def test_failed_extraction_never_reads_the_last_netlist(stale_netlist, tmp_path, monkeypatch):
+    print("an extraction that fails leaves no earlier netlist to be read")
+    fake_signoff(monkeypatch, tmp_path / "bin_fail", "echo 'FAIL sc_cmfb_case: no match'; exit 1\n")
+    with pytest.raises(DrawnRefreshError, match="exit code 1"):
+        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+    assert not stale_netlist.exists()
+
+
+def test_extraction_that_writes_nothing_fails(stale_netlist, tmp_path, monkeypatch):
+    print("an extraction that reports success but writes no netlist fails")
+    fake_signoff(monkeypatch, tmp_path / "bin_quiet", "exit 0\n")
+    with pytest.raises(DrawnRefreshError, match="wrote no"):
+        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+
+
+def test_garbled_extraction_fails(stale_netlist, tmp_path, monkeypatch):
+    print("a netlist without the CMFB's subcircuit fails")
+    fake_signoff(monkeypatch, tmp_path / "bin_garbled",
+                 "printf '* nothing here\\n' > build/extracted/sc_cmfb_case.spice\n")
+    with pytest.raises(DrawnRefreshError, match="holds no subcircuit"):
+        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+
+
+def test_missing_signoff_fails(stale_netlist, tmp_path, monkeypatch):
+    print("without signoff on PATH the round can't measure the drawing and fails")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(DrawnRefreshError, match="no signoff on PATH"):
+        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")

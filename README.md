@@ -75,9 +75,9 @@ The core is one column of device rows with a routing region on its left. The row
 | 9 | `nmos_bias_cascodes` | reference_cascode, bias_vbp_sink_cascode, bias_vbpc_sink_cascode, replica_cascode | vbnc |
 | 10 | `nmos_bias_sinks` | reference, bias_vbp_sink, bias_vbpc_sink, replica | ibias, vrep |
 | 11 | `nmos_diode` | bias_vbnc_diode | vbnc |
-| 12 | hold capacitor | replica_hold, 38.59 um square in `fc_ota` and 38.03 um in `fc_ota_lp` | |
+| 12 | hold capacitor | replica_hold, 37.00 um square in both designs | |
 
-Each row carries its gates at the top. A poly bar joins the fingers of each unit, and a Metal1 stub takes it up to the row's Metal2 line of that gate net. Every drain and source net of a row has a Metal2 bus across the fingers, and each diffusion strip lands on its own net's bus through via1. The buses and gate lines run left into the routing region, where each net has one vertical Metal3 track and a via2 sits only where a line meets its own net's track. The pair's gates join the inp and inn tracks on Metal2, and its Metal3 pins for dp, dn and tail rise to Metal2 junctions above the pair that run to their tracks.
+Each row carries its gates at the top. A poly bar joins the fingers of each unit, and a Metal1 stub takes it up to the row's Metal2 line of that gate net. Every drain and source net of a row has a Metal2 bus across the fingers, and each diffusion strip lands on its own net's bus through via1. In a row of three or more buses with the rail among them, the rail's bus runs between the last two, which are the two sides' fold nodes in the sink row and the two sides' source nodes in the source row, so that it shields them from each other. With the fold nodes side by side, their coupling counted twice for a differential signal, and the extracted `fc_ota` read a phase margin of 59.6 degrees at ff_3v63_m40c, against 60.1 degrees with the rail between them (`signoff sim signoff/fc_ota.toml loop -D block_layout=build/fc_ota/gds/fc_ota.gds --corner ff_3v63_m40c` on 2026-12-26, at an earlier step of this session's sizing). The buses and gate lines run left into the routing region, where each net has one vertical Metal3 track and a via2 sits only where a line meets its own net's track. The pair's gates join the inp and inn tracks on Metal2, and its Metal3 pins for dp, dn and tail rise to Metal2 junctions above the pair that run to their tracks.
 
 A row whose rail is a source net has the rail strapped. Metal3 runs over the rail's bus, Metal4 and Metal5 cover the whole diffusion, and the Metal4 and Metal5 straps run on to the rail's 3 um track. The source row of `fc_ota` carries 1.1 mA in all, about 0.12 mA in each of its nine 184 um sub-rows. At the kit's 0.103 ohm per square for Metal2 to Metal5, a 0.7 um Metal2 bus alone would drop an estimated 2 mV to a sub-row's far end, and the straps take most of that away. The estimate is a hand calculation from the sheet resistance, not a simulation.
 
@@ -85,8 +85,8 @@ The hold capacitor sits below the rows. Its bottom plate reaches the vss track t
 
 | Design | Cell | Size (um) |
 |---|---|---|
-| fc_ota | `fc_core` | 223.32 by 388.49 |
-| fc_ota_lp | `fc_core_lp` | 230.54 by 236.93 |
+| fc_ota | `fc_core` | 223.32 by 386.90 |
+| fc_ota_lp | `fc_core_lp` | 230.54 by 235.90 |
 
 Every port is a Metal3 pin at the foot of its track on the cell's bottom edge, so `cmc` and `vrep` are labelled on metal by their pins. The vdd and vss tracks are 3 um wide and the others 0.6 um. The cell's lower-left corner is at (0, 0), and a boundary rectangle on layer 189/0 covers it.
 
@@ -103,7 +103,7 @@ Every port is a Metal3 pin at the foot of its track on the cell's bottom edge, s
 
 Each matched group and each bias mirror is one row. The generator splits every device of a row into equal units, with one finger count for all units of the row. It takes the largest common divisor of the row's finger counts, at most the PCell's 100 gates, that leaves every device an even number of units. If no such divisor exists, it takes the largest one that leaves every device two units or more, and otherwise the largest one, as in the rows of a single one-finger diode. Half of each device's units are spread evenly over the left half of the row and mirrored into the right half, and a device with an odd number of units puts its odd unit at the centre. Letters at mirrored places in a row's letter list below are the row's matched pairs, such as P and N in P, T, N or F and R and V and C in F, V, C, R. Each pair is symmetric about the row's centre, and a letter alone in the middle of the list, such as T, is symmetric by itself. A one-finger dummy of the row's finger width and length closes each row end, with its gate and both strips tied to the row's tap ring, which is on vdd in a PMOS row and on vss in an NMOS row.
 
-A row whose units and dummies would be longer than 200 um is folded. The generator cuts its order into the least odd number of pieces that keeps each piece within 200 um, with piece sizes that mirror about the middle piece and differ by one unit at most. Since the order is mirrored, the first piece is the last one read backwards, the second is the second last read backwards, and the middle piece holds the row's centre. The pieces are stacked from the top down as sub-rows, each with its own dummies, tap ring, buses and gate lines, and each centred on the row's vertical axis. Every matched pair therefore keeps one centroid both across and along the stack, which `tests/test_core.py::test_matched_pairs_share_a_centroid` checks on the drawn cells of both designs.
+A row whose units and dummies would be longer than 200 um is folded. The generator cuts its order into the least odd number of pieces that keeps each piece within 200 um, with piece sizes that mirror about the middle piece and differ by one unit at most. Since the order is mirrored, the first piece is the last one read backwards, the second is the second last read backwards, and the middle piece holds the row's centre. The pieces are stacked from the top down as sub-rows, each with its own dummies, tap ring, buses and gate lines, and each centred on the row's vertical axis. Every sub-row keeps a place for each gate line of the whole row, drawing only those of its own units, so that all sub-rows of a row are of one height and stack evenly about the middle one. Every matched pair therefore keeps one centroid both across and along the stack, which `tests/test_core.py::test_matched_pairs_share_a_centroid` checks on the drawn cells of both designs. That test found the sinks of this session's `fc_ota` sizing 0.07 um off their row's middle, since the middle sub-row alone carried the `cmc` gate line and stood taller than the outer ones.
 
 In the order column, (P N)×37 means P N repeated 37 times. The order is the whole row's, before it is folded.
 
@@ -130,7 +130,7 @@ In the order column, (P N)×37 means P N repeated 37 times. The order is the who
 | fc_ota_lp | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | 1 | F V C R R C V F |
 | fc_ota_lp | `nmos_diode` | D bias_vbnc_diode | 1 | 1 | D |
 
-In `fc_ota` the sources have 137 fingers, a prime above the PCell's 100 gates, and the NMOS cascodes have 73, so both rows use one-finger units. The sinks' row uses them too, since its 66 and 16 fingers give every device an even number of units only as single fingers. The 548 units of the source row, 1.6 mm long in one row, are folded into nine sub-rows of 60 or 61 units and 184 um.
+In `fc_ota` the sources have 137 fingers, a prime above the PCell's 100 gates, and the NMOS cascodes have 73, so both rows use one-finger units. The sinks' row of 88 and 22 fingers uses units of 11 fingers. The 548 units of the source row, 1.6 mm long in one row, are folded into nine sub-rows of 60 or 61 units and 184 um.
 
 ### Taps and latch-up
 
@@ -160,48 +160,59 @@ The picture shows the whole block of `fc_ota`, with `sc_cmfb` at the lower left 
 
 ### The CMFB
 
-The CMFB is mirror-symmetric about a vertical axis. Side p, which senses `outp`, lies to the left and side n to the right. A spine of vertical Metal3 tracks runs up the axis, one track for each net, and every part of the cell reaches its nets through horizontal lines to that spine. The tracks of side p mirror those of side n, `cmc` runs on the axis, and the tracks of the refresh capacitors' bottom plates have an empty place on each side.
+The CMFB is mirror-symmetric about a vertical axis. Side p, which senses `outp`, lies to the left and side n to the right. A spine of vertical Metal3 tracks runs up the axis, one track for each net, and the switch rows and the sense array reach their nets through horizontal lines to that spine. The tracks of side p mirror those of side n, and `cmc` runs on the axis.
 
 | Part, from the bottom up | Contents |
 |---|---|
 | NMOS switch row | the four NMOS switches of each side, mirrored about the spine, a dummy at both ends of each side, in a closed p-tap ring on vss |
+| refresh quad | the refresh capacitors, A B over B A, in a closed ring of twelve dummies |
 | PMOS switch row | the two PMOS switches of each side, mirrored, a dummy at both ends of each side, in a closed n-tap ring on vdd in its own n-well |
-| refresh array | the refresh capacitors |
-| sense array | the sense capacitors |
+| sense array | the sense capacitors, one row DABBAD between a row of six dummies below and six above |
 
-The sizing draws each refresh and each sense capacitor as two equal units in parallel, so that the two sides form a common-centroid pair. Each array is one row of units ordered DABBAD, where A is side p, B is side n and D a dummy, between a row of six dummies below and six above. The dummies have both plates tied together on vss. Side p takes both plates out into the channel above its row and side n into the channel below, each on a TopMetal1 line for the top plate and a Metal5 line for the bottom plate, and each line drops to its spine track through a via stack. The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the kit's PCell covers one via alone with TopMetal1 narrower than the 1.64 um the rules require. The generator therefore covers every unit with TopMetal1 of its own.
+The refresh capacitors' bottom plates are the nets the floor plan is built around. Each is switched between vcm and its output every period, so whatever is drawn on it loads the output like the capacitor itself. The quad therefore sits between the two switch rows, and the two switches of each bottom plate take the slots next to the spine in both rows. The first of them is turned, so that the two face each other drain to drain, and their drains land on a 0.3 um Metal2 line across the diffusion. The PMOS row is flipped, with its gates towards the quad. Each bottom plate climbs on a 0.2 um Metal5 track of its own from the NMOS row's diffusion to the PMOS row's, between its two switches, 14.4 um either side of the axis. A 0.2 um Metal5 bar along the quad's 4.2 um centre gap joins the track to the plate's two units, and touches each unit only at a corner, so that it runs along neither side's plates. Side p's bar crosses the middle, and side n's two units join on Metal4 under it. The top plates, which swing only between vrep and cmc, take TopMetal1 tabs away from the centre and Metal4 lines to tracks beside the quad. Four spine tracks that would pass under the quad step aside on Metal4 below it.
+
+The sizing draws each refresh and each sense capacitor as two equal units in parallel, so that the two sides form a common-centroid pair. In the quad side p is also the mirror image of side n. In the sense array, where A is side p, B side n and D a dummy, side p takes both plates out into the channel below its row and side n into the channel above, each on a TopMetal1 line for the top plate and a Metal5 line for the bottom plate, and each line drops to its spine track through a via stack. The dummies have both plates tied together on vss. The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the kit's PCell covers one via alone with TopMetal1 narrower than the 1.64 um the rules require. The generator therefore covers every unit with TopMetal1 of its own.
 
 | Design | Refresh unit | Sense unit | `sc_cmfb` area |
 |---|---|---|---|
-| fc_ota | 1.88 um square, 2 a side, 11.2 fF | 10.61 um square, 2 a side, 341 fF | 9341 um2 |
-| fc_ota_lp | 1.85 um square, 2 a side, 10.9 fF | 9.30 um square, 2 a side, 262 fF | 8132 um2 |
+| fc_ota | 1.80 um square, 2 a side, 10.3 fF | 14.57 um square, 2 a side, 642 fF | 10,550 um2 |
+| fc_ota_lp | 1.80 um square, 2 a side, 10.3 fF | 9.30 um square, 2 a side, 262 fF | 6,192 um2 |
 
-The upper side of each ring lies 4.2 um above its switches' diffusion, far inside the 20 um of the kit's latch-up rules LU.a and LU.b.
+Every switch's diffusion lies within 3.2 um of a long side of its tap ring in both designs, far inside the 20 um of the kit's latch-up rules LU.a and LU.b.
 
 ### The top cell
 
-The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at the bottom, beside the core's routing region. A channel below both cells joins `cmc`, `vrep`, the outputs and the supplies on horizontal Metal2 lines, each reached from both cells' Metal3 pins through via2. The CMFB's output pins lie 14 um apart about its axis while the core's sit side by side, so the output that runs less far along the channel drops lower by half the difference. Both outputs' routes then have the same length, layers and vias, 87.23 um in `fc_ota` and 83.30 um in `fc_ota_lp`, which the generator checks to 10 nm. The twelve ports reach the bottom edge as Metal3 pins, and `cmc` and `vrep` carry plain labels on their Metal2 lines, so that a bench reaches them as `xdut.cmc` and `xdut.vrep`.
+The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at the bottom, beside the core's routing region. A channel below both cells joins `cmc`, `vrep`, the outputs and the supplies on horizontal Metal2 lines, each reached from both cells' Metal3 pins through via2. The CMFB's output pins lie 14 um apart about its axis while the core's sit side by side, so the output that runs less far along the channel drops lower by half the difference. Both outputs' routes then have the same length, layers and vias, 99.11 um in `fc_ota` and 83.30 um in `fc_ota_lp`, which the generator checks to 10 nm. The twelve ports reach the bottom edge as Metal3 pins, and `cmc` and `vrep` carry plain labels on their Metal2 lines, so that a bench reaches them as `xdut.cmc` and `xdut.vrep`.
 
 `make label-check` reads every bench template, collects every inner net that a template reaches as `xdut.NAME`, and fails if the drawn top cell lacks a label of that name on a shape of its own metal. A deeper name such as `xdut.xcore.vbnc` always fails, since only the top cell's labels reach inside the block. `tests/test_inner_labels.py` holds it to a top cell with the `cmc` or the `vrep` label removed, and to a label moved off its metal, which must fail.
 
 ### Sign-off of the drawn cells
 
-`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on 2026-12-26 passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
+`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the final drawing of 2026-12-26 passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
 
 | Check | `fc_ota` | `fc_ota_lp` |
 |---|---|---|
 | drc | no violation in any cell | no violation in any cell |
 | lvs | all four cells match, ports in the configuration's order | the same |
-| pex, wiring of the whole block | 5182 fF, 13,418 resistors | 2472 fF, 4,479 resistors |
-| pex, wiring of `sc_cmfb` | 147 fF | 143 fF |
-| area of the top cell | 127,413 um2 | 80,375 um2 |
+| pex, wiring of the whole block | 5627 fF, 12,623 resistors | 2490 fF, 4,489 resistors |
+| pex, wiring of `sc_cmfb` | 153 fF | 136 fF |
+| area of the top cell | 136,672 um2 | 80,066 um2 |
 | lef | all four cells | all four cells |
 
-The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 3.19 times too large and that of `fc_ota_lp` 2.68 times. The core takes 86,760 um2 and 54,615 um2 of it, and the CMFB most of the rest. `signoff/pending` keeps both stretch rows open with these figures.
+The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 3.42 times too large and that of `fc_ota_lp` 2.67 times. The core takes 86,403 um2 and 54,384 um2 of it and the CMFB 10,550 um2 and 6,192 um2. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
 
 ### The refresh load as drawn
 
-Whatever is drawn on a refresh capacitor's bottom plate is switched between vcm and an output every period, so it loads the output like the capacitor itself. The sizing stage measures the switched capacitance of the schematic CMFB. The same deck run on `build/extracted/sc_cmfb.spice` from `signoff extract` reads 15.2 fF more at the typical corner, 29.6 fF against 14.4 fF for `fc_ota` and 29.2 fF against 14.0 fF for `fc_ota_lp`. The extracted netlist holds 14.3 fF on the bottom plate's net of side p and 12.6 fF on that of side n, in the wiring from the switch rows up the spine to the refresh array. The first drawing, with tracks 0.5 um apart and no empty places, gave 21.0 fF more. The sizing does not read the drawn figure yet, so `signoff/pending` holds it open, and the clocked gain row below judges what it costs.
+Whatever is drawn on a refresh capacitor's bottom plate is switched between vcm and an output every period, so it loads the output like the capacitor itself. The sizing stage measures that load on the drawn and extracted `sc_cmfb`, as the section Sizing describes, and sizes again until the drawing adds no more than the sizing assumed. Three drawings were measured at the typical corner with `signoff extract` and the sizing stage's deck, schematic CMFB against extracted, on 2026-12-26.
+
+| Drawing of the CMFB | Wiring on each bottom plate | Switched load added by the drawing at tt |
+|---|---|---|
+| refresh array a DABBAD row above both switch rows, bottom plates on spine tracks | 14.3 fF (side p) and 12.6 fF (side n) | 15.2 fF |
+| the same, bottom plates' switches next to the spine on a narrower level, the channels swapped | 10.4 fF and 10.4 fF | 12.5 fF |
+| refresh quad between the switch rows, bottom plates on tracks of their own | 7.1 fF and 7.3 fF | 7.3 fF |
+| the same, with the switches' drains landed on their diffusion, the PMOS row flipped, the climb on a 0.2 um Metal5 track between the two switches of each plate, and wider gaps in the quad (the present drawing) | 5.3 fF and 5.4 fF | 5.2 fF |
+
+The first drawing of all, with tracks 0.5 um apart and no empty places, gave 21.0 fF more. The present drawing still adds half the 10.3 fF refresh capacitor. What remains is mostly fixed by the capacitor cell itself, about 2.5 fF to vss, of which 0.9 fF is the units' own Metal5 plates, and 1.2 fF to the plate's own top plate, where the TopMetal1 tab that the rules require crosses the cell's Metal5 margin. In the build of 2026-12-26 the sizing stage's first round read 9.97 fF beyond each refresh capacitor of `fc_ota` and 9.90 fF of `fc_ota_lp` at ss_2v97_125c, the drawing's addition with the switches' own 4.9 fF. The second round sized both designs for that and read 9.79 fF on its drawing, which ended the rounds.
 
 ### Timing trial on the extracted core
 
@@ -359,7 +370,7 @@ The sizing stage works by gm/ID. Each family of devices has an inversion level a
 
 The cascode gate diodes are one 2 um finger each, with the length that puts the sinks at 0.38 V and the sources at 0.3 V at the typical corner. The `cmc`-driven part carries a fifth of the sink current. Each output branch carries the pair's current, so the tail current sets the slew in both directions alike.
 
-The stage tries the pair current at rising shares of what the current budget leaves after the four bias branches and `ibias`, first at the shortest lengths and then at longer ones. For each candidate it places the capacitors, predicts every corner of the limits and takes the first candidate that clears every aim below at all nine corners. Where none does, it writes the candidate with the fewest misses and prints each one.
+The stage tries the pair current at rising shares of what the current budget leaves after the four bias branches and `ibias`, first at the shortest lengths and then at longer ones. For each candidate it places the capacitors, predicts every corner of the limits and takes the first candidate that clears every aim below at all nine corners. Where none does, it writes the candidate that misses the fewest aims, and of those the one whose furthest miss, as a share of its aim, is least, and prints each miss.
 
 | Row | Aim of the sizing |
 |---|---|
@@ -372,7 +383,7 @@ The stage tries the pair current at rising shares of what the current budget lea
 | slew_rate, where the specification has it | 1.1 times the row's min |
 | every device of the signal path and the bias | 0.1 V of VDS above VDSsat |
 
-Each output carries a refresh load of 1/(fclk C), where C is the refresh capacitor plus the capacitance its switches add, because the switches' junctions and channel charge are charged and dumped with it every period. Before its search the stage measures that addition on the CMFB cell itself, rendered from its template with a 10 fF refresh capacitor and the 1 um switches. A 10-period ngspice transient at each of the nine corners holds the outputs 0.1 V either side of vcm and reads the charge each output gives per period, and the stage keeps the largest addition over the corners. The refresh capacitor is then the largest that keeps the gain aim with this load at every corner, and at least 10 fF. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. A hold capacitor of 200 refresh capacitors from `vrep` to vss keeps the replica's output still while the refresh capacitors charge from it. All three are square `cap_cmim` on a 10 nm grid.
+Each output carries a refresh load of 1/(fclk C), where C is the refresh capacitor plus the capacitance its switches add, because the switches' junctions and channel charge are charged and dumped with it every period. Before its search the stage measures that addition on the CMFB cell itself, rendered from its template with a 10 fF refresh capacitor and the 1 um switches. A 10-period ngspice transient at each of the nine corners holds the outputs 0.1 V either side of vcm and reads the charge each output gives per period, and the stage keeps the largest addition over the corners. The refresh capacitor is then the largest that keeps the gain aim with this load at every corner, and at least 10 fF. That first round's addition is only the switches'. After the round the stage draws `sc_cmfb` at the sizes it chose, extracts it with `signoff extract`, and runs the same transient on the extracted cell at the nine corners. When the drawn cell switches more than 5 % over the addition sized for, it sizes again with the drawn addition, draws and measures again, for at most three rounds. The addition sized for only grows, so two drawings can't make the rounds cycle, and a drawing that still adds more after the third round stops the stage with its figures. The extraction's old netlist is removed before each run, so that a failed extraction can never leave an earlier drawing's to be read. `sizing.json` records each round under `refresh_rounds`. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. A hold capacitor of 200 refresh capacitors from `vrep` to vss keeps the replica's output still while the refresh capacitors charge from it. All three are square `cap_cmim` on a 10 nm grid.
 
 `build/DESIGN/sizing.json` holds each device's type, W, L, fingers and finger width, and its drain current, gm/ID, VDS, VDSsat and headroom at the typical corner, with the capacitors, the branch currents and the bias node voltages.
 
@@ -380,16 +391,16 @@ Each output carries a refresh load of 1/(fclk C), where C is the refresh capacit
 
 The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with the refresh load. The unity-gain frequency and phase margin come from two poles, the output node and the fold node, with the overlap and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. Each output also carries the gate of one pair device, since the loop bench closes a unity-gain loop. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma follows the kit's own mismatch model, which gives every device instance a random threshold and current factor that shrink with the root of its gate area, and a random width and length of 3 nm whatever its size. The stage reads those coefficients from the kit, turns each into a drain current error with the device's gm/ID and with its current's sensitivity to length from the tables, and refers the pair's, the sinks' and the sources' errors on both sides to the input through the pair's gm. The length term dominates the 0.45 um pair, whose current moves by 1.4 percent for 3 nm at tt, twice what 1/L alone would give, which is why the pair is drawn as four instances a side. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
 
-These are the predictions of `make sizing prediction` on 2026-12-25, at the typical corner and at the worst corner of each figure.
+These are the predictions of `make build` on 2026-12-26, after the sizing stage's rounds against the drawn refresh load, at the typical corner and at the worst corner of each figure.
 
 | Design | Corner | DC gain (dB) | UGB (MHz) | Phase margin (deg) | Noise (nV/rtHz) | Slew (V/us) | Swing (Vpp) | Supply (mA) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_ota | tt | 72.9 | 139 | 69.9 | 6.08 | 158 | 4.43 | 1.20 | 1.09 |
-| fc_ota | worst | 72.3 | 115 | 68.4 | 7.65 | 157 | 3.12 | 1.20 | 1.21 |
-| fc_ota_lp | tt | 73.0 | 115 | 71.7 | 9.25 | 127 | 4.43 | 0.498 | 1.22 |
-| fc_ota_lp | worst | 72.1 | 95.5 | 70.3 | 11.6 | 127 | 3.14 | 0.498 | 1.32 |
+| fc_ota | tt | 72.7 | 128 | 70.2 | 6.00 | 145 | 4.43 | 1.20 | 1.05 |
+| fc_ota | worst | 71.9 | 107 | 68.7 | 7.56 | 145 | 3.12 | 1.20 | 1.17 |
+| fc_ota_lp | tt | 71.8 | 115 | 71.7 | 9.25 | 127 | 4.43 | 0.498 | 1.22 |
+| fc_ota_lp | worst | 70.8 | 95.5 | 70.3 | 11.6 | 127 | 3.14 | 0.498 | 1.32 |
 
-Every binding row is predicted to hold at all nine corners of both designs. The gain row binds. The CMFB switches add 4.9 fF to each refresh capacitor at their worst corner, sf_2v97_125c. `fc_ota` ends with a refresh capacitor of 11.2 fF and `fc_ota_lp` with 10.9 fF, near the 10 fF floor, because the sizing raises the pair current and the cascode length until the gain clears 72 dB with a refresh capacitor no smaller than the floor. That puts `fc_ota` at its whole 1.2 mA budget. The rows `gain_prediction` and `bandwidth_prediction` compare the prediction with the loop bench at sign-off.
+Every binding row of both designs is predicted to hold at all nine corners, but the sizing's gain aim of 72 dB is not. With the drawn refresh load of 10.0 fF beyond the 10.3 fF refresh capacitor, no candidate of either design clears it. The load 1/(fclk C) of the refresh path and the cascodes' output resistance then lie close together, so longer cascodes buy little, and the current budget is spent. The stage therefore writes the candidate that misses the fewest aims by least and prints the miss, `fc_ota` at 71.7 dB in the search's coarser lookup and `fc_ota_lp` at 70.7 dB. Both refresh capacitors sit at the 10 fF floor, two units of the least side. Three other changes were tried and left out. A search that also offered the PMOS cascodes 1.0 um and the sources 2.5 um gained 0.5 dB for `fc_ota` and 0.2 dB for `fc_ota_lp` at 17 fF of drawn load. PMOS switches of 0.5 um cut the switches' own addition from 4.9 fF to 3.8 fF and gained about 0.3 dB, but left the start-up row of `fc_ota_lp` at 43.4 mV against 20 mV at fs_3v63_m40c in the sign-off run on the schematic. The cause was not traced, though the two halves of each transmission gate then inject unequal charge. Taking the candidate whose furthest miss is least, whatever the count of misses, gave `fc_ota_lp` 1.8 um cascodes, and its loop bench then read a phase margin of 53.0 degrees at ff_3v63_m40c on the schematic. `signoff/pending` holds the missed aim. The rows `gain_prediction` and `bandwidth_prediction` compare the prediction with the loop bench at sign-off.
 
 ### Operating-point check
 
@@ -411,7 +422,7 @@ The netlist stage also renders the bench decks of each design from `templates/be
 | noise | unity-gain feedback, input-referred noise at 1 MHz | vn_1mhz_nv |
 | psrr | unity-gain feedback, the supply's AC gain to the output difference at 1 kHz, 30 mismatch samples | psrr_db |
 | slew | unity-gain feedback, a 2 V differential step, clocks running; no slew where the output takes less than nine tenths of the step | sr_v_us, the lesser of the rising and falling slew over the middle half of each edge, and cmc_rail_margin_v, the least distance of `cmc` from either rail once the hold has opened |
-| settle | a switched-capacitor integrator at the specification's clock rate, sampling capacitors of half the load and integrating capacitors of the load, a full-scale step of 1 V differential in the first transfer | ts_ns, the time from the start of phase 2 until the output stays within a thousandth of the step |
+| settle | a switched-capacitor integrator at the specification's clock rate, sampling capacitors of half the load and integrating capacitors of the load, each integrating capacitor reset for the operating point by a switch that opens with the hold, a full-scale step of 1 V differential in the first transfer | ts_ns, the time from the start of phase 2 until the output stays within a thousandth of the step |
 | startup | clocks running from a discharged `cmc` for 400 periods | cm_error_mv, the output common mode against vcm over the last 20 periods |
 | clocked_gain | unity-gain feedback through a 0.1 V source in each feedback wire, clocks running for 20 periods | clocked_gain_db, the output difference over the input difference averaged over the last two periods, with the refresh capacitors switching as drawn |
 | predict | the loop deck, followed by `python3 -m lerk_sizer.compare_prediction` against `prediction.json` | gain_error_db, ugb_error_pct |
@@ -429,11 +440,11 @@ The start-up row holds for `fc_ota_lp`, at most 15.6 mV at ff_3v63_125c, and mis
 
 ### Biased start
 
-The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. Without a hint, ngspice settles there in the slew and start-up benches at ss_2v97_m40c and fs_3v63_m40c. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
+The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. Without a hint, ngspice settled there in the slew and start-up benches at ss_2v97_m40c and fs_3v63_m40c on the earlier sizing, and in the slew bench at fs_3v63_m40c on the present one. Whether it does at a given corner depends on the sizing, so `tests/test_biased_start.py` keeps the earlier corner as a listed miss and shows the row catching the dead start at fs_3v63_m40c. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
 
-Every bench therefore starts its operating point from a `.nodeset`. The DC and AC benches take `cmc` and `vrep` at the replica's typical level from `templates/benches/biased.sp.j2`, and the cmloop bench names the two ends of its broken `cmc` wire instead. The slew, settle and clocked gain benches also set the outputs at vcm, since with `cmc` and `vrep` alone the clocked gain bench's transient failed at its first time step. The start-up bench sets the outputs and `vrep`, and leaves `cmc` out, since it starts discharged. The DC and AC benches leave the outputs out of the hint for their run time. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
+Every bench therefore starts its operating point from a `.nodeset`. The DC and AC benches take `cmc` and `vrep` at the replica's typical level from `templates/benches/biased.sp.j2`, and the cmloop bench names the two ends of its broken `cmc` wire instead. The slew, settle and clocked gain benches also set the outputs at vcm, since with `cmc` and `vrep` alone the clocked gain bench's transient failed at its first time step. The start-up bench sets the outputs and `vrep`, and leaves `cmc` out, since it starts discharged. The DC and AC benches leave the outputs out of the hint for their run time. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. The settle bench also resets its integrating capacitors for the operating point, as a modulator resets its integrator, through switches that open with the hold switch. An integrator has no feedback at DC, and without the reset the operating point of the extracted `fc_ota_lp` failed gmin and source stepping at tt, and ngspice's transient fallback left the bias off, with 10 uA forced into an `ibias` node at 14 V. With the reset the same run drew 99.95 % of the prediction and settled in 20.14 ns (`signoff sim signoff/fc_ota_lp.toml settle -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds --corner tt` on 2026-12-26, on the drawing before this session's changes). On the schematic the reset moved the settling time at tt from 20.012 ns to 20.010 ns. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
 
-The rows `biased_BENCH` are the project's own, in both sign-off configurations, one for every bench and one more for the offset bench's 30 mismatch samples, and gate like rows of the specification. Each requires idd_pct of at least 50 %. That limit lies far from both states. In the sign-off run of 2026-12-26 on the schematic netlists, every bench drew between 97.9 and 103.0 % of the prediction at every corner and sample of both designs. The slew bench of `fc_ota` started without its nodeset at ss_2v97_m40c drew 3.65 %, in the run of `tests/test_biased_start.py`. The same test shows that the nodeset brings that bench back to 100.3 %, and that the supply bench's idd_pct equals 100 idd_ma over the prediction and falls on the right side of the limit half a percent either way.
+The rows `biased_BENCH` are the project's own, in both sign-off configurations, one for every bench and one more for the offset bench's 30 mismatch samples, and gate like rows of the specification. Each requires idd_pct of at least 50 %. That limit lies far from both states. In the sign-off run of 2026-12-26 on the schematic netlists, every bench drew between 97.9 and 103.0 % of the prediction at every corner and sample of both designs. The slew bench of `fc_ota` started without its nodeset at fs_3v63_m40c drew 4.02 %, in the run of `tests/test_biased_start.py`. The same test shows that the nodeset brings that bench back to 100.64 %, and that the supply bench's idd_pct equals 100 idd_ma over the prediction and falls on the right side of the limit half a percent either way.
 
 ### Second simulations
 
@@ -443,7 +454,7 @@ The rows `biased_BENCH` are the project's own, in both sign-off configurations, 
 
 | Check | Second simulation | Fails where |
 |---|---|---|
-| refresh load | the `clocked_gain` bench, which closes the unity-gain loop through a 0.1 V source in each feedback wire with the clocks running and reads the output difference over the input difference, averaged over the last two of 20 periods | the loop bench's gain in either held phase lies more than 1 dB from the clocked gain, or the clocked gain moved more than 0.1 dB between the last two periods and the two before |
+| refresh load | the `clocked_gain` bench with the drawn `sc_cmfb` as `signoff extract` writes it, under the schematic core, which closes the unity-gain loop through a source in each feedback wire with the clocks running, flips the source's sign after 20 periods and reads the change of the output difference over the change of the input difference | the loop bench's gain in either held phase lies more than 1 dB from the clocked gain, or the clocked gain moved more than 0.1 dB between the last two periods and the two before |
 | offset sigma | the offset bench over 30 mismatch samples with seeds 101 to 130, apart from sign-off's | their sigma lies more than 30 percent from the prediction |
 
 The clocked gain found what the held-phase benches had hidden. On the earlier sizing, with 2 um switches and a refresh load of 1/(fclk Cr), the loop bench printed 72.7 dB for `fc_ota` at the typical corner while the first run of the clocked gain bench gave 71.4 dB, since the switches added 6 fF to the 11 fF refresh capacitor. The refresh load now includes what the switches add, and the switches are 1 um wide.

@@ -15,10 +15,10 @@ This table follows each finding of the design review of the architecture to the 
 | R9 | CI budget only fits 8 cores | Covered for this stage | The README gives the time of each CI stage on all cores and under `taskset -c 0,1`. It is measured again whenever a stage is added. |
 | R10 | Tables at one width mispredict gain | Covered | The tables carry the finger widths of `FINGER_WIDTHS_UM` in `lerk_sizer/design.py`, the layout draws only those, and `tests/test_pair.py::test_devices_use_tabled_finger_widths` checks the drawn pair. `tests/test_lookup.py::test_gds_over_id_at_two_finger_widths` compares gds/ID predicted at 2 and 5 um fingers with ngspice runs of the same 20 um device in both drawings, and checks that the two widths differ by more than 5 percent. |
 | R11 | Offset budget incomplete | Covered on the schematic | The prediction stage sums the pair, the folding sinks and the PMOS sources root-sum-square, each referred to the input through its gm, and the sizing aims at 1.6 mV; `tests/test_prediction.py` holds the sum to a hand calculation. `make bench-check` runs the offset bench over 30 mismatch samples at tt with seeds of its own and fails where their sigma lies more than 30 percent from the prediction. The pair's own share from `make pair-sweep` is checked against a hand calculation in `tests/test_spice.py`. |
-| S1 | Frozen-phase AC benches miss the CMFB refresh load | Covered on the schematic | Sizing, prediction and the AC benches carry 1/(fclk C) at each output, where C is the refresh capacitor plus what its switches add, measured by `lerk_sizer/refresh.py` at every corner with the largest kept. `make bench-check` runs the `clocked_gain` bench, the clocks running, at the typical corner and fails where its gain lies more than 1 dB from the loop bench's. `tests/test_refresh.py::test_ideal_switches_switch_the_capacitor_alone` holds the measurement to fclk C dV with ideal switches, and `tests/test_benches.py::test_clocked_gain_against_gm_ro` holds the clocked bench to gm ro. |
+| S1 | Frozen-phase AC benches miss the CMFB refresh load | Covered on the schematic | Sizing, prediction and the AC benches carry 1/(fclk C) at each output, where C is the refresh capacitor plus what its switches add, measured by `lerk_sizer/refresh.py` at every corner with the largest kept. `make bench-check` runs the `clocked_gain` bench, the clocks running and the drawn `sc_cmfb` in place of its schematic, at the typical corner and fails where its gain lies more than 1 dB from the loop bench's. `tests/test_refresh.py::test_ideal_switches_switch_the_capacitor_alone` holds the measurement to fclk C dV with ideal switches, and `tests/test_benches.py::test_clocked_gain_against_gm_ro` holds the clocked bench to gm ro. |
 | S2 | No bench shows that the CMFB regulates | Covered on the schematic | The `startup` row of both sign-off configurations runs the clocks for 400 periods from a discharged `cmc` with nothing holding it, at all nine corners, and allows 20 mV between the output common mode and vcm. `fc_ota_lp` holds it, and `fc_ota` misses it at 21.8 mV at ff_3v63_125c, which `signoff/pending` keeps as a row. |
 | S3 | A new specification has nothing to sign off against | Covered for the limits | `python3 -m lerk_sizer limits DESIGN` writes the limits file of a new design from its specification, and the reader refuses a locked design whose specification differs from the lock. `tests/test_specification.py` takes `tests/cases/specs/fc_ota_4p.toml` through the generated limits, runs `signoff validate` on them, and refuses the same design without a limits file or with a stale one. No new specification has been taken through a whole sign-off run yet. |
-| T1 | The extracted gain row uses the schematic's refresh load | Open, measured | The `clocked_gain` bench is a gating project row in both sign-off configurations at all nine corners, with the dc_gain row's limit, and runs on the extracted top cell in `make signoff-extracted`. The refresh deck on the extracted `sc_cmfb` reads 15.2 fF more per output at the typical corner than on its schematic, and the clocked gain of the extracted `fc_ota_lp` falls to 68.66 dB at fs_2v97_125c while its loop bench still prints 72.0 dB, just as the finding foresaw. The sizing does not read the drawn load yet, the rows `lerk:sizing:refresh_extracted` and `fc_ota_lp:spec:clocked_gain` of `signoff/pending`. The bench takes its gain from a drive that flips halfway, since the extracted block's own offset otherwise read as gain. |
+| T1 | The extracted gain row uses the schematic's refresh load | Covered in the sizing, open after extraction | The sizing stage draws `sc_cmfb`, extracts it with `signoff extract` and measures its switched load at the nine corners, and sizes again while the drawing adds more than 5 % over the load sized for (`lerk_sizer/drawn_refresh.py`, `tests/test_drawn_refresh.py`). `make bench-check` runs the `clocked_gain` bench with the drawn `sc_cmfb` under the schematic core against the loop bench. The `clocked_gain` bench is a gating project row in both sign-off configurations at all nine corners with the dc_gain row's limit, and runs on the extracted top cell only in `make signoff-extracted`, outside CI. The refresh quad between the switch rows cut the drawing's addition from 15.2 fF to 7.3 fF at the typical corner. The README's section Sign-off after extraction gives the extracted clocked gain of the present sizing at the corners it was run. |
 | T2 | Bench time on the RC-extracted block was never measured | Measured, over budget | The README's section Timing trial gives the start-up, slew, clocked gain and loop benches and one offset sample on the extracted core joined to the schematic CMFB, under `taskset -c 0,1`, and the extrapolation to a whole sign-off. It lies far beyond the CI budget, so CI judges the rows on the schematic and `make signoff-extracted` runs the extracted block outside CI, the row `lerk:ci:extracted_block` of `signoff/pending`. |
 | T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
 | T4 | The sizing could read an extraction left by an earlier run | Open | The sizing reads no extraction yet, so nothing can be stale. The hash check comes with the loop of T3. |
