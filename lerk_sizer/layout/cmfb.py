@@ -128,9 +128,6 @@ class Spine:
         self.above_quad = False
         self.bottom_x = bottom_x
 
-    def key(self, net):
-        return net, self.above_quad and net in ABOVE_QUAD
-
     def track_x(self, net, above=None):
         above = self.above_quad if above is None else above
         if net.startswith("refresh_bottom"):
@@ -217,18 +214,6 @@ def face_of(kind):
     return 1 if kind == "nmos" else -1
 
 
-def gate_bar_facing(draw, poly_x0, poly_x1, edge, face):
-    # Join the gate above the diffusion's upper edge, or mirrored below its lower edge
-    if face > 0:
-        return gate_bar(draw, poly_x0, poly_x1, edge)
-    draw.rect(layers.GATPOLY, poly_x0, edge - 0.53, poly_x1, edge - 0.18)
-    metal_low, metal_high = snap(edge - 0.51), snap(edge - 0.25)
-    draw.rect(layers.METAL1, poly_x0, metal_low, poly_x1, metal_high)
-    draw.contacts(poly_x0 + layers.CONT_POLY_ENCLOSURE, metal_low + layers.CONT_METAL1_END,
-                  poly_x1 - layers.CONT_POLY_ENCLOSURE, metal_high - layers.CONT_METAL1_END)
-    return metal_low, metal_high
-
-
 def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y, spine):
     # Both sides of a switch row about the spine, a dummy at each end of each side, in one tap ring
     width = shape["activ"][3] - shape["activ"][1]
@@ -295,7 +280,7 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
     reach = {}
     for place in places:
         poly_x0, poly_x1 = place["poly"][0][0], place["poly"][-1][1]
-        metal_low, metal_high = gate_bar_facing(draw, poly_x0, poly_x1, gate_edge, face)
+        metal_low, metal_high = gate_bar(draw, poly_x0, poly_x1, gate_edge, face)
         bar_far = metal_high if face > 0 else metal_low
         bar_near = metal_low if face > 0 else metal_high
         if place["device"] is None:

@@ -261,10 +261,12 @@ def row_length(row, geometry):
     return sum(widths) + UNIT_GAP * (len(widths) - 1)
 
 
-def gate_bar(draw, poly_x0, poly_x1, diffusion_top):
-    # Join a unit's gate fingers above its diffusion with poly, contacted to Metal1, and give the Metal1's span
-    draw.rect(layers.GATPOLY, poly_x0, diffusion_top + 0.18, poly_x1, diffusion_top + 0.53)
-    metal_low, metal_high = snap(diffusion_top + 0.25), snap(diffusion_top + 0.51)
+def gate_bar(draw, poly_x0, poly_x1, edge, face=1):
+    # Join a unit's gate fingers with poly beyond its diffusion's edge, above it or with face -1 below it,
+    # contacted to Metal1, and give the Metal1's span
+    poly_low, poly_high = sorted((edge + face * 0.18, edge + face * 0.53))
+    draw.rect(layers.GATPOLY, poly_x0, poly_low, poly_x1, poly_high)
+    metal_low, metal_high = sorted((snap(edge + face * 0.25), snap(edge + face * 0.51)))
     draw.rect(layers.METAL1, poly_x0, metal_low, poly_x1, metal_high)
     draw.contacts(poly_x0 + layers.CONT_POLY_ENCLOSURE, metal_low + layers.CONT_METAL1_END,
                   poly_x1 - layers.CONT_POLY_ENCLOSURE, metal_high - layers.CONT_METAL1_END)

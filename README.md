@@ -234,7 +234,7 @@ Two changes to the simulation were tried and left out. The KLU solver ran the ex
 
 ### Sign-off after extraction
 
-`make signoff-extracted` runs `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` on each design, so that every bench runs on the RC-extracted top cell at all nine corners with its samples and faults. It was run on 2026-12-26 in two copies of the project side by side, on six or seven cores shared with other runs, before the clocked gain bench flipped its drive. The run of `fc_ota_lp` finished after 2.1 hours, SIGNOFF OPEN with all five faults caught. The run of `fc_ota` was stopped after 2.2 hours, with the loop, cmloop, supply, offset, noise and predict benches done at every corner and sample, the slew and settle benches at five corners and the PSRR bench at nine of its 30 samples. Each start-up run of `fc_ota_lp` passed sign-off's 30 min limit under that load and gave no figure, and every swing run of both designs ended killed, with exit code -9, and no figure. The configurations now give the transient benches longer limits for this run. The clocked gain figures of `fc_ota_lp` below come from `signoff sim signoff/fc_ota_lp.toml clocked_gain -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds` with the flipped drive, two corners at a time, 9 to 40 min a corner. The same runs of `fc_ota` at tt and ss_2v97_125c were stopped unfinished after 38 min.
+`make signoff-extracted` runs `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` on each design, so that every bench runs on the RC-extracted top cell at all nine corners with its samples and faults. It was run on 2026-12-26 on the earlier sizing, before the sizing read the drawn refresh load, in two copies of the project side by side, on six or seven cores shared with other runs, before the clocked gain bench flipped its drive. The run of `fc_ota_lp` finished after 2.1 hours, SIGNOFF OPEN with all five faults caught. The run of `fc_ota` was stopped after 2.2 hours, with the loop, cmloop, supply, offset, noise and predict benches done at every corner and sample, the slew and settle benches at five corners and the PSRR bench at nine of its 30 samples. Each start-up run of `fc_ota_lp` passed sign-off's 30 min limit under that load and gave no figure, and every swing run of both designs ended killed, with exit code -9, and no figure. The configurations now give the transient benches longer limits for this run. The clocked gain figures of `fc_ota_lp` below come from `signoff sim signoff/fc_ota_lp.toml clocked_gain -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds` with the flipped drive, two corners at a time, 9 to 40 min a corner. The same runs of `fc_ota` at tt and ss_2v97_125c were stopped unfinished after 38 min.
 
 | Row | Limit | `fc_ota` schematic | `fc_ota` extracted | `fc_ota_lp` schematic | `fc_ota_lp` extracted |
 |---|---|---|---|---|---|
@@ -250,7 +250,20 @@ Two changes to the simulation were tried and left out. The KLU solver ran the ex
 | biased_settle (%) | at least 50 | 100.3 | **-3.9 at sf_3v63_m40c**, of five | 100.3 | **-7.7 at tt**, of eight |
 | output_swing, startup | | met, and missed at 21.8 mV | no figure | met | no figure |
 
-Three rows move past their limits on the extracted block. The phase margin of `fc_ota` loses 5.3 degrees to the drawn wiring on the fold nodes and outputs, which the sizing does not see yet. The worst clocked gain of `fc_ota_lp` falls 3.4 dB, since the drawn refresh plates switch 15 fF more than the sizing's refresh load. The settle bench's operating point fails gmin and source stepping on the extracted block, and ngspice's transient fallback leaves the bias dead at several corners, which the `biased_settle` row catches and which makes that bench's settling times meaningless there. The offset sigma falls on the extracted netlists, which hold one device per finger, each with its own mismatch draw. The cause of the drop was not traced in this session.
+Three rows moved past their limits on the extracted block of the earlier sizing. The phase margin of `fc_ota` lost 5.3 degrees to the drawn wiring on the fold nodes and outputs, which the sizing does not see yet. The worst clocked gain of `fc_ota_lp` fell 3.4 dB, since the drawn refresh plates switched 15 fF more than the sizing's refresh load. The settle bench's operating point failed gmin and source stepping on the extracted block, and ngspice's transient fallback left the bias dead at several corners, which the `biased_settle` row caught and which made that bench's settling times meaningless there. The offset sigma falls on the extracted netlists, which hold one device per finger, each with its own mismatch draw. The cause of the drop was not traced in this session.
+
+Four changes answer those misses. The sizing stage sizes against the refresh load of the drawn `sc_cmfb`, the refresh capacitors are drawn as a quad between the switch rows, which cut the drawing's addition from 15.2 fF to 5.2 fF, the sink row's rail runs between the two fold nodes' buses, and the settle bench resets its integrating capacitors for the operating point. The present sizing and drawing were then run on the extracted block at the corners where the three rows had been worst, with `signoff sim signoff/DESIGN.toml BENCH -D block_layout=build/DESIGN/gds/DESIGN.gds --corner CORNER` on 2026-12-26, one or two corners at a time. A whole `make signoff-extracted` of the present design was not run, so the other corners, benches, samples and faults have no extracted figure on it.
+
+| Row | Limit | Corner | `fc_ota` earlier | `fc_ota` present | `fc_ota_lp` earlier | `fc_ota_lp` present |
+|---|---|---|---|---|---|---|
+| phase_margin (deg) | at least 60 | ff_3v63_m40c | 58.0 | 60.05 | 63.3 | 63.71 |
+| dc_gain (dB) | at least 70 | ff_3v63_m40c | | 73.00 | | 72.42 |
+| clocked_gain (dB) | at least 70 | fs_2v97_125c | no figure | 71.65 | 68.66 | 70.67 |
+| clocked_gain (dB) | at least 70 | ss_2v97_125c | no figure | 71.67 | | 70.68 |
+| biased_settle (%) | at least 50 | sf_3v63_m40c for `fc_ota`, tt for `fc_ota_lp` | -3.9 | 98.27 | -7.7 | 99.96 |
+| settling_time (ns) | at most 25 and 50 | the same | meaningless | 15.21 | meaningless | 20.26 |
+
+The phase margin of `fc_ota` clears its row by 0.05 degrees, so the drawn wiring on the fold nodes, which the sizing does not see, still decides it. The clocked gain of `fc_ota_lp` clears its row by 0.67 dB at its worst corner, where the prediction gives 70.9 dB, and that of `fc_ota` by 1.65 dB. The two corners of `fc_ota`'s clocked gain took 59 min side by side, and those of `fc_ota_lp` 19 min.
 
 Before the drive was flipped, the clocked gain bench read the extracted `fc_ota_lp` at 73.9 to 79.5 dB. The block's own offset on the extracted netlist, 37 uV at ss_2v97_m40c, is close to the 50 uV input difference that the loop leaves, so the ratio of output to input difference read the offset as gain. The bench now flips the sign of its drive after 20 periods and takes the gain from the change between the halves, which leaves the offset out. `tests/test_benches.py` holds it to gm ro on a stage with 30 uV of input offset of either sign, where the first half alone reads more than 3 dB off. On the schematic it reads 73.29 dB for `fc_ota` at tt, the same as before to 0.001 dB.
 
@@ -424,7 +437,7 @@ The netlist stage also renders the bench decks of each design from `templates/be
 | slew | unity-gain feedback, a 2 V differential step, clocks running; no slew where the output takes less than nine tenths of the step | sr_v_us, the lesser of the rising and falling slew over the middle half of each edge, and cmc_rail_margin_v, the least distance of `cmc` from either rail once the hold has opened |
 | settle | a switched-capacitor integrator at the specification's clock rate, sampling capacitors of half the load and integrating capacitors of the load, each integrating capacitor reset for the operating point by a switch that opens with the hold, a full-scale step of 1 V differential in the first transfer | ts_ns, the time from the start of phase 2 until the output stays within a thousandth of the step |
 | startup | clocks running from a discharged `cmc` for 400 periods | cm_error_mv, the output common mode against vcm over the last 20 periods |
-| clocked_gain | unity-gain feedback through a 0.1 V source in each feedback wire, clocks running for 20 periods | clocked_gain_db, the output difference over the input difference averaged over the last two periods, with the refresh capacitors switching as drawn |
+| clocked_gain | unity-gain feedback through a 0.1 V source in each feedback wire, whose sign flips after 20 periods, clocks running for 20 periods more | clocked_gain_db, the change of the output difference over the change of the input difference between the last two periods of each half, with the refresh capacitors switching |
 | predict | the loop deck, followed by `python3 -m lerk_sizer.compare_prediction` against `prediction.json` | gain_error_db, ugb_error_pct |
 
 The rows `startup`, `cmc_in_rails` and `clocked_gain` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, the second requires `cmc` to stay inside the rails in the slew bench, and the third holds the clocked gain to the dc_gain row's 70 dB at all nine corners. The held-phase benches carry the refresh load as the resistor that the sizing computed, so only the clocked gain bench sees what the drawn refresh plates add. It tightens the voltage tolerances for its microvolt input difference and leaves the current tolerance at 1 pA, since at 1 fA its transient on the extracted block stopped on a too small time step in its first picosecond.
@@ -457,9 +470,9 @@ The rows `biased_BENCH` are the project's own, in both sign-off configurations, 
 | refresh load | the `clocked_gain` bench with the drawn `sc_cmfb` as `signoff extract` writes it, under the schematic core, which closes the unity-gain loop through a source in each feedback wire with the clocks running, flips the source's sign after 20 periods and reads the change of the output difference over the change of the input difference | the loop bench's gain in either held phase lies more than 1 dB from the clocked gain, or the clocked gain moved more than 0.1 dB between the last two periods and the two before |
 | offset sigma | the offset bench over 30 mismatch samples with seeds 101 to 130, apart from sign-off's | their sigma lies more than 30 percent from the prediction |
 
-The clocked gain found what the held-phase benches had hidden. On the earlier sizing, with 2 um switches and a refresh load of 1/(fclk Cr), the loop bench printed 72.7 dB for `fc_ota` at the typical corner while the first run of the clocked gain bench gave 71.4 dB, since the switches added 6 fF to the 11 fF refresh capacitor. The refresh load now includes what the switches add, and the switches are 1 um wide.
+The clocked gain found what the held-phase benches had hidden. On the earlier sizing, with 2 um switches and a refresh load of 1/(fclk Cr), the loop bench printed 72.7 dB for `fc_ota` at the typical corner while the first run of the clocked gain bench gave 71.4 dB, since the switches added 6 fF to the 11 fF refresh capacitor. The refresh load now includes what the switches and the drawn wiring add, and the switches are 1 um wide.
 
-In its run on 2026-12-25 (`make bench-check` on the final sizing), the loop bench lay 0.41 dB below the clocked gain for `fc_ota` and 0.52 dB below for `fc_ota_lp`, since the bench carries the switches' addition at their worst corner. The offset sigma over seeds 101 to 130 was 1.30 mV against the predicted 1.09 mV for `fc_ota`, 19.6 percent above, and 1.43 mV against 1.22 mV for `fc_ota_lp`, 17.4 percent above.
+In its run on 2026-12-26 (`make bench-check` on the present sizing), the loop bench lay 0.32 dB below the clocked gain with the drawn CMFB for `fc_ota` and 0.33 dB below for `fc_ota_lp`, since the bench carries the drawn addition at its worst corner. The offset sigma over seeds 101 to 130 was 1.26 mV against the predicted 1.05 mV for `fc_ota`, 20.4 percent above, and 1.43 mV against 1.22 mV for `fc_ota_lp`, 17.4 percent above.
 
 ## Device tables
 
