@@ -442,14 +442,14 @@ The netlist stage also renders the bench decks of each design from `templates/be
 
 The rows `startup`, `cmc_in_rails` and `clocked_gain` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, the second requires `cmc` to stay inside the rails in the slew bench, and the third holds the clocked gain to the dc_gain row's 70 dB at all nine corners. The held-phase benches carry the refresh load as the resistor that the sizing computed, so only the clocked gain bench sees what the drawn refresh plates add. It tightens the voltage tolerances for its microvolt input difference and leaves the current tolerance at 1 pA, since at 1 fA its transient on the extracted block stopped on a too small time step in its first picosecond.
 
-In the sign-off run on the schematic netlists inside the two-core CI timing of 2026-12-26, after the CMFB's capacitors became two units each, every binding row but the start-up row of `fc_ota` held at all nine corners, the clocked gain row included. The runs of 2026-12-25 and of the morning of 2026-12-26 gave the same figures within the last digit shown.
+In the sign-off run on the schematic netlists inside the two-core CI timing of 2026-12-26, on the present sizing, every binding row but the start-up row of `fc_ota` held at all nine corners, the clocked gain row included. The loop bench's gain now carries the drawn refresh load, so the least DC gain lies below the clocked gain, whose schematic CMFB lacks the drawn wiring.
 
-| Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Least swing (Vpp) | Offset sigma, 30 samples (mV) | Gain and UGB error at tt |
-|---|---|---|---|---|---|---|---|
-| fc_ota | 72.21 at fs_2v97_125c | 121.7 at ss_2v97_125c | 63.3 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.21 at ss_2v97_125c | 1.20 | 0.01 dB, 6.4 % |
-| fc_ota_lp | 72.08 at fs_2v97_125c | 99.8 at ss_2v97_125c | 66.5 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.35 | 0.00 dB, 6.5 % |
+| Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Least swing (Vpp) | Offset sigma, 30 samples (mV) | Gain and UGB error at tt | Least clocked gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| fc_ota | 71.83 at fs_2v97_125c | 111.0 at ss_2v97_125c | 64.4 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.12 | 0.01 dB, 5.8 % | 73.22 at fs_2v97_125c |
+| fc_ota_lp | 70.80 at fs_2v97_125c | 99.8 at ss_2v97_125c | 66.5 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.28 at ss_2v97_125c | 1.35 | 0.01 dB, 6.5 % | 72.28 at fs_2v97_125c |
 
-The start-up row holds for `fc_ota_lp`, at most 15.6 mV at ff_3v63_125c, and misses for `fc_ota`, whose output common mode settles 21.8 mV from vcm at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 11 fF refresh capacitors. `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
+The start-up row holds for `fc_ota_lp`, at most 15.9 mV at ff_3v63_125c, and misses for `fc_ota`, whose output common mode settles 32.9 mV from vcm at ff_3v63_m40c. On the earlier sizing, with 2.5 um sinks and 341 fF sense capacitors, it missed by less, 21.8 mV at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 10 fF refresh capacitors. `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
 
 ### Biased start
 
@@ -657,19 +657,19 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that recorded the extracted block's figures, whose code the last commit keeps, and nothing else ran on the machine meanwhile. The two-core column is of an earlier commit of this session, three before it. Its code lacks the shared frame and gate-bar helpers, which draw the same shapes, the clocked gain bench's flipped drive, which doubles that bench's 20 periods, and the time limits of the transient benches, and the extracted sign-off ran on the other six cores throughout. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
+The all-core column is of the commit that drew the CMFB's flipped gate bars with the core's gate bar, and nothing else ran on the machine meanwhile. The two-core column is of the commit before it, whose drawing is the same shape for shape. Two extracted clocked gain runs of `fc_ota` ran on the other six cores until its sign-off stage had begun. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 1.6 s | 3 min | 1.7 s | 3 min |
-| device tables | 69.0 s | 1.5 min | 259.5 s | 5 min |
-| build of both designs | 85.7 s | 2 min | 112.6 s | 3 min |
-| kit LVS of both designs | 24.8 s | within the build's | 21.1 s | within the build's |
-| label check of both designs | 1.1 s | within the build's | 1.0 s | within the build's |
-| operating check of both designs | 6.3 s | within the build's | 6.0 s | within the build's |
-| bench check of both designs | 16.6 s | within the build's | 17.2 s | within the build's |
-| pytest | 113.0 s | 3 min | 133.3 s | 5 min |
-| sign-off of both designs, with faults | 583.8 s | 15 min | 1906.8 s | 40 min |
-| total `.ci/run` | 894.6 s | 25 min | 2207.8 s | 56 min |
+| package install | 1.9 s | 3 min | 1.5 s | 3 min |
+| device tables | 71.2 s | 1.5 min | 231.3 s | 5 min |
+| build of both designs | 80.5 s | 2 min | 113.3 s | 3 min |
+| kit LVS of both designs | 8.7 s | within the build's | 22.8 s | within the build's |
+| label check of both designs | 1.2 s | within the build's | 0.9 s | within the build's |
+| operating check of both designs | 6.7 s | within the build's | 5.9 s | within the build's |
+| bench check of both designs | 22.5 s | within the build's | 27.7 s | within the build's |
+| pytest | 103.1 s | 3 min | 101.2 s | 5 min |
+| sign-off of both designs, with faults | 523.2 s | 15 min | 1544.6 s | 40 min |
+| total `.ci/run` | 818.6 s | 25 min | 2191.4 s | 56 min |
 
-On all cores the build and its checks take 134.5 s against the build's 2 min, 14.5 s over, since the kit's LVS deck now runs on all four cells of each design one after another and the top cell's run repeats the whole block flat. `signoff/pending` holds that as the row `lerk:ci:build_budget`. Sign-off takes 9.7 min of its 15 min, up from 7.9 min with the CMFB's and the top cell's drawing checked, the clocked gain row and the fifth fault. On two cores the build and its checks take 158 s of the build's 3 min, sign-off takes 31.8 min of its 40 min and the whole run 36.8 min of its 56 min, with the extracted sign-off on the other cores. On all cores the whole run takes 14.9 min of its 25 min. The whole block on its extracted netlist lies far outside this budget, as the section Timing trial on the extracted core says, so it is not in CI.
+On all cores the build and its checks take 119.6 s against the build's 2 min, with 0.4 s to spare, so the next change that adds to the build is likely to overrun it. The kit's LVS deck now runs the four cells of each design side by side, 8.7 s against 24.8 s one after another, and the sizing's stored splines halved the search, which pays for the sizing stage's second round against the drawn refresh load and for the bench check's extraction of `sc_cmfb`. Sign-off takes 8.7 min of its 15 min. On two cores the build and its checks take 171 s of the build's 3 min, sign-off takes 25.7 min of its 40 min and the whole run 36.5 min of its 56 min. On all cores the whole run takes 13.6 min of its 25 min. The whole block on its extracted netlist lies far outside this budget, as the section Timing trial on the extracted core says, so it is not in CI.
