@@ -172,12 +172,12 @@ def main(name, build_folder):
     def run(base):
         cell = netlist.cell_name(sizing_data, base)
         gds = build_folder / name / "gds" / f"{cell}.gds"
-        spice = build_folder / name / "netlist" / f"{cell}.spice"
+        cell_netlist = build_folder / name / "netlist" / f"{cell}.spice"
         includes = [build_folder / name / "netlist" / f"{netlist.cell_name(sizing_data, sub)}.spice"
                     for sub in SUBCELLS[base]]
-        print(f"kit-lvs {name}: {cell} against {spice}, run in {work / cell}", flush=True)
+        print(f"kit-lvs {name}: {cell} against {cell_netlist}, run in {work / cell}", flush=True)
         try:
-            return cell, check(gds, spice, cell, work / cell, includes=includes), None
+            return cell, check(gds, cell_netlist, cell, work / cell, includes=includes), None
         except (LvsError, kit.KitError) as error:
             return cell, None, error
 

@@ -348,6 +348,14 @@ def draw_switch_row(draw, top, kind, members, cell, dummy_cell, shape, origin_y,
     return outer
 
 
+def place_unit(draw, top, cell, side, x, y):
+    # Cover the unit with TopMetal1 of its own, since below a side of 2.4 um the PCell's covers one via alone and
+    # is narrower than the 1.64 um TopMetal1 width
+    top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+    draw.rect(layers.TOP_METAL1, x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + side - MIM_TOP_INSET,
+              y + side - MIM_TOP_INSET)
+
+
 def draw_array(draw, top, pattern, nets, cell, side, bottom, spine):
     # A row of units between two channels and two rows of dummies, centred on the axis
     pitch = side + UNIT_GAP
@@ -356,12 +364,8 @@ def draw_array(draw, top, pattern, nets, cell, side, bottom, spine):
     rows = {"low": bottom, "units": bottom + side + CHANNEL, "high": bottom + 2 * (side + CHANNEL)}
     x_of = [snap(left + column * pitch) for column in range(columns)]
 
-    # Cover each unit with TopMetal1 of its own, since below a side of 2.4 um the PCell's covers one via alone and
-    # is narrower than the 1.64 um TopMetal1 width
     def place(x, y):
-        top.add(gdstk.Reference(cell, (snap(x), snap(y))))
-        draw.rect(layers.TOP_METAL1, x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + side - MIM_TOP_INSET,
-                  y + side - MIM_TOP_INSET)
+        place_unit(draw, top, cell, side, x, y)
 
     # Dummies all round, each with its top plate joined to its bottom plate outside the MIM
     for row, direction in (("low", -1), ("high", 1)):
@@ -436,9 +440,7 @@ def draw_quad(draw, top, cell, side, units_bottom, spine):
     centre_y = snap(units_bottom + side + QUAD_CENTRE_GAP / 2)
 
     def place(x, y):
-        top.add(gdstk.Reference(cell, (x, y)))
-        draw.rect(layers.TOP_METAL1, x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + side - MIM_TOP_INSET,
-                  y + side - MIM_TOP_INSET)
+        place_unit(draw, top, cell, side, x, y)
 
     # Dummies all round, tied outwards, their plates joined into a lower and an upper half on vss
     for row, direction in ((0, -1), (3, 1)):

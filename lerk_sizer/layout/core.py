@@ -301,8 +301,8 @@ def draw_row(draw, top, row, cells, geometry, origin_y, tracks, x_start=0.0):
                 bus_nets.append(net)
     bus_nets.sort(key=lambda net: net != rail)
 
-    # Put the rail between the last two buses, which are the two sides' fold nodes or sources, so that it shields
-    # them from each other along the whole row
+    # Put the rail between the last two buses. In the sink row these are the two sides' fold nodes and in the
+    # source row their source nodes, which it then shields from each other along the whole row.
     if len(bus_nets) >= 3 and rail in bus_nets:
         others = [net for net in bus_nets if net != rail]
         bus_nets = others[:-1] + [rail] + others[-1:]
