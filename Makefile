@@ -11,7 +11,8 @@ PACKAGES := build/.packages
 
 .PHONY: all build limits sizing prediction netlists layout lef ring-check label-check kit-lvs operating-check bench-check test signoff check \
 	signoff-extracted pair-sweep tables plots squarelaw-report table-accuracy benchmark-tables clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
-	$(DESIGNS:%=predict-%) $(DESIGNS:%=bench-check-%) $(DESIGNS:%=layout-%) $(DESIGNS:%=kit-lvs-%)
+	$(DESIGNS:%=predict-%) $(DESIGNS:%=bench-check-%) $(DESIGNS:%=layout-%) $(DESIGNS:%=kit-lvs-%) \
+	reduce $(DESIGNS:%=reduce-%) reduction-check $(DESIGNS:%=reduction-check-%)
 
 all:
 	$(MAKE) --no-print-directory build
@@ -53,6 +54,13 @@ $(DESIGNS:%=layout-%): layout-%:
 lef: layout
 	$(LERK) lef $(DESIGNS)
 
+# Extract and reduce the drawn top cells side by side, one process each
+reduce:
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=reduce-%)
+
+$(DESIGNS:%=reduce-%): reduce-%:
+	$(LERK) reduce $*
+
 ring-check:
 	$(LERK) check-ring $(DESIGNS)
 
@@ -75,6 +83,13 @@ bench-check:
 
 $(DESIGNS:%=bench-check-%): bench-check-%:
 	$(LERK) bench-check $*
+
+# Check the reduced extracted top cell against Magic's netlist, designs side by side, one process each
+reduction-check:
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=reduction-check-%)
+
+$(DESIGNS:%=reduction-check-%): reduction-check-%:
+	$(LERK) reduction-check $*
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -v tests
@@ -106,6 +121,8 @@ check:
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory operating-check
 	$(MAKE) --no-print-directory bench-check
+	$(MAKE) --no-print-directory reduce
+	$(MAKE) --no-print-directory reduction-check
 	$(MAKE) --no-print-directory signoff
 
 pair-sweep: sizing

@@ -4,8 +4,8 @@ import argparse
 import pathlib
 import sys
 
-from . import (bench_check, drawn_refresh, kit, kit_lvs, lef, netlist, operating_check, prediction, sizing,
-               specification, spice, tables)
+from . import (bench_check, drawn_refresh, kit, kit_lvs, lef, netlist, operating_check, prediction, reduce,
+               reduction_check, sizing, specification, spice, tables)
 from .checks import guard_ring, inner_labels
 from .layout import cmfb, core, pair, top
 
@@ -89,6 +89,14 @@ def stage_bench_check(name):
     return bench_check.main(name, BUILD)
 
 
+def stage_reduce(name):
+    return reduce.main(name, BUILD)
+
+
+def stage_reduction_check(name):
+    return reduction_check.main(name, BUILD)
+
+
 def stage_kit_lvs(name):
     return kit_lvs.main(name, BUILD)
 
@@ -112,7 +120,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lerk-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
     for stage in list(STAGES) + ["build", "check-ring", "check-labels", "operating-check", "bench-check",
-                                  "kit-lvs", "limits"]:
+                                  "reduce", "reduction-check", "kit-lvs", "limits"]:
         command = commands.add_parser(stage)
         command.add_argument("designs", nargs="+", metavar="DESIGN")
 
@@ -140,6 +148,10 @@ def main(argv=None):
                 status |= stage_operating_check(name)
             elif arguments.command == "bench-check":
                 status |= stage_bench_check(name)
+            elif arguments.command == "reduce":
+                status |= stage_reduce(name)
+            elif arguments.command == "reduction-check":
+                status |= stage_reduction_check(name)
             elif arguments.command == "kit-lvs":
                 status |= stage_kit_lvs(name)
             elif arguments.command == "build":

@@ -24,13 +24,20 @@ def report(text):
     print(f"size: {text}", flush=True)
 
 
-def extract(design, cell, build_folder, timeout_s=EXTRACT_TIMEOUT_S):
+def extract(design, cell, build_folder, timeout_s=EXTRACT_TIMEOUT_S, defines=None, to=None, out=None):
     # Remove the last netlist first, so that a failed extraction can never leave an earlier drawing's to be read
-    path = pathlib.Path(build_folder) / "extracted" / f"{cell}.spice"
+    folder = pathlib.Path(to) if to else pathlib.Path(build_folder) / "extracted"
+    path = folder / f"{cell}.spice"
     path.unlink(missing_ok=True)
     if shutil.which("signoff") is None:
-        raise DrawnRefreshError("no signoff on PATH, whose extractor reads the drawn CMFB")
+        raise DrawnRefreshError(f"no signoff on PATH, whose extractor reads the drawn {cell}")
     command = ["signoff", "extract", f"signoff/{design}.toml", cell]
+    for key, value in (defines or {}).items():
+        command += ["-D", f"{key}={value}"]
+    if to:
+        command += ["--to", str(to)]
+    if out:
+        command += ["--out", str(out)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:

@@ -356,6 +356,8 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make kit-lvs` | nothing; prints PASS or FAIL for each cell, with the deck's messages on a mismatch | `python3 -m lerk_sizer kit-lvs DESIGN` |
 | `make operating-check` | nothing; prints each corner's least headroom and PASS or FAIL | `python3 -m lerk_sizer operating-check DESIGN` |
 | `make bench-check` | nothing; prints the clocked gain against the loop bench and the offset sigma against the prediction, each with PASS or FAIL | `python3 -m lerk_sizer bench-check DESIGN` |
+| `make reduce` | `build/DESIGN/extracted/magic/DESIGN.spice`, Magic's RC netlist of the drawn top cell from `signoff extract`, and `build/DESIGN/extracted/DESIGN.spice`, its reduction | `python3 -m lerk_sizer reduce DESIGN` |
+| `make reduction-check` | nothing; prints each row of the second simulation on both netlists of the top cell with PASS or FAIL | `python3 -m lerk_sizer reduction-check DESIGN` |
 | `make signoff` | `build/signoff/DESIGN/`, `build/logs/signoff-DESIGN.txt` | `signoff run signoff/DESIGN.toml` |
 | `make signoff-extracted` | `build/signoff/DESIGN/`, `build/logs/signoff-extracted-DESIGN.txt`, one design after the other, outside CI | `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` |
 | `make test` | nothing | `python3 -m pytest -v tests` |
@@ -365,7 +367,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make table-accuracy` | nothing; prints the lookup's errors against ngspice, as in the section Accuracy below | `python3 -m scripts.table_accuracy` |
 | `make benchmark-tables` | nothing; prints the timing table of the section Speed below | `python3 -m scripts.benchmark_tables` |
 
-The design list is every file under `specs/`. `make sizing` sizes the designs side by side, one process each, after it has built any table that is missing or stale, and `make prediction`, `make layout`, `make kit-lvs`, `make bench-check` and `make signoff` run one process a design the same way.
+The design list is every file under `specs/`. `make sizing` sizes the designs side by side, one process each, after it has built any table that is missing or stale, and `make prediction`, `make layout`, `make kit-lvs`, `make bench-check`, `make reduce`, `make reduction-check` and `make signoff` run one process a design the same way.
 
 The layout stage runs the kit's PCells in batch KLayout with `KLAYOUT_PATH` set to the kit's KLayout folder, writes one GDS of device cells, and then places, wires and rings them with gdstk on the kit's 5 nm manufacturing grid. The LEF is written from that GDS with its size, its pins and one obstruction over all metal of each layer. The committed LEF of every cell in `lef/` must equal the built one, which sign-off's `rebuilt` check holds.
 
