@@ -222,7 +222,7 @@ def drawn_units(gds_path, request_paths):
     return counts
 
 
-def group_units(extraction, drawn):
+def group_units(extraction, drawn, nets):
     # Fingers that share a drain or source diffusion belong to one drawn unit
     union = Union()
     by_node = {}
@@ -255,6 +255,12 @@ def group_units(extraction, drawn):
             if finger.model != first.model:
                 raise ReductionError(f"line {finger.line}: {finger.name} is a {finger.model} in a unit of "
                                      f"{first.model} (line {first.line})")
+            connection = ({nets.find(finger.drain), nets.find(finger.source)}, nets.find(finger.gate),
+                          nets.find(finger.bulk))
+            if connection != ({nets.find(first.drain), nets.find(first.source)}, nets.find(first.gate),
+                              nets.find(first.bulk)):
+                raise ReductionError(f"line {finger.line}: {finger.name} connects to other nets than {first.name} "
+                                     f"of the same unit (line {first.line})")
             others = {key: value for key, value in finger.params.items() if key not in SUMMED}
             if others != {key: value for key, value in first.params.items() if key not in SUMMED}:
                 raise ReductionError(f"line {finger.line}: {finger.name} has parameters unlike those of "
@@ -369,7 +375,7 @@ def nearest(start_nodes, targets, neighbours):
 def reduce(text, drawn, keep=()):
     extraction = parse(text)
     nets = nets_of(extraction)
-    units = group_units(extraction, drawn)
+    units = group_units(extraction, drawn, nets)
     terminals = terminal_groups(units, nets)
 
     # Keep each port and each labelled inner net under its name, since benches probe them

@@ -187,9 +187,6 @@ def test_dropping_one_of_two_parallel_straps_moves_the_lumped_resistance():
     assert after == pytest.approx(hand_after, rel=1e-5)
 
 
-@pytest.mark.xfail(strict=True, reason="reduce.group_units holds a unit to one length and finger width but not to one "
-                   "connection, so merged_device puts all three fingers on the cut finger's source bs0 and leaves "
-                   "the other fingers' source bs1 on no device")
 def test_unit_with_one_finger_cut_off_its_rail_is_refused():
     print("cs_stage: Magic's netlist without Rw7 cuts finger X9's source off vdd while X10 and X11 keep theirs")
     with pytest.raises(reduce.ReductionError):
