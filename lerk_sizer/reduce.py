@@ -97,14 +97,14 @@ def parameters(words, line):
 def logical_lines(text):
     # Join continuation lines onto the line they continue, keeping the first line's number
     joined = []
-    for number_, raw in enumerate(text.splitlines(), start=1):
+    for index, raw in enumerate(text.splitlines(), start=1):
         stripped = raw.strip()
         if stripped.startswith("+"):
             if not joined:
-                raise ReductionError(f"line {number_}: a continuation with no line before it")
+                raise ReductionError(f"line {index}: a continuation with no line before it")
             joined[-1][1] += " " + stripped[1:]
         else:
-            joined.append([number_, stripped])
+            joined.append([index, stripped])
     return joined
 
 
@@ -297,11 +297,11 @@ def terminal_groups(units, nets):
     # Join each unit's terminals of one kind on one net into the merged device's terminal
     union = Union()
     anchors = {}
-    for number_, unit in enumerate(units):
+    for index, unit in enumerate(units):
         for finger in unit:
             for role, node in (("diffusion", finger.drain), ("diffusion", finger.source), ("gate", finger.gate),
                                ("bulk", finger.bulk)):
-                anchor = anchors.setdefault((number_, role, nets.find(node)), node)
+                anchor = anchors.setdefault((index, role, nets.find(node)), node)
                 union.join(node, anchor)
     return union
 
@@ -393,10 +393,10 @@ def reduce(text, drawn, keep=()):
         return names[terminals.find(node)] if node in terminals.parent else node
 
     unit_of = {}
-    for number_, unit in enumerate(units):
+    for index, unit in enumerate(units):
         for finger in unit:
             for node in (finger.drain, finger.gate, finger.source, finger.bulk):
-                unit_of.setdefault(name_of(node), set()).add(number_)
+                unit_of.setdefault(name_of(node), set()).add(index)
     kept = set(unit_of) | named | {name_of(node) for device in extraction.devices for node in device.nodes}
 
     # Contract the resistors, dropping those inside one merged terminal
@@ -447,10 +447,14 @@ def reduce(text, drawn, keep=()):
     spare_names.sort(key=lambda element: element.line)
     spare = iter(spare_names)
     resistors = []
-    for pair in sorted(conductances, key=lambda pair: resistor_names[pair].line if pair in resistor_names else math.inf):
+    def first_line(pair):
+        return resistor_names[pair].line if pair in resistor_names else math.inf
+
+    for pair in sorted(conductances, key=first_line):
         element = resistor_names.get(pair) or next(spare, None)
         if element is None:
-            raise ReductionError(f"eliminating the nodes inside a unit left more resistors than it removed, at {pair[0]}")
+            raise ReductionError(f"eliminating the nodes inside a unit left more resistors than it removed, "
+                                 f"at {pair[0]}")
         resistors.append((element.line, f"{element.name} {pair[0]} {pair[1]} {1 / conductances[pair]:.6g}"))
 
     # Move each capacitor to a kept node of its own net, joining those in parallel

@@ -267,6 +267,80 @@ The phase margin of `fc_ota` clears its row by 0.05 degrees, so the drawn wiring
 
 Before the drive was flipped, the clocked gain bench read the extracted `fc_ota_lp` at 73.9 to 79.5 dB. The block's own offset on the extracted netlist, 37 uV at ss_2v97_m40c, is close to the 50 uV input difference that the loop leaves, so the ratio of output to input difference read the offset as gain. The bench now flips the sign of its drive after 20 periods and takes the gain from the change between the halves, which leaves the offset out. `tests/test_benches.py` holds it to gm ro on a stage with 30 uV of input offset of either sign, where the first half alone reads more than 3 dB off. On the schematic it reads 73.29 dB for `fc_ota` at tt, the same as before to 0.001 dB.
 
+### Reduction of the extracted top cell
+
+`make reduce` gives sign-off a netlist of the drawn top cell that it can simulate in reasonable time. For each design it runs `signoff extract` on the drawn `fc_ota` or `fc_ota_lp` into `build/DESIGN/extracted/magic/`, and `lerk_sizer/reduce.py` writes the reduction to `build/DESIGN/extracted/DESIGN.spice` under a temporary name that it then renames. Magic writes one transistor for each gate finger and a resistor network on every net. The reduction works in five steps.
+
+1. It groups the fingers that share a drain or source diffusion into drawn units, and matches each unit to a reference to one of the kit's MOS PCells in the GDS, by model, length, finger width and finger count, with the parameters from the layout stage's `devices.json`.
+2. It merges each unit into one device named after its first finger, with the unit's finger count as `ng`, the summed width, and the summed junction areas and perimeters on the net where each junction sits.
+3. It joins each unit's terminal nodes of one kind, the diffusion on one net, the gate or the bulk, into the merged device's terminal, and drops the resistors inside one merged terminal.
+4. It eliminates the plain nodes whose resistors lead to one unit's terminals alone, exactly at DC, and keeps the resistors of every wire between units or to a port. Resistors in parallel are combined.
+5. It moves each capacitor on an eliminated node to the node of least resistance among the kept ones of its own net, and checks that every net keeps its capacitance to 0.1 percent.
+
+Every node, device and resistor name in the reduced netlist is one of Magic's. The ports and the top cell's labelled inner nets keep their nodes, since the benches probe `cmc` and `vrep`. A line that the reduction can't read, a finger that belongs to no drawn unit, a drawn unit with no fingers, or a unit whose fingers differ in length, width or parameters stops the stage with a message naming the line.
+
+| Top cell | Fingers | Drawn units | Resistors, Magic's | Resistors, reduced | Capacitors |
+|---|---|---|---|---|---|
+| `fc_ota` | 1,470 | 844 | 12,623 | 9,893 | 1,097 |
+| `fc_ota_lp` | 637 | 151 | 4,489 | 2,368 | 1,083 |
+
+The figures come from `make reduce` on 2026-12-26. Magic's resistance extraction of the same GDS differs slightly from run to run in the number and placement of its coupling capacitors and in its node numbers, so the counts of one run can differ from another's by a few elements. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
+
+`signoff` takes the reduced netlist through the top cell's key `extracted`, which the configurations set from the variable `block_extracted`. `signoff run signoff/DESIGN.toml --only lvs,pex -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice` passed on both designs on 2026-12-26, matching the reduced netlist to the schematic and its capacitance to Magic's.
+
+#### Second simulation of the reduction
+
+`make reduction-check` runs each design's benches on both netlists of the top cell, Magic's and the reduced one, each standing alone in place of the schematic. It runs the loop bench at tt and at ff_3v63_m40c, where the phase margin is least, and the supply, offset and slew benches at tt. Rows keyed `lerk:reduction:DESIGN:FIGURE@CORNER` hold each reduced figure to Magic's.
+
+| Figure | Largest difference of the reduced netlist from Magic's |
+|---|---|
+| DC gain | 0.05 dB |
+| unity-gain frequency | 1 percent |
+| phase margin | 0.2 degrees |
+| supply current | 0.5 percent |
+| systematic offset | 0.05 mV |
+| slew rate | 2 percent |
+
+Rows keyed `lerk:unreduced:DESIGN:ROW@CORNER` hold Magic's figures of the same runs to the specification's own limits, since a reduced figure inside its tolerance could still pass a row that Magic's netlist misses. A row that fails fails the command unless `signoff/pending` lists its key, and a listed key whose row passes fails it too. Stretch rows are printed and gate nothing. A missing netlist or bench, a run that fails, or a figure that is missing or not a number fails the command.
+
+The runs of 2026-12-26 passed every row on both designs.
+
+| Figure | `fc_ota` Magic's | `fc_ota` reduced | `fc_ota_lp` Magic's | `fc_ota_lp` reduced |
+|---|---|---|---|---|
+| DC gain at tt (dB) | 72.521 | 72.527 | 71.752 | 71.754 |
+| DC gain at ff_3v63_m40c (dB) | 72.999 | 73.005 | 72.423 | 72.425 |
+| unity-gain frequency at tt (MHz) | 126.99 | 126.85 | 114.58 | 114.68 |
+| unity-gain frequency at ff_3v63_m40c (MHz) | 147.38 | 147.20 | 133.14 | 133.29 |
+| phase margin at tt (deg) | 62.31 | 62.50 | 65.67 | 65.69 |
+| phase margin at ff_3v63_m40c (deg) | **60.06** | 60.25 | 63.82 | 63.82 |
+| supply current at tt (mA) | 1.1772 | 1.1772 | 0.4978 | 0.4980 |
+| systematic offset at tt (mV) | 0.014 | 0.010 | 0.035 | 0.023 |
+| slew rate at tt (V/us) | 123.00 | 123.09 | 114.17 | 114.15 |
+
+These figures come from the `make reduction-check` stage of the two-core timing run of 2026-12-26 in the section CI. The reduced netlist reads the phase margin of `fc_ota` 0.19 to 0.20 degrees higher than Magic's at both corners, just inside the 0.2 degree tolerance, and Magic's own figure clears the 60 degree row by 0.06 degrees at ff_3v63_m40c, which its `lerk:unreduced` row holds. The reduction joins the drain fingers of each 55-finger PMOS cascode unit on the outputs into one node, which shunts the output bus along the unit, and that is the likely source of the difference. It was not traced further. Every other reduced figure lies within a tenth of its tolerance. An earlier extraction of the same GDS gave phase margins 0.06 to 0.07 degrees lower for `fc_ota_lp` on both netlists, since Magic places its coupling capacitors differently from run to run.
+
+With a copy of Magic's netlist in place of the reduced one, every difference of `fc_ota_lp` came out exactly zero, so the check adds no error of its own. `tests/test_reduction_check.py` holds each tolerance and limit just inside and just past its edge, takes the worst of the two clock phases in both orders, and fails on a missing or garbled figure, a missing netlist and the pending list's misuses. `tests/test_reduction_strap.py` reduces a common-source stage drawn in Magic's form and runs it in ngspice. The reduced netlist holds both rows, and with the one strap of a load's source dropped it fails both, the supply current by 33.3 percent and the gain by 0.49 dB. A strap lost beside a parallel one moved the supply current by 0.15 percent in a run outside the test, which the rows do not catch, and `signoff/pending` keeps that as the row `lerk:check:reduction_parallel_strap`.
+
+#### Offset in three forms
+
+The kit draws its length and width mismatch once for each instance, whatever the instance's size. So the schematic carries one draw for each device, the reduced netlist one for each drawn unit, and Magic's netlist one for each finger, and the same layout reads three offset sigmas. `signoff sim signoff/fc_ota_lp.toml offset --corner tt` over sign-off's 30 samples on 2026-12-26 gave these.
+
+| Netlist of `fc_ota_lp` | Mismatch draws | Offset sigma at tt | Systematic offset at tt |
+|---|---|---|---|
+| schematic | one for each device | 1.35 mV | 0.000 mV |
+| reduced | one for each drawn unit | 1.18 mV | 0.023 mV |
+| Magic's | one for each finger | 0.944 mV | 0.035 mV |
+
+The sign-off row judges the form that sign-off simulates, which on the drawn block is the reduced netlist. The prediction and the sizing still follow the schematic's form, which reads highest.
+
+#### Bench times on the reduced netlist
+
+Every bench of both designs ran at tt with `signoff sim signoff/DESIGN.toml BENCH --corner tt -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice -j 2` under `taskset -c 0,1` on 2026-12-26, each beside the same command without the two variables, which runs the schematic. Rows with mismatch samples were left out with `--samples 0`, and the PSRR bench, which only has such rows, ran two samples. Other runs shared the machine's other cores. Each time includes `signoff`'s own work around the simulation.
+
+| Bench | `fc_ota` schematic | `fc_ota` reduced | `fc_ota_lp` schematic | `fc_ota_lp` reduced |
+|---|---|---|---|---|
+TIMING_TABLE
+
 ## Setting up
 
 You need the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
@@ -649,7 +723,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 ## Open items
 
-`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the views not built yet, the extracted block that CI does not run, the misses of the project's own checks, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
+`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the views not built yet, the extracted block that CI does not sign off, the misses of the project's own checks and of the reduction's second simulation, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
 
 `docs/review.md` follows each finding of the design review to the test or run that covers it.
 

@@ -23,3 +23,8 @@ This table follows each finding of the design review of the architecture to the 
 | T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
 | T4 | The sizing could read an extraction left by an earlier run | Open | The sizing reads no extraction yet, so nothing can be stale. The hash check comes with the loop of T3. |
 | T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c, sees 3.65 % and the row fail, and sees the nodeset restore it. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core itself has no start-up device, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
+| U1 | The offset row judges a form that nobody predicts | Measured, open in the prediction | The README's section Reduction of the extracted top cell gives the offset sigma of `fc_ota_lp` over sign-off's 30 samples at tt in all three forms, from `signoff sim` on 2026-12-26. The prediction and the sizing still follow the schematic's form. The systematic offset is a row of the reduction's second simulation. |
+| U2 | The phase margin verdict sits inside the reduction's tolerance | Covered at the corners of the second simulation | `make reduction-check` holds Magic's figures of its runs to the specification's limits in the rows `lerk:unreduced:DESIGN:ROW@CORNER`, beside the rows that hold the reduced figures to Magic's. `tests/test_reduction_check.py` covers both kinds of row and the pending list. |
+| U3 | Faults judged on a stale reduced netlist | Open | CI's sign-off still runs the faults on the schematic with the top cell undrawn, and no fault rebuilds through extraction and reduction yet. |
+| U4 | The CI budget has no line for the unreduced runs | Measured | The README's CI table gives the reduction and the second simulation their own lines, on all cores and under `taskset -c 0,1`. |
+| U5 | KLU chosen where its convergence was never shown | Covered | No bench and no run of the second simulation uses KLU. |
