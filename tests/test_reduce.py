@@ -100,17 +100,23 @@ def contract(resistors, merge):
     return result
 
 
-def resistances(resistors, reference, targets):
-    # Ground the reference, drive a unit current into each target and read its voltage
+def reachable(resistors, start):
+    # Nodes joined to the start through resistors
     adjacent = collections.defaultdict(set)
     for _, first, second, _ in resistors:
         adjacent[first].add(second)
         adjacent[second].add(first)
-    net, queue = {reference}, [reference]
+    found, queue = {start}, [start]
     while queue:
-        for other in adjacent[queue.pop()] - net:
-            net.add(other)
+        for other in adjacent[queue.pop()] - found:
+            found.add(other)
             queue.append(other)
+    return found
+
+
+def resistances(resistors, reference, targets):
+    # Ground the reference, drive a unit current into each target and read its voltage
+    net = reachable(resistors, reference)
     nodes = sorted(net - {reference})
     index = {node: place for place, node in enumerate(nodes)}
     matrix = numpy.zeros((len(nodes), len(nodes)))

@@ -3,10 +3,10 @@
 import collections
 import pathlib
 
-import numpy
 import pytest
 
 from lerk_sizer import reduce, reduction_check, spice
+from test_reduce import reachable, resistances
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "reduce" / "cs_stage.spice"
 
@@ -66,39 +66,6 @@ def without(text, name):
     lines = [line for line in text.splitlines(keepends=True) if line.split()[:1] != [name]]
     assert len(lines) == len(text.splitlines()) - 1, f"{name} is not one line of the netlist"
     return "".join(lines)
-
-
-def reachable(resistors, start):
-    # Nodes joined to the start through resistors
-    adjacent = collections.defaultdict(set)
-    for _, first, second, _ in resistors:
-        adjacent[first].add(second)
-        adjacent[second].add(first)
-    found, queue = {start}, [start]
-    while queue:
-        for other in adjacent[queue.pop()] - found:
-            found.add(other)
-            queue.append(other)
-    return found
-
-
-def resistance(resistors, port, node):
-    # Ground the port, drive one ampere into the node and read its voltage
-    net = reachable(resistors, port)
-    inner = sorted(net - {port})
-    index = {name: place for place, name in enumerate(inner)}
-    matrix = numpy.zeros((len(inner), len(inner)))
-    for _, first, second, ohms in resistors:
-        if first not in net:
-            continue
-        for one, other in ((first, second), (second, first)):
-            if one in index:
-                matrix[index[one], index[one]] += 1 / ohms
-                if other in index:
-                    matrix[index[one], index[other]] -= 1 / ohms
-    current = numpy.zeros(len(inner))
-    current[index[node]] = 1.0
-    return numpy.linalg.solve(matrix, current)[index[node]]
 
 
 def run_bench(netlist, folder):
@@ -179,8 +146,8 @@ def test_dropping_one_of_two_parallel_straps_moves_the_lumped_resistance():
     # Work the vdd to source resistance by hand, 3 ohm between rail nodes and 40 ohm a strap
     hand_before = 3 + 3 + 40 * (3 + 40) / (40 + 3 + 40)
     hand_after = 3 + 3 + 40
-    before = resistance(resistors, "vdd", source)
-    after = resistance(rest, "vdd", source)
+    before = resistances(resistors, "vdd", [source])[source]
+    after = resistances(rest, "vdd", [source])[source]
     print(f"cs_stage: dropping {dropped[0]} from {dropped[1]} to {dropped[2]} takes vdd to load A's source from "
           f"{before:.4f} ohm to {after:.4f} ohm, {after - before:+.4f} ohm")
     assert before == pytest.approx(hand_before, rel=1e-5)

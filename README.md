@@ -277,7 +277,7 @@ Before the drive was flipped, the clocked gain bench read the extracted `fc_ota_
 4. It eliminates the plain nodes whose resistors lead to one unit's terminals alone, exactly at DC, and keeps the resistors of every wire between units or to a port. Resistors in parallel are combined.
 5. It moves each capacitor on an eliminated node to the node of least resistance among the kept ones of its own net, and checks that every net keeps its capacitance to 0.1 percent.
 
-Every node, device and resistor name in the reduced netlist is one of Magic's. The ports and the top cell's labelled inner nets keep their nodes, since the benches probe `cmc` and `vrep`. A line that the reduction can't read, a finger that belongs to no drawn unit, a drawn unit with no fingers, or a unit whose fingers differ in length, width or parameters stops the stage with a message naming the line.
+Every node, device and resistor name in the reduced netlist is one of Magic's. The ports and the top cell's labelled inner nets keep their nodes, since the benches probe `cmc` and `vrep`. A line that the reduction can't read, a finger that belongs to no drawn unit, a drawn unit with no fingers, or a unit whose fingers differ in length, width, parameters or nets stops the stage with a message naming the line.
 
 | Top cell | Fingers | Drawn units | Resistors, Magic's | Resistors, reduced | Capacitors |
 |---|---|---|---|---|---|
@@ -335,11 +335,27 @@ The sign-off row judges the form that sign-off simulates, which on the drawn blo
 
 #### Bench times on the reduced netlist
 
-Every bench of both designs ran at tt with `signoff sim signoff/DESIGN.toml BENCH --corner tt -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice -j 2` under `taskset -c 0,1` on 2026-12-26, each beside the same command without the two variables, which runs the schematic. Rows with mismatch samples were left out with `--samples 0`, and the PSRR bench, which only has such rows, ran two samples. Other runs shared the machine's other cores. Each time includes `signoff`'s own work around the simulation.
+Every bench of both designs ran at tt with `signoff sim signoff/DESIGN.toml BENCH --corner tt -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice -j 2` under `taskset -c 0,1` on 2026-12-26, each right after the same command without the two variables, which runs the schematic. Rows with mismatch samples were left out with `--samples 0`. The PSRR bench, which only has such rows, ran two samples under `taskset -c 4,5`. Other runs shared the machine's other cores. Each time includes `signoff`'s own work around the simulation.
 
 | Bench | `fc_ota` schematic | `fc_ota` reduced | `fc_ota_lp` schematic | `fc_ota_lp` reduced |
 |---|---|---|---|---|
-TIMING_TABLE
+| loop | 1.6 s | 108.6 s | 2.1 s | 14.0 s |
+| cmloop | 232.3 s | 210.9 s | 62.9 s | 75.3 s |
+| supply | 1.2 s | 25.4 s | 1.6 s | 8.0 s |
+| offset, one run | 1.0 s | 24.3 s | 1.4 s | 7.8 s |
+| swing | 14.7 s | 1686.6 s | 18.2 s | 212.8 s |
+| noise | 2.0 s | 56.5 s | 1.7 s | 12.1 s |
+| PSRR, two samples | 1.6 s | 52.6 s | 1.8 s | 10.4 s |
+| slew | 4.8 s | 343.2 s | 4.3 s | 46.4 s |
+| settle | 2.1 s | 109.9 s | 1.7 s | 17.4 s |
+| clocked gain | 20.7 s | 2310.0 s | 19.0 s | 259.0 s |
+| predict | 2.5 s | 115.9 s | 1.8 s | 14.9 s |
+| start-up | 28.6 s | 4332.0 s | 23.0 s | 340.5 s |
+| all of them | 313 s | 9376 s | 140 s | 1019 s |
+
+The cmloop bench takes about as long on the schematic as on the reduced netlist, so its time goes into work that does not grow with the top cell's netlist. The start-up, clocked gain, swing and slew benches grow most. One corner of every bench took 17 min for `fc_ota_lp` and 2.6 hours for `fc_ota`, and a whole sign-off runs nine corners and 30 samples of the offset and PSRR benches. On two cores that comes to about 2.7 hours for `fc_ota_lp` and about 24 hours for `fc_ota` on the reduced netlist, against the 35 minutes that sign-off of both designs is given. The transistors of the one-finger units of `fc_ota` and the wire resistors that the reduction keeps set this, so the reduction alone does not bring the extracted block into CI.
+
+At tt the reduced netlists met every row that these runs judged except the start-up row, which read 43.05 mV for `fc_ota` and 23.63 mV for `fc_ota_lp` against 20 mV. `signoff/pending` keeps both. The clocked gain read 72.85 dB and 72.08 dB, the phase margin 62.50 and 65.63 degrees, and the settling time 16.9 ns and 20.3 ns.
 
 ## Setting up
 
@@ -731,21 +747,23 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 0,1"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
+The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that drew the CMFB's flipped gate bars with the core's gate bar, and nothing else ran on the machine meanwhile. The two-core column is of the commit before it, whose drawing is the same shape for shape. Two extracted clocked gain runs of `fc_ota` ran on the other six cores until its sign-off stage had begun. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed.
+The all-core column is of the commit that named the reduction's steps in whole words. One core ran the start-up bench of the reduced `fc_ota` throughout, so the stages had seven cores to themselves. The two-core column is of the commit that first brought in the reduction, whose stages do the same work. The bench timing runs of the section Reduction of the extracted top cell ran on two other cores meanwhile. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed. On two cores it was stopped, and the row gives the sum of the stages instead.
 
-| Stage | All 8 cores | Budget on 8 cores | `taskset -c 0,1` | Budget on 2 cores |
+| Stage | All 8 cores | Budget on 8 cores | `taskset -c 2,3` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 1.9 s | 3 min | 1.5 s | 3 min |
-| device tables | 71.2 s | 1.5 min | 231.3 s | 5 min |
-| build of both designs | 80.5 s | 2 min | 113.3 s | 3 min |
-| kit LVS of both designs | 8.7 s | within the build's | 22.8 s | within the build's |
-| label check of both designs | 1.2 s | within the build's | 0.9 s | within the build's |
-| operating check of both designs | 6.7 s | within the build's | 5.9 s | within the build's |
-| bench check of both designs | 22.5 s | within the build's | 27.7 s | within the build's |
-| pytest | 103.1 s | 3 min | 101.2 s | 5 min |
-| sign-off of both designs, with faults | 523.2 s | 15 min | 1544.6 s | 40 min |
-| total `.ci/run` | 818.6 s | 25 min | 2191.4 s | 56 min |
+| package install | 2.7 s | 3 min | 2.5 s | 3 min |
+| device tables | 112.6 s | 1.5 min | 303.5 s | 5 min |
+| build of both designs | 110.6 s | 2 min | 157.2 s | 3 min |
+| kit LVS of both designs | 14.1 s | within the build's | 32.1 s | within the build's |
+| label check of both designs | 1.9 s | within the build's | 1.6 s | within the build's |
+| operating check of both designs | 9.0 s | within the build's | 7.6 s | within the build's |
+| bench check of both designs | 33.0 s | within the build's | 37.7 s | within the build's |
+| reduction of both top cells | 53.6 s | within the second simulation's | 48.6 s | within the second simulation's |
+| second simulation of both designs | 944.7 s | 2 min | 1210.3 s | 5 min |
+| pytest | 157.4 s | 3 min | 155.6 s | 5 min |
+| sign-off of both designs, with faults | 850.8 s | 13 min | 2433.6 s | 35 min |
+| total `.ci/run` | 1879.9 s | 25 min | 4389.9 s, the sum of the stages | 56 min |
 
-On all cores the build and its checks take 119.6 s against the build's 2 min, with 0.4 s to spare, so the next change that adds to the build is likely to overrun it. The kit's LVS deck now runs the four cells of each design side by side, 8.7 s against 24.8 s one after another, and the sizing's stored splines halved the search, which pays for the sizing stage's second round against the drawn refresh load and for the bench check's extraction of `sc_cmfb`. Sign-off takes 8.7 min of its 15 min. On two cores the build and its checks take 171 s of the build's 3 min, sign-off takes 25.7 min of its 40 min and the whole run 36.5 min of its 56 min. On all cores the whole run takes 13.6 min of its 25 min. The whole block on its extracted netlist lies far outside this budget, as the section Timing trial on the extracted core says, so it is not in CI.
+The second simulation overruns its budget by far on both machines. Magic's netlist of `fc_ota` runs the slew bench alone for 13 to 18 minutes, and no corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. The machine ran slower in these runs than in the earlier ones of the same day. The tables took 112.6 s on all cores against 71.2 s before, the build and its checks 168.6 s against 119.6 s, and sign-off 850.8 s against 523.2 s, with the same drawing and sizing. So the build and sign-off rows overrun their budgets on all cores here too, and the sum of the two-core stages, 73.2 min, passes the 60 minutes that CI may take on two cores. The whole run took 31.3 min on all cores against its 25 min. `signoff/pending` holds these as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.

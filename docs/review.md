@@ -26,5 +26,5 @@ This table follows each finding of the design review of the architecture to the 
 | U1 | The offset row judges a form that nobody predicts | Measured, open in the prediction | The README's section Reduction of the extracted top cell gives the offset sigma of `fc_ota_lp` over sign-off's 30 samples at tt in all three forms, from `signoff sim` on 2026-12-26. The prediction and the sizing still follow the schematic's form. The systematic offset is a row of the reduction's second simulation. |
 | U2 | The phase margin verdict sits inside the reduction's tolerance | Covered at the corners of the second simulation | `make reduction-check` holds Magic's figures of its runs to the specification's limits in the rows `lerk:unreduced:DESIGN:ROW@CORNER`, beside the rows that hold the reduced figures to Magic's. `tests/test_reduction_check.py` covers both kinds of row and the pending list. |
 | U3 | Faults judged on a stale reduced netlist | Open | CI's sign-off still runs the faults on the schematic with the top cell undrawn, and no fault rebuilds through extraction and reduction yet. |
-| U4 | The CI budget has no line for the unreduced runs | Measured | The README's CI table gives the reduction and the second simulation their own lines, on all cores and under `taskset -c 0,1`. |
+| U4 | The CI budget has no line for the unreduced runs | Measured, over budget | The README's CI table gives the reduction and the second simulation their own lines, on all cores and under `taskset -c 2,3`. The second simulation takes 15.7 min on all cores and 20.2 min on two, against its 2 and 5 min, which the row `lerk:ci:second_simulation_budget` of `signoff/pending` keeps open. |
 | U5 | KLU chosen where its convergence was never shown | Covered | No bench and no run of the second simulation uses KLU. |
