@@ -12,7 +12,7 @@ PACKAGES := build/.packages
 .PHONY: all build limits sizing prediction netlists layout lef ring-check label-check kit-lvs operating-check bench-check test signoff check \
 	signoff-extracted pair-sweep tables plots squarelaw-report table-accuracy benchmark-tables clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
 	$(DESIGNS:%=predict-%) $(DESIGNS:%=bench-check-%) $(DESIGNS:%=layout-%) $(DESIGNS:%=kit-lvs-%) \
-	reduce $(DESIGNS:%=reduce-%) reduction-check $(DESIGNS:%=reduction-check-%)
+	reduce $(DESIGNS:%=reduce-%) reduction-test reduction-check $(DESIGNS:%=reduction-check-%)
 
 all:
 	$(MAKE) --no-print-directory build
@@ -91,8 +91,12 @@ reduction-check:
 $(DESIGNS:%=reduction-check-%): reduction-check-%:
 	$(LERK) reduction-check $*
 
+# The reduction's test on the built low-power OTA reads what make reduce wrote, so it runs after that stage
 test: $(PACKAGES)
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v tests --ignore=tests/test_reduced_extraction.py
+
+reduction-test:
+	$(PYTHON) -m pytest -v tests/test_reduced_extraction.py
 
 # Sign off every design side by side, passing only on a PASS or OPEN verdict
 signoff:
@@ -122,6 +126,7 @@ check:
 	$(MAKE) --no-print-directory operating-check
 	$(MAKE) --no-print-directory bench-check
 	$(MAKE) --no-print-directory reduce
+	$(MAKE) --no-print-directory reduction-test
 	$(MAKE) --no-print-directory reduction-check
 	$(MAKE) --no-print-directory signoff
 

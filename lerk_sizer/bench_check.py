@@ -26,11 +26,11 @@ class BenchCheckError(RuntimeError):
     pass
 
 
-def run_bench(bench_path, corner, netlists, folder, mismatch_seed=None):
+def run_bench(bench_path, corner, netlists, folder, mismatch_seed=None, timeout=spice.RUN_TIMEOUT_S):
     # Put the corner's libraries and the design's netlists under a bench deck's title, and run it
     lines = pathlib.Path(bench_path).read_text().splitlines()
     text = "\n".join([lines[0]] + spice.corner_header(corner, netlists, mismatch_seed) + lines[1:]) + "\n"
-    return spice.run(text, folder, name=pathlib.Path(bench_path).stem)
+    return spice.run(text, folder, name=pathlib.Path(bench_path).stem, timeout=timeout)
 
 
 def printed(output, name, count):

@@ -144,13 +144,6 @@ def read_pending(path=PENDING):
     return listed
 
 
-def run_deck(bench_path, corner, netlist_path, folder):
-    # Build the deck as bench_check.run_bench does, which has no time-out of its own to raise
-    lines = pathlib.Path(bench_path).read_text().splitlines()
-    text = "\n".join([lines[0]] + spice.corner_header(corner, [netlist_path]) + lines[1:]) + "\n"
-    return spice.run(text, folder, name=pathlib.Path(bench_path).stem, timeout=RUN_TIMEOUT_S)
-
-
 def run_all(name, netlists, benches, corners, work):
     # Every bench of both netlists, side by side, as {(netlist, bench, corner): output or the error}
     jobs = [(kind, bench, corner) for bench, corner in RUNS for kind in NETLISTS]
@@ -161,8 +154,8 @@ def run_all(name, netlists, benches, corners, work):
         kind, bench, corner = job
         start = time.monotonic()
         try:
-            output = run_deck(benches / f"{bench}.sp", corners[corner], netlists[kind],
-                              work / f"{kind}_{bench}_{corner}")
+            output = bench_check.run_bench(benches / f"{bench}.sp", corners[corner], [netlists[kind]],
+                                           work / f"{kind}_{bench}_{corner}", timeout=RUN_TIMEOUT_S)
         except (spice.SpiceError, OSError) as error:
             print(f"reduction-check {name}: {kind} {bench} at {corner} failed after "
                   f"{time.monotonic() - start:.0f} s", flush=True)

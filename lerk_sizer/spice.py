@@ -9,6 +9,9 @@ from . import kit
 
 CAPACITOR_LIBRARIES = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
+# Longest a run may take before it counts as hung
+RUN_TIMEOUT_S = 600
+
 # Lines that void a run whatever ngspice's exit code
 FAILURE_PATTERNS = [
     re.compile(pattern, re.IGNORECASE)
@@ -51,7 +54,7 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="run", timeout=600):
+def run(deck, folder, name="run", timeout=RUN_TIMEOUT_S):
     folder = prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -3,7 +3,6 @@
 import collections
 import dataclasses
 import json
-import pathlib
 import re
 
 import gdstk
@@ -13,9 +12,6 @@ import pytest
 from lerk_sizer import reduce
 from lerk_sizer.reduce import ReductionError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-EXTRACTION = ROOT / "build" / "fc_ota_lp" / "extracted" / "magic" / "fc_ota_lp.spice"
-LAYOUT = ROOT / "build" / "fc_ota_lp" / "gds"
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MODELS = MOS_MODELS + ("cap_cmim",)
@@ -180,7 +176,7 @@ def test_ladder_keeps_the_wire_and_eliminates_the_dead_end():
     assert counts["kept_resistors"] == 4
     assert counts["inside_terminals"] == 0
 
-    # Work the port to drain resistance by hand, then solve both netlists
+    # Take the port to drain resistance in closed form, then solve both netlists
     hand = 10 + 20 * 20 / (20 + 20) + 30
     before = resistances(read(LADDER).resistors, "out", ["d"])["d"]
     after = resistances(reduced.resistors, "out", ["d"])["d"]
@@ -270,7 +266,7 @@ def test_three_fingers_merge_into_one_device():
     assert {name: (first, second) for name, first, second, _ in reduced.capacitors} == {
         "Cw0": ("d1", "vdd"), "Cw1": ("in", "m")}
 
-    # Work the merged drain to port resistance by hand, then solve both netlists
+    # Take the merged drain to port resistance in closed form, then solve both netlists
     hand = 12 * 6 / (12 + 6) + 25
     merge = {"d2": "d1", "ga": "in", "gb": "in", "s2": "s1"}
     before = resistances(contract(read(THREE_FINGERS).resistors, merge), "out", ["d1"])["d1"]
@@ -437,7 +433,7 @@ def test_refused_netlist_names_the_fault(request, netlist, units, message):
         reduce.reduce(netlist, drawn(*units))
 
 
-# Cases the reduction gets wrong
+# Cases that an earlier reduction got wrong
 
 MIM_ON_SOURCE = """\
 * MIM capacitor on a finger's source
@@ -518,78 +514,3 @@ def test_drawn_units_counts_placements_through_the_hierarchy(tmp_path):
     counts = reduce.drawn_units(layout, [core, loads])
     assert counts == collections.Counter({reduce.signature("sg13_hv_nmos", 0.45e-6, 5e-6, 2): 3,
                                           reduce.signature("sg13_hv_pmos", 1.8e-6, 5e-6, 4): 8})
-
-
-# Real extraction of the low-power OTA
-
-def merged_terminals(netlist):
-    # Contract each unit's terminals of one kind on one net, named after a port or the least node
-    nets = Partition()
-    for _, first, second, _ in netlist.resistors:
-        nets.join(first, second)
-
-    # Group fingers that share a diffusion node
-    fingers = [device for device in netlist.devices if device.model in MOS_MODELS]
-    units = Partition()
-    diffusions = {}
-    for finger in fingers:
-        units.find(finger.name)
-        for node in (finger.nodes[0], finger.nodes[2]):
-            units.join(finger.name, diffusions.setdefault(node, finger.name))
-
-    # Join terminals by unit, role and net
-    terminals = Partition()
-    anchors = {}
-    roles = {}
-    for finger in fingers:
-        drain, gate, source, bulk = finger.nodes
-        for role, node in (("diffusion", drain), ("diffusion", source), ("gate", gate), ("bulk", bulk)):
-            terminals.join(node, anchors.setdefault((units.find(finger.name), role, nets.find(node)), node))
-            roles.setdefault(node, set()).add(role)
-
-    # Name each merged terminal
-    members = collections.defaultdict(list)
-    for node in list(terminals.parent):
-        members[terminals.find(node)].append(node)
-    merge = {}
-    for group in members.values():
-        ports = [node for node in group if node in netlist.ports]
-        name = ports[0] if ports else min(group)
-        merge.update({node: name for node in group})
-    diffusion = {merge[node] for node, kinds in roles.items() if "diffusion" in kinds}
-    return nets, merge, diffusion
-
-
-@pytest.mark.skipif(not EXTRACTION.is_file() or not (LAYOUT / "fc_ota_lp.gds").is_file(),
-                    reason="no Magic extraction or layout of fc_ota_lp under build/; run the layout and reduce stages")
-def test_real_extraction_keeps_ports_capacitance_and_supply_resistance():
-    text = EXTRACTION.read_text()
-    units = reduce.drawn_units(LAYOUT / "fc_ota_lp.gds", sorted(LAYOUT.glob("**/devices.json")))
-    reduced_text, counts = reduce.reduce(text, units)
-    before, after = read(text), read(reduced_text)
-    print(f"fc_ota_lp: {counts['fingers']} fingers into {counts['units']} units, checking ports, device count, "
-          f"each net's capacitance and the vdd and vss resistances")
-
-    # Compare ports and device counts
-    assert after.ports == before.ports
-    assert len(after.devices) < len(before.devices)
-
-    # Check that every node of the reduced netlist is one of Magic's
-    nets, merge, diffusion = merged_terminals(before)
-    known = {node for _, first, second, _ in before.resistors + before.capacitors for node in (first, second)}
-    known |= {node for device in before.devices for node in device.nodes} | set(before.ports)
-    assert {node for _, first, second, _ in after.resistors + after.capacitors for node in (first, second)} <= known
-
-    # Compare each net's capacitance
-    totals = capacitance_per_net(before.capacitors, nets.find)
-    assert capacitance_per_net(after.capacitors, nets.find) == pytest.approx(totals, rel=reduce.CAPACITANCE_SHARE)
-
-    # Solve each supply from its port to every merged diffusion terminal on it
-    contracted = contract(before.resistors, merge)
-    for port in ("vdd", "vss"):
-        targets = sorted(node for node in diffusion if nets.find(node) == nets.find(port) and node != port)
-        assert targets, f"no merged diffusion terminal on {port}"
-        expected = resistances(contracted, port, targets)
-        found = resistances(after.resistors, port, targets)
-        for target in targets:
-            assert found[target] == pytest.approx(expected[target], rel=RESISTANCE_SHARE), f"{port} to {target}"

@@ -143,7 +143,7 @@ def test_dropping_one_of_two_parallel_straps_moves_the_lumped_resistance():
     rest = [resistor for resistor in resistors if resistor != dropped]
     assert source in reachable(rest, "vdd")
 
-    # Work the vdd to source resistance by hand, 3 ohm between rail nodes and 40 ohm a strap
+    # Take the vdd to source resistance in closed form, 3 ohm between rail nodes and 40 ohm a strap
     hand_before = 3 + 3 + 40 * (3 + 40) / (40 + 3 + 40)
     hand_after = 3 + 3 + 40
     before = resistances(resistors, "vdd", [source])[source]

@@ -447,6 +447,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make operating-check` | nothing; prints each corner's least headroom and PASS or FAIL | `python3 -m lerk_sizer operating-check DESIGN` |
 | `make bench-check` | nothing; prints the clocked gain against the loop bench and the offset sigma against the prediction, each with PASS or FAIL | `python3 -m lerk_sizer bench-check DESIGN` |
 | `make reduce` | `build/DESIGN/extracted/magic/DESIGN.spice`, Magic's RC netlist of the drawn top cell from `signoff extract`, and `build/DESIGN/extracted/DESIGN.spice`, its reduction | `python3 -m lerk_sizer reduce DESIGN` |
+| `make reduction-test` | nothing; runs the reduction's test on the built `fc_ota_lp`, which reads what `make reduce` wrote and so runs after it, apart from `make test` | `python3 -m pytest -v tests/test_reduced_extraction.py` |
 | `make reduction-check` | nothing; prints each row of the second simulation on both netlists of the top cell with PASS or FAIL | `python3 -m lerk_sizer reduction-check DESIGN` |
 | `make signoff` | `build/signoff/DESIGN/`, `build/logs/signoff-DESIGN.txt` | `signoff run signoff/DESIGN.toml` |
 | `make signoff-extracted` | `build/signoff/DESIGN/`, `build/logs/signoff-extracted-DESIGN.txt`, one design after the other, outside CI | `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds` |
