@@ -137,7 +137,8 @@ def main(name, build_folder):
     # Clock the drawn CMFB, whose wiring the loop bench's refresh load stands for since the sizing measured it
     cmfb_cell = netlist.cell_name(sizing_data, "sc_cmfb")
     try:
-        drawn_cmfb = drawn_refresh.extract(name, cmfb_cell, build_folder)
+        drawn_refresh.extract(name, cmfb_cell, build_folder)
+        drawn_cmfb = drawn_refresh.extracted(name, cmfb_cell, build_folder)
     except drawn_refresh.DrawnRefreshError as error:
         print(f"bench-check {name}: error: {error}", file=sys.stderr)
         print(f"bench-check {name}: FAIL")

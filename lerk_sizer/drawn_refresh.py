@@ -1,9 +1,12 @@
 # Sizing against the refresh load as drawn
 
+import hashlib
+import json
 import pathlib
 import re
 import shutil
 import subprocess
+import tomllib
 
 from . import netlist, refresh, sizing
 from .layout import cmfb
@@ -24,20 +27,69 @@ def report(text):
     print(f"size: {text}", flush=True)
 
 
+def cells_folder(design, build_folder):
+    # Each design extracts into its own folder, since two designs may name their cells alike
+    return pathlib.Path(build_folder) / design / "extracted" / "cells"
+
+
+def record_path(netlist_path):
+    return pathlib.Path(netlist_path).with_suffix(".json")
+
+
+def sources(design, cell, defines=None):
+    # Drawing and schematic files that signoff/DESIGN.toml gives the cell
+    config_path = pathlib.Path(f"signoff/{design}.toml")
+    try:
+        config = tomllib.loads(config_path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DrawnRefreshError(f"{config_path} can't be read: {error}") from None
+    entry = next((entry for entry in config.get("cell", []) if entry.get("name") == cell), {})
+    settings = config.get("library", {}) | entry
+    variables = config.get("vars", {}) | (defines or {})
+
+    # Fill in the variables and the cell's name as signoff does
+    def filled(name):
+        name = re.sub(r"\$\{(\w+)\}|\$(\w+)", lambda match: str(variables.get(match[1] or match[2], match[0])), name)
+        return name.replace("{cell}", cell)
+
+    files = []
+    for view in ("layout", "schematic"):
+        value = settings.get(view) or []
+        names = [filled(name) for name in ([value] if isinstance(value, str) else value)]
+        if not names or not all(names):
+            raise DrawnRefreshError(f"{config_path} gives {cell} no {view}")
+        files += [pathlib.Path(name) for name in names]
+    return files
+
+
+def digests(files):
+    found = {}
+    for path in files:
+        try:
+            found[str(path)] = hashlib.sha256(path.read_bytes()).hexdigest()
+        except OSError as error:
+            raise DrawnRefreshError(f"{path} can't be read: {error}") from None
+    return found
+
+
 def extract(design, cell, build_folder, timeout_s=EXTRACT_TIMEOUT_S, defines=None, to=None, out=None):
-    # Remove the last netlist first, so that a failed extraction can never leave an earlier drawing's to be read
-    folder = pathlib.Path(to) if to else pathlib.Path(build_folder) / "extracted"
+    # Remove the last netlist and its record first, so that a failed extraction can never leave an earlier
+    # drawing's to be read
+    folder = pathlib.Path(to) if to else cells_folder(design, build_folder)
+    out = out or folder / "log"
     path = folder / f"{cell}.spice"
+    record = record_path(path)
     path.unlink(missing_ok=True)
+    record.unlink(missing_ok=True)
     if shutil.which("signoff") is None:
         raise DrawnRefreshError(f"no signoff on PATH, whose extractor reads the drawn {cell}")
+
+    # Hash the drawing before the run, so that one redrawn meanwhile fails the check on reading
+    hashes = digests(sources(design, cell, defines))
     command = ["signoff", "extract", f"signoff/{design}.toml", cell]
     for key, value in (defines or {}).items():
         command += ["-D", f"{key}={value}"]
-    if to:
-        command += ["--to", str(to)]
-    if out:
-        command += ["--out", str(out)]
+    command += ["--to", str(folder), "--out", str(out)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
@@ -52,6 +104,35 @@ def extract(design, cell, build_folder, timeout_s=EXTRACT_TIMEOUT_S, defines=Non
         raise DrawnRefreshError(f"{' '.join(command)} wrote no {path}") from None
     if not re.search(rf"^\.subckt {re.escape(cell)} ", text, re.MULTILINE):
         raise DrawnRefreshError(f"{path} holds no subcircuit {cell}")
+
+    # Write the record under a temporary name and rename, so that a stopped run leaves none
+    partial = record.with_name(record.name + ".partial")
+    partial.write_text(json.dumps({"sha256": hashes}, indent=2) + "\n")
+    partial.replace(record)
+    return path
+
+
+def extracted(design, cell, build_folder):
+    # The extracted netlist, once its record names the drawing and schematic that are there now
+    path = cells_folder(design, build_folder) / f"{cell}.spice"
+    record = record_path(path)
+    try:
+        stored = json.loads(record.read_text())["sha256"]
+        if not isinstance(stored, dict):
+            raise TypeError("sha256 is not a table")
+    except FileNotFoundError:
+        raise DrawnRefreshError(f"{path} has no record {record} of the drawing it came from; "
+                                f"extract it again") from None
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise DrawnRefreshError(f"{record} is no record of the drawing that {path} came from ({error}); "
+                                f"extract it again") from None
+    present = digests(sources(design, cell))
+    changed = sorted(name for name in stored.keys() | present.keys() if stored.get(name) != present.get(name))
+    if changed:
+        raise DrawnRefreshError(f"{record} gives other hashes of {' and '.join(changed)} than the files there now, "
+                                f"so {path} is another drawing's; extract it again")
+    if not path.is_file():
+        raise DrawnRefreshError(f"no {path} beside its record {record}; extract it again")
     return path
 
 
@@ -64,7 +145,8 @@ def drawn_load(spec, chosen, build_folder, work_folder, draw=cmfb.write, extract
     # Write the netlists with the drawing, since the extractor first compares the two
     netlist.write_all(chosen, build_folder / spec.name / "netlist")
     draw(chosen, build_folder / spec.name / "gds")
-    path = extract(spec.name, cell, build_folder)
+    extract(spec.name, cell, build_folder)
+    path = extracted(spec.name, cell, build_folder)
     return refresh.added_load(sizing.conditions_of(spec), spec.corners, path, cell,
                               chosen["capacitors_f"]["refresh"], work_folder, measure)
 

@@ -59,6 +59,10 @@ SLEW_MARGIN = 1.1
 OFFSET_AIM_MV = 1.6
 HEADROOM_AIM_V = 0.1
 
+# Share of the supply-current row that the sizing leaves unspent, since the supply bench draws up to 0.72 percent
+# more than the prediction at some corner
+SUPPLY_MARGIN = 0.02
+
 # Refresh capacitor limits, and the sense capacitor against the refresh one and the cmc gate load
 REFRESH_MIN_F = 10e-15
 REFRESH_MAX_F = 200e-15
@@ -75,6 +79,9 @@ MIM_EDGE_F_UM = 40e-18
 # Least side of a square cap_cmim, whose TopMetal1 in the kit's PCell then meets the 1.64 um TopMetal1 width
 MIM_MIN_SIDE_UM = 1.8
 
+# Largest sense unit, the largest side at which the CMFB layout is drawn and extracted in its tests
+SENSE_MAX_SIDE_UM = 25.0
+
 # Units of each capacitor. The layout draws the refresh and sense capacitors of the two sides as common-centroid
 # pairs, so each is two units in parallel.
 CAPACITOR_UNITS = {"refresh": 2, "sense": 2, "hold": 1}
@@ -86,6 +93,10 @@ SEARCH_STEP_V = 0.05
 
 
 class SizingError(ValueError):
+    pass
+
+
+class CandidateError(ValueError):
     pass
 
 
@@ -157,10 +168,10 @@ def candidate(corner, spec, lengths, share, vdd, cache):
     found, diode_n, diode_p = cache[key]
     bias = spec.bias_current_a
     bias_branches = 4 * bias
-    spare = spec.current_budget_a - bias_branches - bias
+    spare = current_aim(spec) - bias_branches - bias
     if spare <= 0:
         raise SizingError(f"the bias takes {(bias_branches + bias) * 1e3:.3f} mA of the "
-                          f"{spec.current_budget_a * 1e3:.3f} mA budget")
+                          f"{current_aim(spec) * 1e3:.3f} mA that the sizing may spend")
     pair_current = share * spare / 4
 
     # Mirror families as whole fingers of a unit at the bias current
@@ -248,6 +259,21 @@ def unit_side(name, total, round_down=False):
     return mim_side(total / CAPACITOR_UNITS[name], round_down)
 
 
+def sense_unit(total):
+    # Side of a sense unit, refused beyond the largest that the CMFB layout draws
+    side = unit_side("sense", total)
+    if side > SENSE_MAX_SIDE_UM:
+        raise CandidateError(f"its sense capacitor needs units of {side:g} um, beyond the "
+                             f"{SENSE_MAX_SIDE_UM:g} um that the CMFB layout draws")
+    return side
+
+
+def sense_sides():
+    # Least and largest sense unit that the sizing may choose
+    least = unit_side("sense", SENSE_RATIO * capacitance("refresh", floor_side()))
+    return least, SENSE_MAX_SIDE_UM
+
+
 def floor_side():
     # Smallest unit side of the refresh capacitor that reaches its floor
     side = unit_side("refresh", REFRESH_MIN_F, round_down=True)
@@ -285,6 +311,11 @@ def limit(spec, name, bound):
     return float(value)
 
 
+def current_aim(spec):
+    # Current that the sizing may spend, the budget but no closer to the supply-current row than its margin
+    return min(spec.current_budget_a, limit(spec, "supply_current", "max") * 1e-3 * (1 - SUPPLY_MARGIN))
+
+
 def judge(spec, worst):
     # Shortfalls of one candidate against the rows with the sizing's margins, as (row, figure, aim)
     aims = [
@@ -292,7 +323,7 @@ def judge(spec, worst):
         ("unity_gain_bandwidth", "ugb_mhz", limit(spec, "unity_gain_bandwidth", "min") * BANDWIDTH_MARGIN, min),
         ("phase_margin", "pm_deg", limit(spec, "phase_margin", "min") + PHASE_MARGIN_DEG, min),
         ("output_swing", "vpp_diff", limit(spec, "output_swing", "min") * SWING_MARGIN, min),
-        ("supply_current", "idd_ma", spec.current_budget_a * 1e3, max),
+        ("supply_current", "idd_ma", current_aim(spec) * 1e3, max),
         ("offset_sigma", "vos_sigma_mv", min(OFFSET_AIM_MV, limit(spec, "offset_sigma", "max")), max),
     ]
 
@@ -354,7 +385,7 @@ def try_candidate(spec, corners, tt, lengths, share, caches, excess):
     refresh_side = max(unit_side("refresh", refresh, round_down=True), floor_side())
     refresh = capacitance("refresh", refresh_side)
     gate_load = max(point["sink_cmc"]["cgg"] for point in points)
-    sense_side = unit_side("sense", max(SENSE_RATIO * refresh, SENSE_GATE_SHARE * gate_load))
+    sense_side = sense_unit(max(SENSE_RATIO * refresh, SENSE_GATE_SHARE * gate_load))
     hold_side = unit_side("hold", HOLD_RATIO * refresh)
     capacitors = {"refresh": refresh, "refresh_excess": excess, "sense": capacitance("sense", sense_side),
                   "hold": capacitance("hold", hold_side)}
@@ -403,7 +434,7 @@ class Search:
             for share in CURRENT_SHARES:
                 try:
                     sizing, worst = try_candidate(spec, self.corners, self.tt, lengths, share, self.caches, excess)
-                except PredictionError as error:
+                except (PredictionError, CandidateError) as error:
                     report(f"L {lengths['ncascode']:g}/{lengths['sink']:g} um, share {share:g}: {error}")
                     continue
                 misses = judge(spec, worst)

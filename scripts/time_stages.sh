@@ -27,7 +27,7 @@ stage() {
 
 echo "| stage | time ($($prefix nproc) cores, prefix '${prefix:-none}') |"
 echo "|---|---|"
-stage "package install" python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+stage "package install" make packages
 stage "device tables" make tables
 stage "build of both designs" make build
 stage "kit LVS of both designs" make kit-lvs

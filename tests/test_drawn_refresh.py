@@ -1,7 +1,10 @@
 # Sizing against the refresh load as drawn
 
 import dataclasses
+import json
 import os
+import pathlib
+import re
 import stat
 
 import pytest
@@ -49,6 +52,8 @@ def run_rounds(monkeypatch, tmp_path, drawn_by_round):
 
     def extract(design, cell, build_folder):
         return tmp_path / f"{cell}.spice"
+
+    monkeypatch.setattr(drawn_refresh, "extracted", lambda design, cell, build_folder: tmp_path / f"{cell}.spice")
 
     def measure(conditions, corner, cell_path, cell, folder):
         added = drawn_by_round[len(drawings) - 1]
@@ -104,41 +109,115 @@ def fake_signoff(monkeypatch, folder, script):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
+DESIGN = "fc_ota_case"
+CELL = "sc_cmfb_case"
+CONFIG = f"""[library]
+cells = ["{CELL}"]
+schematic = "build/{DESIGN}/netlist/{{cell}}.spice"
+
+[[cell]]
+name = "{CELL}"
+layout = "build/{DESIGN}/gds/{CELL}.gds"
+"""
+LAYOUT = pathlib.Path("build", DESIGN, "gds", f"{CELL}.gds")
+SCHEMATIC = pathlib.Path("build", DESIGN, "netlist", f"{CELL}.spice")
+WRITE_NETLIST = (f"printf '.subckt {CELL} vdd vss\\n.ends\\n' > "
+                 f"build/{DESIGN}/extracted/cells/{CELL}.spice\n")
+
+
 @pytest.fixture
 def stale_netlist(tmp_path, monkeypatch):
-    # An earlier drawing's netlist left in the extraction folder
+    # A design whose configuration names its drawing and schematic, and an earlier drawing's netlist and record
+    # left in its extraction folder
     monkeypatch.chdir(tmp_path)
-    (tmp_path / "build" / "extracted").mkdir(parents=True)
-    path = tmp_path / "build" / "extracted" / "sc_cmfb_case.spice"
-    path.write_text(".subckt sc_cmfb_case vdd vss\n.ends\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / f"{DESIGN}.toml").write_text(CONFIG)
+    for path, text in ((LAYOUT, "drawing one"), (SCHEMATIC, f".subckt {CELL} vdd vss\n.ends\n")):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    folder = drawn_refresh.cells_folder(DESIGN, "build")
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}.json").write_text('{"sha256": {}}\n')
+    path = folder / f"{CELL}.spice"
+    path.write_text(f".subckt {CELL} vdd vss\n.ends\n")
     return path
 
 
 def test_failed_extraction_never_reads_the_last_netlist(stale_netlist, tmp_path, monkeypatch):
-    print("an extraction that fails leaves no earlier netlist to be read")
-    fake_signoff(monkeypatch, tmp_path / "bin_fail", "echo 'FAIL sc_cmfb_case: no match'; exit 1\n")
+    print("an extraction that fails leaves no earlier netlist or record to be read")
+    fake_signoff(monkeypatch, tmp_path / "bin_fail", f"echo 'FAIL {CELL}: no match'; exit 1\n")
     with pytest.raises(DrawnRefreshError, match="exit code 1"):
-        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+        drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
     assert not stale_netlist.exists()
+    assert not stale_netlist.with_suffix(".json").exists()
 
 
 def test_extraction_that_writes_nothing_fails(stale_netlist, tmp_path, monkeypatch):
     print("an extraction that reports success but writes no netlist fails")
     fake_signoff(monkeypatch, tmp_path / "bin_quiet", "exit 0\n")
     with pytest.raises(DrawnRefreshError, match="wrote no"):
-        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+        drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
 
 
 def test_garbled_extraction_fails(stale_netlist, tmp_path, monkeypatch):
     print("a netlist without the CMFB's subcircuit fails")
     fake_signoff(monkeypatch, tmp_path / "bin_garbled",
-                 "printf '* nothing here\\n' > build/extracted/sc_cmfb_case.spice\n")
+                 f"printf '* nothing here\\n' > build/{DESIGN}/extracted/cells/{CELL}.spice\n")
     with pytest.raises(DrawnRefreshError, match="holds no subcircuit"):
-        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+        drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
 
 
 def test_missing_signoff_fails(stale_netlist, tmp_path, monkeypatch):
     print("without signoff on PATH the round can't measure the drawing and fails")
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(DrawnRefreshError, match="no signoff on PATH"):
-        drawn_refresh.extract("fc_ota_case", "sc_cmfb_case", tmp_path / "build")
+        drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
+
+
+# Records of the drawing each extraction came from
+
+def test_extraction_reads_back_with_its_record(stale_netlist, tmp_path, monkeypatch):
+    print("an extraction records the hashes of its drawing and schematic, and reads back while they stand")
+    fake_signoff(monkeypatch, tmp_path / "bin_good", WRITE_NETLIST)
+    path = drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
+    record = json.loads(path.with_suffix(".json").read_text())
+    assert sorted(record["sha256"]) == [str(LAYOUT), str(SCHEMATIC)]
+    assert drawn_refresh.extracted(DESIGN, CELL, tmp_path / "build") == path
+
+
+@pytest.mark.parametrize("changed", [LAYOUT, SCHEMATIC])
+def test_stale_extraction_beside_a_new_drawing_fails(stale_netlist, tmp_path, monkeypatch, changed):
+    print(f"an extraction whose record names an older {changed.name} fails on reading, naming the file")
+    fake_signoff(monkeypatch, tmp_path / "bin_good", WRITE_NETLIST)
+    drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
+    changed.write_text(changed.read_text() + "* drawn again\n")
+    with pytest.raises(DrawnRefreshError, match=f"other hashes of {re.escape(str(changed))} than"):
+        drawn_refresh.extracted(DESIGN, CELL, tmp_path / "build")
+
+
+def test_extraction_without_record_fails(stale_netlist, tmp_path, monkeypatch):
+    print("an extracted netlist without its record fails on reading")
+    fake_signoff(monkeypatch, tmp_path / "bin_good", WRITE_NETLIST)
+    path = drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
+    path.with_suffix(".json").unlink()
+    with pytest.raises(DrawnRefreshError, match=f"has no record .*{CELL}.json"):
+        drawn_refresh.extracted(DESIGN, CELL, tmp_path / "build")
+
+
+@pytest.mark.parametrize("garbled", [b'{"sha256": {', b"[]", b'{"sha256": "abc"}', b'{"hashes": {}}', b"\xff\xfe"])
+def test_garbled_record_fails(stale_netlist, tmp_path, monkeypatch, garbled):
+    print(f"a record that reads {garbled!r} fails on reading")
+    fake_signoff(monkeypatch, tmp_path / "bin_good", WRITE_NETLIST)
+    path = drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
+    path.with_suffix(".json").write_bytes(garbled)
+    with pytest.raises(DrawnRefreshError, match=f"{CELL}.json is no record"):
+        drawn_refresh.extracted(DESIGN, CELL, tmp_path / "build")
+
+
+def test_top_cell_layout_comes_from_its_define():
+    print("the top cell's drawing is the one that the reduction passes with -D block_layout")
+    layout = "build/fc_ota_lp/gds/fc_ota_lp.gds"
+    assert drawn_refresh.sources("fc_ota_lp", "fc_ota_lp", {"block_layout": layout}) == [
+        pathlib.Path(layout), pathlib.Path("build/fc_ota_lp/netlist/fc_ota_lp.spice")]
+    with pytest.raises(DrawnRefreshError, match="gives fc_ota_lp no layout"):
+        drawn_refresh.sources("fc_ota_lp", "fc_ota_lp")

@@ -131,6 +131,43 @@ def test_supply_aim_is_the_budget_not_the_row():
     assert misses == [("supply_current", "idd_ma", 1.3, 1.2)]
 
 
+def full_budget(row_ma=1.5, budget_ma=1.5):
+    rows = limits().rows
+    rows["supply_current"] = {"max": row_ma}
+    return Limits(rows, current_budget_a=budget_ma * 1e-3)
+
+
+def test_budget_at_the_row_keeps_the_margin():
+    print("a 1.5 mA budget at the 1.5 mA row is spent only to 1.47 mA")
+    assert sizing.current_aim(full_budget()) == pytest.approx(1.5e-3 * (1 - sizing.SUPPLY_MARGIN))
+    assert sizing.current_aim(full_budget()) == pytest.approx(1.47e-3)
+
+
+def test_just_past_the_margin_fails():
+    print("1.471 mA against the 1.47 mA that a budget at the row leaves")
+    misses = sizing.judge(full_budget(), corners({"idd_ma": 1.471}))
+    assert [(row, aim) for row, _, _, aim in misses] == [("supply_current", pytest.approx(1.47))]
+
+
+def test_just_inside_the_margin_passes():
+    print("1.469 mA against the 1.47 mA that a budget at the row leaves")
+    assert sizing.judge(full_budget(), corners({"idd_ma": 1.469})) == []
+
+
+@pytest.mark.parametrize("budget_ma, aim_ma", [(1.48, 1.47), (1.46, 1.46)])
+def test_aim_is_the_lesser_of_budget_and_margin(budget_ma, aim_ma):
+    print(f"a {budget_ma} mA budget under the 1.5 mA row is spent to {aim_ma} mA")
+    assert sizing.current_aim(full_budget(budget_ma=budget_ma)) * 1e3 == pytest.approx(aim_ma)
+
+
+def test_supply_row_without_its_bound_fails():
+    print("a supply-current row with no max leaves no current to aim at, which fails")
+    case = full_budget()
+    case.rows["supply_current"] = {"min": 0.1}
+    with pytest.raises(SizingError, match="supply_current has no max"):
+        sizing.current_aim(case)
+
+
 def headroom(pair=0.3, sink=0.3):
     return {"headroom_v": {"pair": pair, "sink": sink, "ncascode": 0.3}}
 
@@ -192,6 +229,26 @@ def test_mim_side_snaps_to_the_grid():
     print("side snapped to 10 nm")
     assert sizing.mim_side(sizing.mim_capacitance(10.004)) == 10.0
     assert sizing.mim_side(sizing.mim_capacitance(10.006)) == 10.01
+
+
+def test_largest_sense_unit_passes():
+    print(f"a sense capacitor of two {sizing.SENSE_MAX_SIDE_UM:g} um units is drawn")
+    total = sizing.capacitance("sense", sizing.SENSE_MAX_SIDE_UM)
+    assert sizing.sense_unit(total) == sizing.SENSE_MAX_SIDE_UM
+
+
+def test_sense_unit_just_past_the_largest_fails():
+    print(f"a sense capacitor that needs units 0.01 um over {sizing.SENSE_MAX_SIDE_UM:g} um is refused")
+    total = sizing.capacitance("sense", sizing.SENSE_MAX_SIDE_UM + 0.01)
+    with pytest.raises(sizing.CandidateError, match="beyond"):
+        sizing.sense_unit(total)
+
+
+def test_least_sense_unit_follows_the_refresh_floor():
+    least, largest = sizing.sense_sides()
+    print(f"sense units range from {least:g} to {largest:g} um")
+    assert sizing.capacitance("sense", least) >= sizing.SENSE_RATIO * sizing.REFRESH_MIN_F
+    assert least < largest
 
 
 def test_mim_side_minimum():
@@ -350,6 +407,21 @@ def test_new_chip_from_specification_to_netlists(kit_available, tmp_path):
     names = sorted(written.name for written in paths)
     assert names == ["fc_core_4p.spice", "fc_ota_4p.spice", "fc_pair_4p.spice", "sc_cmfb_4p.spice"]
     assert all(written.is_file() and written.stat().st_size > 0 for written in paths)
+    assert misses == []
+
+
+def test_budget_at_the_row_lands_under_it_by_the_margin(kit_available, tmp_path):
+    print("fc_ota_full_budget, whose 0.5 mA budget is its supply-current row, is sized to at most 0.49 mA")
+    begun = time.monotonic()
+    signoff = tmp_path / "signoff"
+    specification.write_limits("fc_ota_full_budget", NEW_CHIP, signoff)
+    spec = specification.read("fc_ota_full_budget", NEW_CHIP, signoff)
+    chosen, misses = sizing.search(spec, tmp_path / "fc_ota_full_budget")
+    predicted_ma = prediction.supply_current(chosen) * 1e3
+    print(f"search done in {time.monotonic() - begun:.0f} s; predicted supply current {predicted_ma:.4f} mA; "
+          f"misses: {misses}")
+    assert spec.current_budget_a == pytest.approx(float(spec.row("supply_current")["max"]) * 1e-3)
+    assert predicted_ma <= 0.5 * (1 - sizing.SUPPLY_MARGIN) + 1e-9
     assert misses == []
 
 

@@ -87,6 +87,10 @@ DUMMY_TAB_LENGTH = 2.60
 DUMMY_VIA_HEIGHT = 1.90
 MIM_TOP_INSET = 0.08
 
+# Metal5 between a bottom plate's tab and the island of the top plates' line, and between a channel's lines and
+# the end dummies' plates
+CHANNEL_CLEAR = 0.60
+
 # Refresh quad: MIM gaps between its rows, the outer ones wide enough for a top plate's tab and its TopVia1 to keep
 # 1.64 um from the dummies' TopMetal1, and distances from a MIM edge of a top plate's tab, TopVia1 and Metal5
 # island. The island keeps 0.81 um from the MIM, as Via4 must. The centre gap and the gap to the side dummies are
@@ -389,30 +393,30 @@ def draw_array(draw, top, pattern, nets, cell, side, bottom, spine):
         top_line = sorted((edge + channel * TOP_LINE_START, edge + channel * (TOP_LINE_START + TOP_LINE_WIDTH)))
         plate_line = sorted((edge + channel * PLATE_LINE_START,
                              edge + channel * (PLATE_LINE_START + PLATE_LINE_WIDTH)))
+        plate_tabs, island, toward = channel_plan(spine.track_x(top_net), [x_of[column] for column in columns_of],
+                                                  side, letter)
         top_tab = tab_width(side)
         tab_xs = []
-        for column in columns_of:
+        for column, plate_x in zip(columns_of, plate_tabs):
             x = x_of[column]
             place(x, y)
             centre = x + side / 2
             draw.rect(layers.TOP_METAL1, centre - top_tab / 2, edge - channel * 0.5, centre + top_tab / 2,
                       top_line[1] if channel > 0 else top_line[0])
-
-            # Take the bottom plate out on the unit's outer side, mirrored about the axis
-            plate_x = x - PLATE_MARGIN if centre < 0 else x + side + PLATE_MARGIN - PLATE_TAB_WIDTH
             draw.rect(layers.METAL5, plate_x, edge + channel * PLATE_MARGIN * 0.5, plate_x + PLATE_TAB_WIDTH,
                       plate_line[1] if channel > 0 else plate_line[0])
             tab_xs += [centre - top_tab / 2, centre + top_tab / 2, plate_x, plate_x + PLATE_TAB_WIDTH]
 
-        # Lines along the channel over the spine and down to their tracks, each TopVia1 island turned towards the
-        # axis so that the two sides stay mirror images
+        # Lines along the channel over the spine and down to their tracks, clear of the end dummies' plates
         top_x0, top_x1 = spine.track_x(top_net)
         centre_x = (top_x0 + top_x1) / 2
-        toward = 1 if centre_x <= 0 else -1
-        island = sorted((centre_x - toward * ISLAND_LEFT, centre_x + toward * ISLAND_RIGHT))
         bottom_x0, bottom_x1 = spine.track_x(bottom_net)
         x0 = min(tab_xs + [island[0], bottom_x0])
         x1 = max(tab_xs + [island[1], bottom_x1])
+        inner_left, inner_right = x_of[0] + side + PLATE_MARGIN, x_of[-1] - PLATE_MARGIN
+        if x0 < inner_left + CHANNEL_CLEAR or x1 > inner_right - CHANNEL_CLEAR:
+            raise LayoutError(f"the sense units of {side:g} um leave the lines of {top_net} and {bottom_net} no "
+                              f"room between the end dummies' plates, which need {CHANNEL_CLEAR:g} um to them")
         draw.rect(layers.TOP_METAL1, x0, top_line[0], x1, top_line[1])
         draw.rect(layers.METAL5, x0, plate_line[0], x1, plate_line[1])
         draw.rect(layers.METAL5, island[0], top_line[0], island[1], top_line[1])
@@ -520,6 +524,30 @@ def draw_quad(draw, top, cell, side, units_bottom, spine):
     return ((snap(x_of[0] - DUMMY_TAB_LENGTH), snap(y_of[0] - DUMMY_TAB_LENGTH),
              snap(x_of[-1] + side + DUMMY_TAB_LENGTH), snap(y_of[-1] + side + DUMMY_TAB_LENGTH)),
             snap(y_of[2] + side + PLATE_MARGIN))
+
+
+def plate_tab(x, side, outer):
+    # Left edge of a bottom plate's Metal5 tab, on the unit's side away from the axis or towards it
+    left, right = x - PLATE_MARGIN, x + side + PLATE_MARGIN - PLATE_TAB_WIDTH
+    away_is_left = x + side / 2 < 0
+    return left if away_is_left == outer else right
+
+
+def channel_plan(top_track, xs, side, letter):
+    # Choose the side that the bottom plates leave by and the way that the top plates' island turns, so that no
+    # tab comes near the island. The mirror image about the axis, tabs outwards and the island towards the axis,
+    # is tried first, and the island moves only where the units' tabs would cross it.
+    centre_x = (top_track[0] + top_track[1]) / 2
+    axis = 1 if centre_x <= 0 else -1
+    for outer in (True, False):
+        tabs = [snap(plate_tab(x, side, outer)) for x in xs]
+        for toward in (axis, -axis):
+            island = sorted((centre_x - toward * ISLAND_LEFT, centre_x + toward * ISLAND_RIGHT))
+            if all(tab + PLATE_TAB_WIDTH + CHANNEL_CLEAR <= island[0] or island[1] + CHANNEL_CLEAR <= tab
+                   for tab in tabs):
+                return tabs, island, toward
+    raise LayoutError(f"the sense units of {side:g} um leave side {letter}'s bottom plates no tab "
+                      f"{CHANNEL_CLEAR:g} um clear of the top plates' island")
 
 
 def tab_width(side):

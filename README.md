@@ -171,7 +171,13 @@ The CMFB is mirror-symmetric about a vertical axis. Side p, which senses `outp`,
 
 The refresh capacitors' bottom plates are the nets the floor plan is built around. Each is switched between vcm and its output every period, so whatever is drawn on it loads the output like the capacitor itself. The quad therefore sits between the two switch rows, and the two switches of each bottom plate take the slots next to the spine in both rows. The first of them is turned, so that the two face each other drain to drain, and their drains land on a 0.3 um Metal2 line across the diffusion. The PMOS row is flipped, with its gates towards the quad. Each bottom plate climbs on a 0.2 um Metal5 track of its own from the NMOS row's diffusion to the PMOS row's, between its two switches, 14.4 um either side of the axis. A 0.2 um Metal5 bar along the quad's 4.2 um centre gap joins the track to the plate's two units, and touches each unit only at a corner, so that it runs along neither side's plates. Side p's bar crosses the middle, and side n's two units join on Metal4 under it. The top plates, which swing only between vrep and cmc, take TopMetal1 tabs away from the centre and Metal4 lines to tracks beside the quad. Four spine tracks that would pass under the quad step aside on Metal4 below it.
 
-The sizing draws each refresh and each sense capacitor as two equal units in parallel, so that the two sides form a common-centroid pair. In the quad side p is also the mirror image of side n. In the sense array, where A is side p, B side n and D a dummy, side p takes both plates out into the channel below its row and side n into the channel above, each on a TopMetal1 line for the top plate and a Metal5 line for the bottom plate, and each line drops to its spine track through a via stack. The dummies have both plates tied together on vss. The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the kit's PCell covers one via alone with TopMetal1 narrower than the 1.64 um the rules require. The generator therefore covers every unit with TopMetal1 of its own.
+The sizing draws each refresh and each sense capacitor as two equal units in parallel, so that the two sides form a common-centroid pair. In the quad side p is also the mirror image of side n. In the sense array, where A is side p, B side n and D a dummy, side p takes both plates out into the channel below its row and side n into the channel above, each on a TopMetal1 line for the top plate and a Metal5 line for the bottom plate, and each line drops to its spine track through a via stack. The dummies have both plates tied together on vss.
+
+Each channel also holds the Metal5 island under the TopVia1 that takes the top plates' line down to the `cmc` track, which runs 8 um left of the axis above the quad. The units' bottom plates leave by Metal5 tabs that cross the channel, so at some sides a tab would land on that island and short the output to `cmc`. The generator therefore keeps every tab 0.6 um clear of the island. It tries the tabs on the units' outer sides with the island turned towards the axis first, which is the mirror image, and then the island turned away, the tabs on the inner sides, and both. A side where no arrangement keeps the distance, or where the channel's lines would come within 0.6 um of the end dummies' plates, stops the layout stage with a message rather than drawing a short. On side n the island turns away at sense units of 3.91 to 5.10 um and the tabs move inwards at 5.11 to 8.09 um. Side p and the two carried designs keep the mirror image at every side.
+
+The sizing chooses sense units from 3.65 um, four times the least refresh capacitor, up to 25 um, and a candidate that needs larger units is passed over. `tests/test_cmfb_sides.py` draws `sc_cmfb` at the least and the largest side and at ten steps between them, 6.18 um and 7.5 um among them, and has `signoff extract` match each drawing to its netlist. The kit's DRC deck, run as `signoff run --only drc` on a configuration of `sc_cmfb_lp` alone, passed the drawing of `fc_ota_lp`'s test sizing with sense units of 3.65, 4, 4.5, 5, 5.5, 6.18, 7.5, 7.8, 8, 9.3, 12, 20 and 25 um on 2026-12-26. The test itself runs no DRC. Before this arrangement, sense units of 6.18 um and 7.5 um shorted `outn` to `cmc`.
+
+The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the kit's PCell covers one via alone with TopMetal1 narrower than the 1.64 um the rules require. The generator therefore covers every unit with TopMetal1 of its own.
 
 | Design | Refresh unit | Sense unit | `sc_cmfb` area |
 |---|---|---|---|
@@ -367,9 +373,9 @@ You need the tools below on PATH and `PDK_ROOT` pointing at the folder that hold
 | ngspice 45 | device sweeps |
 | KLayout | the kit's PCells, in batch (`klayout -zz -r`) |
 | Magic and Netgen | run by `signoff` for LVS and extraction |
-| Python 3.11, make, patch | the tool itself and the planted faults |
+| Python 3.11 or later with its `venv` module, make, patch | the tool itself and the planted faults |
 
-The Python packages are numpy, scipy, jinja2, gdstk, klayout, matplotlib, pillow and pytest, all served by PyPI at the versions in `requirements.txt`. The Makefile installs them on first use, so on a fresh machine two commands do all set-up and work.
+The Python packages are numpy, scipy, jinja2, gdstk, klayout, matplotlib, pillow and pytest, all served by PyPI at the versions in `requirements.txt`. You don't install them yourself. On first use the Makefile creates a virtual environment in `.venv/` under the project with the `python3` it finds on PATH, installs `requirements.txt` into it and runs every stage with `.venv/bin/python`. It also puts `.venv/bin` first on PATH for its commands, so the `python3` that sign-off's post commands call is the venv's too. Your system's Python is left as it is. So on a fresh machine two commands do all set-up and work.
 
 ```sh
 make          # build both designs and sign them off
@@ -377,6 +383,22 @@ make check    # run the tests, build both designs and sign both off whole
 ```
 
 `signoff` is a tool this project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While items are still open, a run ends with `SIGNOFF OPEN`, which means that everything that failed is a row of `signoff/pending`. `make` and `make check` fail on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+When `requirements.txt` changes, the next `make` installs it again into the same venv. `make clean` leaves `.venv/` in place. If you remove it, or the Python it was made from goes away, the next `make` creates it anew. To run a command of the section Stages by hand, activate the venv first with `source .venv/bin/activate`.
+
+On Debian the system's own `python3` refuses `pip install` as an externally managed environment, which is why the packages go into the venv. The venv needs Debian's package `python3-venv`, and `.ci/run` installs it with apt. You can try the set-up as a new user would, in a fresh clone with PATH holding only the system's folders and an empty HOME. On 2026-12-26 this was done on a machine whose `/usr/bin/python3` is Debian's Python 3.13.5, with the command below and `packages`, `tables` and `test` as TARGET in turn. The folder `/tmp/venvtry/home` was new and empty.
+
+```sh
+env -i HOME=/tmp/venvtry/home PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 taskset -c 4,5 make TARGET
+```
+
+| Target | Result | Wall time |
+|---|---|---|
+| `make packages` | `.venv/` made with Python 3.13.5, every pin of `requirements.txt` installed from PyPI's wheels for 3.13 | 23.7 s |
+| `make tables` | all 30 device tables written | 312.2 s |
+| `make test` | 684 passed, 2 xfailed | 146.2 s |
+
+All three passed. Every pinned package has a wheel for Python 3.13, so no pin changed. The install time includes creating the venv and downloading every wheel, since the empty HOME left pip no cache. A throwaway rule given to `make --eval` in that clone printed `.venv/bin/python3` as the `python3` of a recipe. The same `make packages` with pyenv's Python 3.11.7 first on PATH made the venv with that Python and passed too.
 
 ## Sizing your own OTA
 
@@ -434,6 +456,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 
 | Target | Writes | Command |
 |---|---|---|
+| `make packages` | `.venv/`, the venv with the packages of `requirements.txt`, which every target that runs Python makes first when it is missing or older than `requirements.txt` | `python3 -m venv .venv`, then `.venv/bin/python -m pip install -r requirements.txt` |
 | `make tables` | `build/tables/*.npz`, the device tables of both devices at every corner and temperature | `python3 -m lerk_sizer tables` |
 | `make limits` | `signoff/DESIGN.limits.toml` of a design without a locked one | `python3 -m lerk_sizer limits DESIGN` |
 | `make sizing` | `build/DESIGN/sizing.json` | `python3 -m lerk_sizer size DESIGN` |
@@ -476,7 +499,9 @@ The sizing stage works by gm/ID. Each family of devices has an inversion level a
 
 The cascode gate diodes are one 2 um finger each, with the length that puts the sinks at 0.38 V and the sources at 0.3 V at the typical corner. The `cmc`-driven part carries a fifth of the sink current. Each output branch carries the pair's current, so the tail current sets the slew in both directions alike.
 
-The stage tries the pair current at rising shares of what the current budget leaves after the four bias branches and `ibias`, first at the shortest lengths and then at longer ones. For each candidate it places the capacitors, predicts every corner of the limits and takes the first candidate that clears every aim below at all nine corners. Where none does, it writes the candidate that misses the fewest aims, and of those the one whose furthest miss, as a share of its aim, is least, and prints each miss.
+The stage spends no more than the current budget, and no more than 98 percent of the supply-current row's max. On the schematic the supply bench drew 0.27 to 0.72 percent more than the prediction over the nine corners of both designs (`signoff sim signoff/DESIGN.toml supply` on 2026-12-26), so a budget equal to the row would fail it. The 2 percent margin leaves room for that spread, and `tests/test_sizing.py` sizes `tests/cases/specs/fc_ota_full_budget.toml`, whose 0.5 mA budget is its row, to a predicted 0.49 mA.
+
+The stage tries the pair current at rising shares of what the spendable current leaves after the four bias branches and `ibias`, first at the shortest lengths and then at longer ones. For each candidate it places the capacitors, predicts every corner of the limits and takes the first candidate that clears every aim below at all nine corners. Where none does, it writes the candidate that misses the fewest aims, and of those the one whose furthest miss, as a share of its aim, is least, and prints each miss.
 
 | Row | Aim of the sizing |
 |---|---|
@@ -484,12 +509,12 @@ The stage tries the pair current at rising shares of what the current budget lea
 | unity_gain_bandwidth | 1.25 times the row's min |
 | phase_margin | the row's min plus 3 degrees |
 | output_swing | 1.1 times the row's min |
-| supply_current | the specification's current budget |
+| supply_current | the specification's current budget, but at most 98 percent of the row's max |
 | offset_sigma | 1.6 mV, or the row's max if that is tighter |
 | slew_rate, where the specification has it | 1.1 times the row's min |
 | every device of the signal path and the bias | 0.1 V of VDS above VDSsat |
 
-Each output carries a refresh load of 1/(fclk C), where C is the refresh capacitor plus the capacitance its switches add, because the switches' junctions and channel charge are charged and dumped with it every period. Before its search the stage measures that addition on the CMFB cell itself, rendered from its template with a 10 fF refresh capacitor and the 1 um switches. A 10-period ngspice transient at each of the nine corners holds the outputs 0.1 V either side of vcm and reads the charge each output gives per period, and the stage keeps the largest addition over the corners. The refresh capacitor is then the largest that keeps the gain aim with this load at every corner, and at least 10 fF. That first round's addition is only the switches'. After the round the stage draws `sc_cmfb` at the sizes it chose, extracts it with `signoff extract`, and runs the same transient on the extracted cell at the nine corners. When the drawn cell switches more than 5 % over the addition sized for, it sizes again with the drawn addition, draws and measures again, for at most three rounds. The addition sized for only grows, so two drawings can't make the rounds cycle, and a drawing that still adds more after the third round stops the stage with its figures. The extraction's old netlist is removed before each run, so that a failed extraction can never leave an earlier drawing's to be read. `sizing.json` records each round under `refresh_rounds`. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. A hold capacitor of 200 refresh capacitors from `vrep` to vss keeps the replica's output still while the refresh capacitors charge from it. All three are square `cap_cmim` on a 10 nm grid.
+Each output carries a refresh load of 1/(fclk C), where C is the refresh capacitor plus the capacitance its switches add, because the switches' junctions and channel charge are charged and dumped with it every period. Before its search the stage measures that addition on the CMFB cell itself, rendered from its template with a 10 fF refresh capacitor and the 1 um switches. A 10-period ngspice transient at each of the nine corners holds the outputs 0.1 V either side of vcm and reads the charge each output gives per period, and the stage keeps the largest addition over the corners. The refresh capacitor is then the largest that keeps the gain aim with this load at every corner, and at least 10 fF. That first round's addition is only the switches'. After the round the stage draws `sc_cmfb` at the sizes it chose, extracts it with `signoff extract`, and runs the same transient on the extracted cell at the nine corners. When the drawn cell switches more than 5 % over the addition sized for, it sizes again with the drawn addition, draws and measures again, for at most three rounds. The addition sized for only grows, so two drawings can't make the rounds cycle, and a drawing that still adds more after the third round stops the stage with its figures. Each design extracts into `build/DESIGN/extracted/cells/`, so that two designs whose cells share a name never read each other's drawing. The extraction's old netlist and its record are removed before each run, so that a failed extraction can never leave an earlier drawing's to be read. The record, `CELL.json` beside the netlist, holds the SHA-256 of the GDS and the netlist that the cell's entry in `signoff/DESIGN.toml` names, and whatever reads the extraction first compares it with the files there now. A missing, garbled or differing record stops the stage with the files' names. `tests/test_extraction_record.py` extracts two designs with the same cell names and different refresh capacitors side by side and sees each read its own. `sizing.json` records each round under `refresh_rounds`. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. A hold capacitor of 200 refresh capacitors from `vrep` to vss keeps the replica's output still while the refresh capacitors charge from it. All three are square `cap_cmim` on a 10 nm grid.
 
 `build/DESIGN/sizing.json` holds each device's type, W, L, fingers and finger width, and its drain current, gm/ID, VDS, VDSsat and headroom at the typical corner, with the capacitors, the branch currents and the bias node voltages.
 
@@ -746,9 +771,9 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 ## CI
 
-`.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
+`.ci/run` installs the Debian packages it uses, has make create the venv and install the Python packages into it, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
+The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. Those runs predate the venv. Since then a fresh clone creates `.venv/` and installs every package into it, which took 23.7 s on two cores with an empty pip cache, as the section Setting up says. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
 The all-core column is of the commit that named the reduction's steps in whole words. One core ran the start-up bench of the reduced `fc_ota` throughout, so the stages had seven cores to themselves. The two-core column is of the commit that first brought in the reduction, whose stages do the same work. The bench timing runs of the section Reduction of the extracted top cell ran on two other cores meanwhile. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed. On two cores it was stopped, and the row gives the sum of the stages instead.
 

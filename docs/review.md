@@ -21,7 +21,7 @@ This table follows each finding of the design review of the architecture to the 
 | T1 | The extracted gain row uses the schematic's refresh load | Covered in the sizing, open after extraction | The sizing stage draws `sc_cmfb`, extracts it with `signoff extract` and measures its switched load at the nine corners, and sizes again while the drawing adds more than 5 % over the load sized for (`lerk_sizer/drawn_refresh.py`, `tests/test_drawn_refresh.py`). `make bench-check` runs the `clocked_gain` bench with the drawn `sc_cmfb` under the schematic core against the loop bench. The `clocked_gain` bench is a gating project row in both sign-off configurations at all nine corners with the dc_gain row's limit, and runs on the extracted top cell only in `make signoff-extracted`, outside CI. The refresh quad between the switch rows cut the drawing's addition from 15.2 fF to 7.3 fF at the typical corner. The README's section Sign-off after extraction gives the extracted clocked gain of the present sizing at the corners it was run. |
 | T2 | Bench time on the RC-extracted block was never measured | Measured, over budget | The README's section Timing trial gives the start-up, slew, clocked gain and loop benches and one offset sample on the extracted core joined to the schematic CMFB, under `taskset -c 0,1`, and the extrapolation to a whole sign-off. It lies far beyond the CI budget, so CI judges the rows on the schematic and `make signoff-extracted` runs the extracted block outside CI, the row `lerk:ci:extracted_block` of `signoff/pending`. |
 | T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
-| T4 | The sizing could read an extraction left by an earlier run | Open | The sizing reads no extraction yet, so nothing can be stale. The hash check comes with the loop of T3. |
+| T4 | The sizing could read an extraction left by an earlier run | Done for the CMFB | The sizing stage's rounds against the drawn refresh load and `make bench-check` read an extraction of `sc_cmfb`. Each design now extracts into a folder of its own with a record of the SHA-256 of the GDS and netlist it came from, and a missing, garbled or differing record stops the reader. `tests/test_drawn_refresh.py` puts a stale record beside a new GDS and sees the read stop, and `tests/test_extraction_record.py` sees two designs with the same cell names read their own. The prediction does not read drawn wiring of the core yet, which stays with T3. |
 | T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c, sees 3.65 % and the row fail, and sees the nodeset restore it. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core itself has no start-up device, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
 | U1 | The offset row judges a form that nobody predicts | Measured, open in the prediction | The README's section Reduction of the extracted top cell gives the offset sigma of `fc_ota_lp` over sign-off's 30 samples at tt in all three forms, from `signoff sim` on 2026-12-26. The prediction and the sizing still follow the schematic's form. The systematic offset is a row of the reduction's second simulation. |
 | U2 | The phase margin verdict sits inside the reduction's tolerance | Covered at the corners of the second simulation | `make reduction-check` holds Magic's figures of its runs to the specification's limits in the rows `lerk:unreduced:DESIGN:ROW@CORNER`, beside the rows that hold the reduced figures to Magic's. `tests/test_reduction_check.py` covers both kinds of row and the pending list. |
