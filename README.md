@@ -398,7 +398,7 @@ env -i HOME=/tmp/venvtry/home PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr
 | `make tables` | all 30 device tables written | 312.2 s |
 | `make test` | 684 passed, 2 xfailed | 146.2 s |
 
-All three passed. Every pinned package has a wheel for Python 3.13, so no pin changed. The install time includes creating the venv and downloading every wheel, since the empty HOME left pip no cache. A throwaway rule given to `make --eval` in that clone printed `.venv/bin/python3` as the `python3` of a recipe. The same `make packages` with pyenv's Python 3.11.7 first on PATH made the venv with that Python and passed too.
+All three passed. Every pinned package has a wheel for Python 3.13, so no pin changed. The install time includes creating the venv and downloading every wheel, since the empty HOME left pip no cache. A throwaway rule given to `make --eval` in that clone printed `.venv/bin/python3` as the `python3` of a recipe. The same `make packages` with pyenv's Python 3.11.7 first on PATH made the venv with that Python and passed too. A whole `./.ci/run` in a fresh clone of the commit that brought in the venv, under the same `env -i` line without `taskset`, made the venv with Python 3.13.5 and passed in 31.5 min on all cores, with 712 tests passed and 2 xfailed and both sign-offs OPEN.
 
 ## Sizing your own OTA
 
