@@ -3,6 +3,7 @@
 import hashlib
 import json
 import pathlib
+import platform
 import re
 import shutil
 import subprocess
@@ -83,10 +84,14 @@ def extract(design, cell, build_folder, timeout_s=EXTRACT_TIMEOUT_S, defines=Non
     record.unlink(missing_ok=True)
     if shutil.which("signoff") is None:
         raise DrawnRefreshError(f"no signoff on PATH, whose extractor reads the drawn {cell}")
+    if shutil.which("setarch") is None:
+        raise DrawnRefreshError(f"no setarch on PATH, which keeps the extraction of {cell} the same from run to run")
 
     # Hash the drawing before the run, so that one redrawn meanwhile fails the check on reading
     hashes = digests(sources(design, cell, defines))
-    command = ["signoff", "extract", f"signoff/{design}.toml", cell]
+    # Run Magic with address randomisation off, since it otherwise splits and names the resistor networks
+    # differently from one run to the next
+    command = ["setarch", platform.machine(), "-R", "signoff", "extract", f"signoff/{design}.toml", cell]
     for key, value in (defines or {}).items():
         command += ["-D", f"{key}={value}"]
     command += ["--to", str(folder), "--out", str(out)]

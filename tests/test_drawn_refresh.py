@@ -174,6 +174,18 @@ def test_missing_signoff_fails(stale_netlist, tmp_path, monkeypatch):
         drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
 
 
+def test_missing_setarch_fails(stale_netlist, tmp_path, monkeypatch):
+    print("without setarch on PATH the extraction can't be kept the same from run to run, which fails")
+    folder = tmp_path / "bin_alone"
+    folder.mkdir()
+    path = folder / "signoff"
+    path.write_text("#!/bin/sh\nexit 0\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(DrawnRefreshError, match="no setarch on PATH"):
+        drawn_refresh.extract(DESIGN, CELL, tmp_path / "build")
+
+
 # Records of the drawing each extraction came from
 
 def test_extraction_reads_back_with_its_record(stale_netlist, tmp_path, monkeypatch):

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from lerk_sizer import reduce
+from lerk_sizer import drawn_refresh, reduce
 from test_reduce import MOS_MODELS, RESISTANCE_SHARE, Partition, capacitance_per_net, contract, read, resistances
 
 # Magic's netlist and the layout of the low-power OTA, which make reduce leaves under build/
@@ -83,3 +83,15 @@ def test_real_extraction_keeps_ports_capacitance_and_supply_resistance():
         found = resistances(after.resistors, port, targets)
         for target in targets:
             assert found[target] == pytest.approx(expected[target], rel=RESISTANCE_SHARE), f"{port} to {target}"
+
+
+def test_extraction_is_the_same_from_run_to_run(tmp_path):
+    print("fc_ota_lp's top cell extracted twice gives the same netlist, byte for byte")
+    defines = {"block_layout": str(LAYOUT / "fc_ota_lp.gds")}
+    texts = []
+    for run in ("first", "second"):
+        path = drawn_refresh.extract("fc_ota_lp", "fc_ota_lp", ROOT / "build", defines=defines, to=tmp_path / run,
+                                     out=tmp_path / run / "log")
+        texts.append(path.read_bytes())
+        print(f"{run} extraction: {len(texts[-1])} bytes", flush=True)
+    assert texts[0] == texts[1]
