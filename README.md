@@ -290,7 +290,7 @@ Every node, device and resistor name in the reduced netlist is one of Magic's. T
 | `fc_ota` | 1,470 | 844 | 12,623 | 9,893 | 1,097 |
 | `fc_ota_lp` | 637 | 151 | 4,489 | 2,368 | 1,083 |
 
-The figures come from `make reduce` on 2026-12-26. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice and holds the two netlists equal byte for byte. The netlist is then the same from run to run of one command line, but a different folder or command line can still give one that differs by a few elements. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
+The figures come from `make reduce` on 2026-12-26. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice and holds the two netlists equal byte for byte. Two extractions of one drawing in one folder and environment then give the same netlist, but the builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, so the netlist still follows the folder, the command line and the environment. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
 
 `signoff` takes the reduced netlist through the top cell's key `extracted`, which the configurations set from the variable `block_extracted`. `signoff run signoff/DESIGN.toml --only lvs,pex -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice` passed on both designs on 2026-12-26, matching the reduced netlist to the schematic and its capacitance to Magic's.
 
