@@ -386,10 +386,10 @@ make check    # run the tests, build both designs and sign both off whole
 
 When `requirements.txt` changes, the next `make` installs it again into the same venv. `make clean` leaves `.venv/` in place. If you remove it, or the Python it was made from goes away, the next `make` creates it anew. To run a command of the section Stages by hand, activate the venv first with `source .venv/bin/activate`.
 
-On Debian the system's own `python3` refuses `pip install` as an externally managed environment, which is why the packages go into the venv. The venv needs Debian's package `python3-venv`, and `.ci/run` installs it with apt. You can try the set-up as a new user would, in a fresh clone with PATH holding only the system's folders and an empty HOME. On 2026-12-26 this was done on a machine whose `/usr/bin/python3` is Debian's Python 3.13.5, with the command below and `packages`, `tables` and `test` as TARGET in turn. The folder `/tmp/venvtry/home` was new and empty.
+On Debian the system's own `python3` refuses `pip install` as an externally managed environment, which is why the packages go into the venv. The venv needs Debian's package `python3-venv`, and `.ci/run` installs it with apt. You can try the set-up as a new user would, in a fresh clone with PATH holding only the system's folders and an empty HOME. On 2026-12-26 this was done on a machine whose system `python3` is Debian's Python 3.13.5, with the command below and `packages`, `tables` and `test` as TARGET in turn. Each run's HOME was a new, empty folder.
 
 ```sh
-env -i HOME=/tmp/venvtry/home PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 taskset -c 4,5 make TARGET
+env -i HOME="$(mktemp -d)" PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT="$PDK_ROOT" PDK=ihp-sg13g2 taskset -c 4,5 make TARGET
 ```
 
 | Target | Result | Wall time |
