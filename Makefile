@@ -138,9 +138,9 @@ check:
 	$(MAKE) --no-print-directory label-check
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory operating-check
-	$(MAKE) --no-print-directory bench-check
 	$(MAKE) --no-print-directory reduce
 	$(MAKE) --no-print-directory reduction-test
+	$(MAKE) --no-print-directory bench-check
 	$(MAKE) --no-print-directory reduction-check
 	$(MAKE) --no-print-directory signoff
 

@@ -6,14 +6,14 @@ MACRO fc_ota
   CLASS BLOCK ;
   FOREIGN fc_ota 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 332.940 BY 410.500 ;
+  SIZE 331.380 BY 410.500 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 139.620 0.000 142.620 0.800 ;
+        RECT 138.060 0.000 141.060 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO fc_ota
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 136.020 0.000 139.020 0.800 ;
+        RECT 134.460 0.000 137.460 0.800 ;
     END
   END vss
   PIN inp
@@ -29,7 +29,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 134.820 0.000 135.420 0.800 ;
+        RECT 133.260 0.000 133.860 0.800 ;
     END
   END inp
   PIN inn
@@ -37,7 +37,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 133.620 0.000 134.220 0.800 ;
+        RECT 132.060 0.000 132.660 0.800 ;
     END
   END inn
   PIN outp
@@ -45,7 +45,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 132.420 0.000 133.020 0.800 ;
+        RECT 130.860 0.000 131.460 0.800 ;
     END
   END outp
   PIN outn
@@ -53,7 +53,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 131.220 0.000 131.820 0.800 ;
+        RECT 129.660 0.000 130.260 0.800 ;
     END
   END outn
   PIN vcm
@@ -61,7 +61,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.560 0.000 50.060 0.800 ;
+        RECT 48.780 0.000 49.280 0.800 ;
     END
   END vcm
   PIN ibias
@@ -69,7 +69,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 130.020 0.000 130.620 0.800 ;
+        RECT 128.460 0.000 129.060 0.800 ;
     END
   END ibias
   PIN phi1
@@ -77,7 +77,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.560 0.000 48.060 0.800 ;
+        RECT 46.780 0.000 47.280 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -85,7 +85,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 55.560 0.000 56.060 0.800 ;
+        RECT 54.780 0.000 55.280 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -93,7 +93,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 48.560 0.000 49.060 0.800 ;
+        RECT 47.780 0.000 48.280 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -101,22 +101,22 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.560 0.000 55.060 0.800 ;
+        RECT 53.780 0.000 54.280 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 26.930 25.100 331.840 409.400 ;
+      RECT 26.150 25.100 330.280 409.400 ;
     LAYER Metal2 ;
-      RECT 26.930 1.500 331.840 408.100 ;
+      RECT 26.150 1.500 330.280 408.100 ;
     LAYER Metal3 ;
-      RECT 37.250 0.000 330.340 408.100 ;
+      RECT 36.470 0.000 328.780 408.100 ;
     LAYER Metal4 ;
-      RECT 37.250 25.200 330.340 406.900 ;
+      RECT 36.470 25.200 328.780 406.900 ;
     LAYER Metal5 ;
-      RECT 0.000 23.600 330.340 406.900 ;
+      RECT 0.000 23.600 328.780 406.900 ;
     LAYER TopMetal1 ;
-      RECT 0.000 24.430 186.790 125.410 ;
+      RECT 0.000 24.430 185.230 124.630 ;
   END
 END fc_ota
 

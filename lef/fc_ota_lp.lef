@@ -6,14 +6,14 @@ MACRO fc_ota_lp
   CLASS BLOCK ;
   FOREIGN fc_ota_lp 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 308.540 BY 259.500 ;
+  SIZE 307.640 BY 259.500 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 108.000 0.000 111.000 0.800 ;
+        RECT 107.100 0.000 110.100 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO fc_ota_lp
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 104.400 0.000 107.400 0.800 ;
+        RECT 103.500 0.000 106.500 0.800 ;
     END
   END vss
   PIN inp
@@ -29,7 +29,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 103.200 0.000 103.800 0.800 ;
+        RECT 102.300 0.000 102.900 0.800 ;
     END
   END inp
   PIN inn
@@ -37,7 +37,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 102.000 0.000 102.600 0.800 ;
+        RECT 101.100 0.000 101.700 0.800 ;
     END
   END inn
   PIN outp
@@ -45,7 +45,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 100.800 0.000 101.400 0.800 ;
+        RECT 99.900 0.000 100.500 0.800 ;
     END
   END outp
   PIN outn
@@ -53,7 +53,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 99.600 0.000 100.200 0.800 ;
+        RECT 98.700 0.000 99.300 0.800 ;
     END
   END outn
   PIN vcm
@@ -61,7 +61,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.750 0.000 34.250 0.800 ;
+        RECT 33.300 0.000 33.800 0.800 ;
     END
   END vcm
   PIN ibias
@@ -69,7 +69,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 98.400 0.000 99.000 0.800 ;
+        RECT 97.500 0.000 98.100 0.800 ;
     END
   END ibias
   PIN phi1
@@ -77,7 +77,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 31.750 0.000 32.250 0.800 ;
+        RECT 31.300 0.000 31.800 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -85,7 +85,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.750 0.000 40.250 0.800 ;
+        RECT 39.300 0.000 39.800 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -93,7 +93,7 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.750 0.000 33.250 0.800 ;
+        RECT 32.300 0.000 32.800 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -101,22 +101,22 @@ MACRO fc_ota_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 38.750 0.000 39.250 0.800 ;
+        RECT 38.300 0.000 38.800 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 11.120 25.100 307.440 258.400 ;
+      RECT 10.670 25.100 306.540 258.400 ;
     LAYER Metal2 ;
-      RECT 11.120 1.500 307.440 257.100 ;
+      RECT 10.670 1.500 306.540 257.100 ;
     LAYER Metal3 ;
-      RECT 21.440 0.000 305.940 257.100 ;
+      RECT 20.990 0.000 305.040 257.100 ;
     LAYER Metal4 ;
-      RECT 21.440 25.200 305.940 255.900 ;
+      RECT 20.990 25.200 305.040 255.900 ;
     LAYER Metal5 ;
-      RECT 0.000 23.600 305.940 255.900 ;
+      RECT 0.000 23.600 305.040 255.900 ;
     LAYER TopMetal1 ;
-      RECT 0.000 24.430 155.170 109.600 ;
+      RECT 0.000 24.430 154.270 109.150 ;
   END
 END fc_ota_lp
 

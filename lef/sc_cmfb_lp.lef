@@ -6,14 +6,14 @@ MACRO sc_cmfb_lp
   CLASS BLOCK ;
   FOREIGN sc_cmfb_lp 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 72.000 BY 86.000 ;
+  SIZE 71.100 BY 85.550 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 40.750 0.000 41.250 0.800 ;
+        RECT 40.300 0.000 40.800 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO sc_cmfb_lp
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 30.750 0.000 31.250 0.800 ;
+        RECT 30.300 0.000 30.800 0.800 ;
     END
   END vss
   PIN outp
@@ -29,7 +29,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 26.750 0.000 27.250 0.800 ;
+        RECT 26.300 0.000 26.800 0.800 ;
     END
   END outp
   PIN outn
@@ -37,7 +37,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 44.750 0.000 45.250 0.800 ;
+        RECT 44.300 0.000 44.800 0.800 ;
     END
   END outn
   PIN vcm
@@ -45,7 +45,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.750 0.000 34.250 0.800 ;
+        RECT 33.300 0.000 33.800 0.800 ;
     END
   END vcm
   PIN vrep
@@ -53,7 +53,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.750 0.000 38.250 0.800 ;
+        RECT 37.300 0.000 37.800 0.800 ;
     END
   END vrep
   PIN cmc
@@ -61,7 +61,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.750 0.000 36.250 0.800 ;
+        RECT 35.300 0.000 35.800 0.800 ;
     END
   END cmc
   PIN phi1
@@ -69,7 +69,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 31.750 0.000 32.250 0.800 ;
+        RECT 31.300 0.000 31.800 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -77,7 +77,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.750 0.000 40.250 0.800 ;
+        RECT 39.300 0.000 39.800 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -85,7 +85,7 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.750 0.000 33.250 0.800 ;
+        RECT 32.300 0.000 32.800 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -93,22 +93,22 @@ MACRO sc_cmfb_lp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 38.750 0.000 39.250 0.800 ;
+        RECT 38.300 0.000 38.800 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 11.120 1.500 60.880 34.600 ;
+      RECT 10.670 1.500 60.430 34.600 ;
     LAYER Metal2 ;
-      RECT 11.120 2.600 60.880 33.500 ;
+      RECT 10.670 2.600 60.430 33.500 ;
     LAYER Metal3 ;
-      RECT 21.440 0.000 50.560 72.100 ;
+      RECT 20.990 0.000 50.110 71.800 ;
     LAYER Metal4 ;
-      RECT 21.440 9.500 50.560 72.100 ;
+      RECT 20.990 9.500 50.110 71.800 ;
     LAYER Metal5 ;
-      RECT 0.000 7.500 72.000 86.000 ;
+      RECT 0.000 7.500 71.100 85.550 ;
     LAYER TopMetal1 ;
-      RECT 0.000 7.500 72.000 86.000 ;
+      RECT 0.000 7.500 71.100 85.550 ;
   END
 END sc_cmfb_lp
 

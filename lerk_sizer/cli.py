@@ -30,7 +30,7 @@ def stage_predict(name):
     chosen = sizing.load(name, BUILD)
     print(f"predict {name}: worst of both CMFB phases at each corner")
     header = ("corner", "dc_gain_db", "ugb_mhz", "pm_deg", "vn_1mhz_nv", "sr_v_us", "vpp_diff", "idd_ma",
-              "vos_sigma_mv")
+              "vos_sigma_instance_mv", "vos_sigma_mv", "vos_sigma_finger_mv")
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
 

@@ -59,11 +59,23 @@ class Table:
         self.finger_widths_um = contents["finger_widths_um"]
         self.axes = {name: np.asarray(contents[name], dtype=float) for name in AXES}
         self.data = {quantity: contents[quantity] for quantity in tables.QUANTITIES}
+        self.junction_v = np.asarray(contents["junction_v"], dtype=float)
+        self.junctions = {"drain": np.asarray(contents["junction_drain"], dtype=float),
+                          "source": np.asarray(contents["junction_source"], dtype=float)}
         self.floors = {}
         self.splines = {}
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.temperature:g} C)"
+
+    def junction(self, side, reverse_v, area_m2, perimeter_m, width_m):
+        # Capacitance of the drain or source junction of one instance at its reverse bias
+        axis = self.junction_v
+        if not axis[0] - 1e-9 <= reverse_v <= axis[-1]:
+            raise TableError(f"{self.device}: a {side} junction at {reverse_v:g} V lies outside the tabled "
+                             f"{axis[0]:g} to {axis[-1]:g} V")
+        area, perimeter, edge = (float(np.interp(reverse_v, axis, part)) for part in self.junctions[side])
+        return area * area_m2 + perimeter * perimeter_m + edge * width_m
 
     def width_index(self, finger_width_um):
         matches = np.flatnonzero(np.isclose(self.finger_widths_um, finger_width_um, rtol=0, atol=1e-6))
@@ -160,8 +172,8 @@ class Table:
     def gm_id_view(self, length_um, vds, vsb=0.0, finger_width_um=5.0):
         # Size-free figures of one finger against gm/ID over the tabled VGS, in moderate and strong inversion
         vgs = self.axes["vgs"]
-        quantities = self.at_many(("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjs", "cjd", "vdss", "sid",
-                                   "sfl"), length_um, vgs, vds, vsb, finger_width_um)
+        quantities = self.at_many(("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "cds", "cdg", "lp_cfr",
+                                   "lp_cfrd", "lp_cgbov", "vdss", "sid", "sfl"), length_um, vgs, vds, vsb, finger_width_um)
 
         # Step the length inwards from whichever end of the table is near, for the current's length sensitivity
         lengths = self.axes["lengths_um"]
@@ -192,8 +204,12 @@ class Table:
             "cgs_per_width": quantities["cgs"][keep] / width,
             "cgd_per_width": quantities["cgd"][keep] / width,
             "cdd_per_width": quantities["cdd"][keep] / width,
-            "cjs_per_width": quantities["cjs"][keep] / width,
-            "cjd_per_width": quantities["cjd"][keep] / width,
+            "css_per_width": quantities["css"][keep] / width,
+            "cds_per_width": quantities["cds"][keep] / width,
+            "cdg_per_width": quantities["cdg"][keep] / width,
+            "source_fringe": quantities["lp_cfr"][keep],
+            "drain_fringe": quantities["lp_cfrd"][keep],
+            "gate_bulk_overlap": quantities["lp_cgbov"][keep],
             "gmb_gm": quantities["gmb"][keep] / gm[keep],
             "vdss": quantities["vdss"][keep],
             "length_sensitivity": (stepped[keep] - ids[keep]) / (ids[keep] * (nearby - length_um)),

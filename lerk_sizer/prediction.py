@@ -10,6 +10,7 @@ import re
 import numpy as np
 
 from . import kit, lookup, spice, tables
+from .layout import core
 from .tables import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -80,6 +81,63 @@ class Corner:
         return float(np.interp(np.log(current_per_finger), np.log(currents), gates))
 
 
+def kit_model_text(name, contents):
+    path = kit.root() / "libs.tech" / "ngspice" / "models" / name
+    try:
+        return path, path.read_text()
+    except FileNotFoundError:
+        raise PredictionError(f"{path}: the kit's {contents} are missing") from None
+
+
+@functools.lru_cache(maxsize=None)
+def kit_diffusion():
+    # Diffusion lengths of the kit's device subcircuits, end z1 and shared z2, and its least finger width, in um
+    path, text = kit_model_text("sg13g2_moshv_mod.lib", "device subcircuits")
+    found = {}
+    for device in (NMOS, PMOS):
+        match = re.search(rf"^\.subckt\s+{device}\s[^\n]*\n((?:\+[^\n]*\n)+)", text, re.MULTILINE)
+        if not match:
+            raise PredictionError(f"{path}: no subcircuit {device}")
+        defaults = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+        try:
+            found[device] = {name: float(defaults[name]) * 1e6 for name in ("z1", "z2", "wmin")}
+        except (KeyError, ValueError):
+            raise PredictionError(f"{path}: {device} lacks a number for z1, z2 or wmin") from None
+    return found
+
+
+def diffusions(size):
+    # Drain and source area in m2 and perimeter in m of one instance, as the kit's subcircuit computes them for a
+    # schematic instance of ng fingers
+    instances = size.get("instances", 1)
+    if size["fingers"] % instances:
+        raise PredictionError(f"{size['fingers']} fingers don't split into {instances} equal instances")
+    fingers = size["fingers"] // instances
+    lengths = kit_diffusion()[size["device"]]
+    z1, z2 = lengths["z1"], lengths["z2"]
+    finger = max(size["finger_width_um"], lengths["wmin"])
+    if fingers % 2:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        drain = source = (area, perimeter)
+    else:
+        inner = max(fingers - 2, 0) / 2
+        drain = (finger * z2 / 2 * fingers, (finger + z2) * fingers)
+        source = (finger * (2 * z1 + inner * z2), 2 * (finger * (2 + inner) + 2 * z1 + inner * z2))
+    return {side: (area * 1e-12, perimeter * 1e-6) for side, (area, perimeter) in (("drain", drain),
+                                                                                ("source", source))}
+
+
+def junctions(corner, size, vds, vsb):
+    # Drain and source junction capacitance of all the device's instances at their reverse bias
+    table = corner.tables[size["device"]]
+    instances = size.get("instances", 1)
+    width = size["finger_width_um"] * size["fingers"] / instances * 1e-6
+    shapes = diffusions(size)
+    return {"cjd": instances * table.junction("drain", vds + vsb, *shapes["drain"], width),
+            "cjs": instances * table.junction("source", vsb, *shapes["source"], width)}
+
+
 def small_signal(corner, size, current, vds, vsb):
     # Figures of one device at its current, from the gm/ID view at its bias
     width = size["finger_width_um"] * size["fingers"]
@@ -95,12 +153,20 @@ def small_signal(corner, size, current, vds, vsb):
 
     gm = column("gm_id") * current
     kT = BOLTZMANN * (corner.temperature + 273.15)
+
+    # Add the fringe and gate-bulk overlap once for each instance
+    instances = size.get("instances", 1)
+    source_fringe = instances * column("source_fringe")
+    drain_fringe = instances * column("drain_fringe")
+    gate_bulk = instances * column("gate_bulk_overlap")
     return {
         "current": current, "vgs": column("vgs"), "vds": vds, "vsb": vsb, "vdss": column("vdss"),
         "gm": gm, "gds": gm / column("gm_gds"), "gmb": gm * column("gmb_gm"),
-        "cgg": column("cgg_per_width") * width, "cgs": column("cgs_per_width") * width,
-        "cdd": column("cdd_per_width") * width,
-        "cjs": column("cjs_per_width") * width, "cjd": column("cjd_per_width") * width,
+        "cgg": column("cgg_per_width") * width + source_fringe + drain_fringe + gate_bulk,
+        "cgs": column("cgs_per_width") * width + source_fringe, "cgd": column("cgd_per_width") * width + drain_fringe,
+        "cdd": column("cdd_per_width") * width + drain_fringe, "css": column("css_per_width") * width + source_fringe,
+        "cds": column("cds_per_width") * width, "cdg": column("cdg_per_width") * width + drain_fringe,
+        **junctions(corner, size, vds, vsb),
         "thermal": column("thermal_noise_factor") * 4 * kT * gm,
         "flicker_1hz": column("flicker_noise_area") * gm ** 2 / (width * size["l_um"]),
         "headroom": vds - column("vdss"),
@@ -165,11 +231,7 @@ def bias_points(corner, sizing, vdd, nodes):
 def kit_mismatch():
     # One-sigma mismatch of one instance from the kit: threshold in V um, current factor in um, width and
     # length in um, the last two for the whole instance whatever its area
-    path = kit.root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PredictionError(f"{path}: the kit's mismatch parameters are missing") from None
+    path, text = kit_model_text("sg13g2_moshv_mismatch.lib", "mismatch parameters")
     found = {}
     for device, model in ((NMOS, "sg13g2_hv_nmos"), (PMOS, "sg13g2_hv_pmos")):
         values = {}
@@ -183,34 +245,90 @@ def kit_mismatch():
     return found
 
 
-def current_spread(point, size, coefficients):
-    # One-sigma drain current error of one device built of equal instances in parallel
-    instances = size["instances"]
+def current_spread(point, size, coefficients, draws=None):
+    # One-sigma drain current error of one device, its length and width drawn once in each of draws equal parts
+    if draws is None:
+        draws = size["instances"]
     area = size["w_um"] * size["l_um"]
     threshold = point["gm"] / point["current"] * coefficients["threshold"] / math.sqrt(area)
     factor = coefficients["factor"] / math.sqrt(area)
-    width = coefficients["width"] / (size["w_um"] / instances) / math.sqrt(instances)
-    length = abs(point["length_sensitivity"]) * coefficients["length"] / math.sqrt(instances)
+    width = coefficients["width"] / (size["w_um"] / draws) / math.sqrt(draws)
+    length = abs(point["length_sensitivity"]) * coefficients["length"] / math.sqrt(draws)
     return point["current"] * math.sqrt(threshold ** 2 + factor ** 2 + width ** 2 + length ** 2)
+
+
+# Offset forms: one length and width draw for each schematic instance, each drawn unit, or each finger
+OFFSET_FORMS = ("instance", "unit", "finger")
+OFFSET_ROLES = ("pair", "sink", "sink_cmc", "source")
+
+
+def drawn_units(sizing):
+    # Drawn units of each offset role on one side, from the floor plan of the core and the pair's units
+    try:
+        rows = core.plan(sizing)
+    except core.LayoutError as error:
+        raise PredictionError(f"no drawn units for the offset: {error}") from None
+    units = {"pair": sizing["pair"]["units"]}
+    for row in rows:
+        for letter, device in row["devices"].items():
+            if device["role"] in OFFSET_ROLES:
+                units[device["role"]] = row["units"][letter]
+    missing = [role for role in OFFSET_ROLES if role not in units]
+    if missing:
+        raise PredictionError(f"the floor plan draws no {', '.join(missing)}")
+    return units
+
+
+def offset_draws(sizing):
+    # Independent length and width draws of each offset role in every form
+    devices = sizing["devices"]
+    units = drawn_units(sizing)
+    return {"instance": {role: devices[role]["instances"] for role in OFFSET_ROLES},
+            "unit": units,
+            "finger": {role: devices[role]["fingers"] for role in OFFSET_ROLES}}
+
+
+def offset_sigma(points, sizing, draws):
+    # Offset sigma of the pair, the sinks and the sources, each side's current error referred to the input
+    devices = sizing["devices"]
+    coefficients = kit_mismatch()
+    errors = [current_spread(points[role], devices[role], coefficients[devices[role]["device"]], draws[role])
+              for role in OFFSET_ROLES]
+    return math.sqrt(2) * math.sqrt(sum(error ** 2 for error in errors)) / points["pair"]["gm"]
 
 
 # Figures
 
-def unity_gain(gain, first_pole, second_pole):
-    # Angular frequency where the two-pole gain falls to one, by bisection on a log scale
-    def magnitude(omega):
-        return gain / math.sqrt((1 + (omega / first_pole) ** 2) * (1 + (omega / second_pole) ** 2))
+def loop_magnitude(omega, gain, poles, zeros):
+    magnitude = gain
+    for pole in poles:
+        magnitude /= math.sqrt(1 + (omega / pole) ** 2)
+    for zero in zeros:
+        magnitude *= math.sqrt(1 + (omega / zero) ** 2)
+    return magnitude
 
+
+def unity_gain(gain, poles, zeros=()):
+    # Angular frequency where the gain of real poles and right-half-plane zeros falls to one, by bisection on
+    # a log scale
     if gain <= 1:
         raise PredictionError(f"the DC gain of {gain:.3g} never reaches unity")
-    low, high = first_pole * 1e-3, second_pole * 1e3 + gain * first_pole * 10
+    low, high = min(poles) * 1e-3, max(poles) * 1e3 + gain * min(poles) * 10
+    if loop_magnitude(high, gain, poles, zeros) >= 1:
+        raise PredictionError(f"the loop gain never falls to unity, since its zeros lift it as fast as its poles "
+                              f"lower it")
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if magnitude(middle) > 1:
+        if loop_magnitude(middle, gain, poles, zeros) > 1:
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def phase_lag(omega, poles, zeros):
+    # Each real pole and each right-half-plane zero lags the loop by its arctangent
+    return sum(math.degrees(math.atan(omega / frequency)) for frequency in (*poles, *zeros))
 
 
 def output_resistance(points, refresh_resistance):
@@ -253,26 +371,38 @@ def figures(points, nodes, sizing, vdd, cload, phase):
 
     pair, sink, sink_cmc = points["pair"], points["sink"], points["sink_cmc"]
     ncascode, pcascode, source = points["ncascode"], points["pcascode"], points["source"]
-    # In unity-gain feedback each output also drives the gate of one pair device
+    cascode_gm = ncascode["gm"] + ncascode["gmb"]
+
+    # In unity-gain feedback each output also drives the gate of one pair device, whose gate-drain capacitance
+    # sees the fold node swing against the gate by gm_pair / gm_cascode
     output_load = (cload + capacitors["sense"] + (capacitors["refresh"] if phase == 2 else 0.0) + pair["cgg"]
+                   + pair["cgd"] * pair["gm"] / cascode_gm
                    + ncascode["cdd"] + ncascode["cjd"] + pcascode["cdd"] + pcascode["cjd"] + WIRE_OUTPUT_F)
+
+    # The cascode's source loads the fold node with its own capacitance css, not with the gate's cgs
     fold_load = (pair["cdd"] + pair["cjd"] + sink["cdd"] + sink["cjd"] + sink_cmc["cdd"] + sink_cmc["cjd"]
-                 + ncascode["cgs"] + ncascode["cjs"] + WIRE_FOLD_F)
+                 + ncascode["css"] + ncascode["cjs"] + WIRE_FOLD_F)
     first_pole = 1 / (resistance["loaded"] * output_load)
-    second_pole = (ncascode["gm"] + ncascode["gmb"]) / fold_load
-    omega = unity_gain(gain, first_pole, second_pole)
-    margin = 180 - math.degrees(math.atan(omega / first_pole)) - math.degrees(math.atan(omega / second_pole))
+    second_pole = cascode_gm / fold_load
+
+    # Channel charge that a signal on the gate of the pair, or on the source of the cascode, moves straight to
+    # the drain opposes the transconductance, so each gives a zero in the right half plane
+    if not (pair["cdg"] > 0 and ncascode["cds"] < 0):
+        raise PredictionError(f"the pair's cdg of {pair['cdg']:.3g} F or the cascode's cds of "
+                              f"{ncascode['cds']:.3g} F has the sense of a device out of saturation")
+    pair_zero = pair["gm"] / pair["cdg"]
+    cascode_zero = cascode_gm / -ncascode["cds"]
+    poles, zeros = (first_pole, second_pole), (pair_zero, cascode_zero)
+    omega = unity_gain(gain, poles, zeros)
+    margin = 180 - phase_lag(omega, poles, zeros)
 
     # Input-referred differential noise of both halves
     noise = sum(point["thermal"] + point["flicker_1hz"] / NOISE_FREQUENCY_HZ for point in (pair, sink, sink_cmc, source))
     noise_density = math.sqrt(2 * noise) / pair["gm"]
 
-    # Offset sigma of the pair, the sinks and the sources, each side's current error referred to the input
-    devices = sizing["devices"]
-    coefficients = kit_mismatch()
-    errors = [current_spread(point, devices[role], coefficients[devices[role]["device"]])
-              for role, point in (("pair", pair), ("sink", sink), ("sink_cmc", sink_cmc), ("source", source))]
-    offset = math.sqrt(2) * math.sqrt(sum(error ** 2 for error in errors)) / pair["gm"]
+    # Offset sigma in each form, the unit form being the one that the reduced netlist carries
+    draws = offset_draws(sizing)
+    offsets = {form: offset_sigma(points, sizing, draws[form]) for form in OFFSET_FORMS}
 
     # Output range with every output device in saturation
     highest = vdd - nodes["source"] - pcascode["vdss"]
@@ -286,12 +416,16 @@ def figures(points, nodes, sizing, vdd, cload, phase):
         "ugb_mhz": omega / (2 * math.pi) / 1e6,
         "pm_deg": margin,
         "second_pole_mhz": second_pole / (2 * math.pi) / 1e6,
+        "pair_zero_mhz": pair_zero / (2 * math.pi) / 1e6,
+        "cascode_zero_mhz": cascode_zero / (2 * math.pi) / 1e6,
         "output_resistance_mohm": resistance["loaded"] / 1e6,
         "vn_1mhz_nv": noise_density * 1e9,
         "sr_v_us": 2 * min(currents["pair"], currents["output"]) / output_load / 1e6,
         "vpp_diff": swing,
         "idd_ma": supply * 1e3,
-        "vos_sigma_mv": offset * 1e3,
+        "vos_sigma_mv": offsets["unit"] * 1e3,
+        "vos_sigma_instance_mv": offsets["instance"] * 1e3,
+        "vos_sigma_finger_mv": offsets["finger"] * 1e3,
         "output_load_pf": output_load * 1e12,
     }
 
@@ -307,8 +441,9 @@ def predict_corner(corner, sizing, vdd, cload):
 # Worst of both phases
 
 WORST = {"dc_gain_db": min, "intrinsic_gain_db": min, "ugb_mhz": min, "pm_deg": min, "second_pole_mhz": min,
-         "output_resistance_mohm": min, "vn_1mhz_nv": max, "sr_v_us": min, "vpp_diff": min, "idd_ma": max,
-         "vos_sigma_mv": max, "output_load_pf": max}
+         "pair_zero_mhz": min, "cascode_zero_mhz": min, "output_resistance_mohm": min, "vn_1mhz_nv": max,
+         "sr_v_us": min, "vpp_diff": min, "idd_ma": max, "vos_sigma_mv": max, "vos_sigma_instance_mv": max,
+         "vos_sigma_finger_mv": max, "output_load_pf": max}
 
 
 def worst_of(phases):

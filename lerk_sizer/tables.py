@@ -23,11 +23,19 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES_C = (-40, 27, 125)
 
 # Quantities saved from PSP 103, under its own names (it has no id or vdsat)
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "lp_cgbov", "cjs", "cjd",
-              "vth", "vdss", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "cds", "cdg", "cgsol", "cgdol",
+              "lp_cgbov", "lp_cfr", "lp_cfrd", "vth", "vdss", "sid", "sfl")
 
 # Raise when the table's layout or its post-processing changes, so that old tables count as stale
-FORMAT = 2
+FORMAT = 3
+
+# Junction shapes of one off device, each as (area in um2, perimeter in um) of both diffusions, whose
+# differences split the junction capacitance into its area, perimeter and gate-edge parts
+JUNCTION_WIDTH_UM = 10.0
+JUNCTION_SHAPES = ((3.4, 20.68), (6.8, 20.68), (3.4, 41.36))
+JUNCTION_STOP_V = 4.0
+JUNCTION_STEP_V = 0.05
+JUNCTION_PARTS = ("area", "perimeter", "gate_edge")
 
 
 class TableError(RuntimeError):
@@ -108,7 +116,9 @@ def models_digest(kit_name=kit.KIT):
 
 def table_key(models, device, corner, temperature, grid):
     text = json.dumps({"models": models, "device": device, "corner": corner, "temperature": float(temperature),
-                       "grid": grid, "quantities": QUANTITIES, "format": FORMAT}, sort_keys=True)
+                       "grid": grid, "quantities": QUANTITIES, "format": FORMAT,
+                       "junctions": [JUNCTION_WIDTH_UM, JUNCTION_SHAPES, JUNCTION_STOP_V, JUNCTION_STEP_V]},
+                      sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -154,6 +164,76 @@ def sweep_deck(device, corner, temperature, length, grid, quantities=QUANTITIES)
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def junction_deck(device, corner, temperature):
+    # One reverse-bias sweep of drain and source together, gate at the source so that the devices stay off
+    reverse = device == "sg13_hv_pmos"
+    lines = [f"* {device} mos_{corner} {temperature:g} C junctions",
+             f".lib cornerMOShv.lib mos_{corner}",
+             f".temp {temperature:g}",
+             "vjunction 0 bias 0" if reverse else "vjunction bias 0 0"]
+    saves = ["v(bias)"]
+    for index, (area, perimeter) in enumerate(JUNCTION_SHAPES):
+        lines.append(f"{instance(index)} bias bias bias 0 {device} w={JUNCTION_WIDTH_UM:g}u l=1u ng=1 "
+                     f"as={area:g}p ad={area:g}p ps={perimeter:g}u pd={perimeter:g}u")
+        saves += [vector(index, device, quantity) for quantity in ("cjd", "cjs")]
+    lines += [".save " + " ".join(saves),
+              ".control",
+              "set filetype=binary",
+              f"dc vjunction 0 {JUNCTION_STOP_V:g} {JUNCTION_STEP_V:g}",
+              "write junction.raw",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def junction_axis():
+    return sweep_axis(JUNCTION_STOP_V, JUNCTION_STEP_V)
+
+
+def parse_junctions(vectors, device, deck_path):
+    # Split each side's junction capacitance into parts per m2 of area, per m of perimeter and per m of width
+    named = {rawfile.quantity_name(name): values for name, values in vectors.items()}
+    axis = junction_axis()
+    sign = -1.0 if device == "sg13_hv_pmos" else 1.0
+    if "v(bias)" not in named:
+        raise TableError(f"{deck_path}: no vector v(bias) in the raw file")
+    swept = sign * named["v(bias)"]
+    if swept.size != axis.size or not np.allclose(swept, axis, atol=1e-6):
+        raise TableError(f"{deck_path}: the junction sweep does not follow its {axis.size} points")
+    (area, perimeter), width = JUNCTION_SHAPES[0], JUNCTION_WIDTH_UM
+    parts = {}
+    for side in ("cjd", "cjs"):
+        found = []
+        for index in range(len(JUNCTION_SHAPES)):
+            name = vector(index, device, side)
+            if name not in named:
+                raise TableError(f"{deck_path}: no vector {name} in the raw file")
+            found.append(np.asarray(named[name], dtype=float))
+        per_area = (found[1] - found[0]) / ((JUNCTION_SHAPES[1][0] - area) * 1e-12)
+        per_perimeter = (found[2] - found[0]) / ((JUNCTION_SHAPES[2][1] - perimeter) * 1e-6)
+        per_width = (found[0] - per_area * area * 1e-12 - per_perimeter * perimeter * 1e-6) / (width * 1e-6)
+        values = np.array([per_area, per_perimeter, per_width])
+        if not np.all(np.isfinite(values)) or not np.all(per_area > 0) or not np.all(per_perimeter > 0):
+            raise TableError(f"{deck_path}: the {side} junction parts are not finite and positive")
+        parts["junction_drain" if side == "cjd" else "junction_source"] = values
+    return parts
+
+
+def run_junctions(device, corner, temperature, folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        spice.run(junction_deck(device, corner, temperature), folder, name="junction")
+        vectors = rawfile.read(folder / "junction.raw")
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
+    except rawfile.RawError as error:
+        raise TableError(f"{folder / 'junction.sp'}: {error}") from None
+    result = parse_junctions(vectors, device, folder / "junction.sp")
+    (folder / "junction.raw").unlink()
+    return result
 
 
 def show_deck(device, corner):
@@ -252,25 +332,31 @@ def parse_sweep(vectors, device, grid, deck_path, quantities=QUANTITIES):
 
 
 def add_overlaps(quantities):
-    # PSP reports intrinsic capacitances, so fold the gate overlaps in as the circuit sees them.
-    # The gate-bulk overlap lp_cgbov is a constant of the instance, about 1.5 percent of cgg.
-    quantities["cgg"] = quantities["cgg"] + quantities["cgsol"] + quantities["cgdol"] + quantities["lp_cgbov"]
-    quantities["cgs"] = quantities["cgs"] + quantities["cgsol"]
-    quantities["cgd"] = quantities["cgd"] + quantities["cgdol"]
-    quantities["cdd"] = quantities["cdd"] + quantities["cgdol"]
+    # PSP reports intrinsic capacitances, so fold the gate overlaps in as the circuit sees them. Its outer fringe
+    # lp_cfr and lp_cfrd and its gate-bulk overlap lp_cgbov come once for each instance whatever its finger count,
+    # so they stay out of these per-finger sums and the prediction adds them once an instance.
+    source = quantities["cgsol"] - quantities["lp_cfr"]
+    drain = quantities["cgdol"] - quantities["lp_cfrd"]
+    quantities["cgg"] = quantities["cgg"] + source + drain
+    quantities["cgs"] = quantities["cgs"] + source
+    quantities["css"] = quantities["css"] + source
+    quantities["cgd"] = quantities["cgd"] + drain
+    quantities["cdd"] = quantities["cdd"] + drain
+    quantities["cdg"] = quantities["cdg"] + drain
     return quantities
 
 
 # Store
 
-def write_table(path, key, device, corner, temperature, grid, quantities):
+def write_table(path, key, device, corner, temperature, grid, quantities, junctions):
     # Write to a temporary name and leave the renaming to the caller
     grid_axes = axes(grid)
     partial = path.with_name(path.name + ".partial")
     with open(partial, "wb") as handle:
         np.savez(handle, key=np.array(key), device=np.array(device), corner=np.array(corner),
-                 temperature=np.array(float(temperature)), **grid_axes,
-                 **{quantity: values.astype(np.float32) for quantity, values in quantities.items()})
+                 temperature=np.array(float(temperature)), **grid_axes, junction_v=junction_axis(),
+                 **{quantity: values.astype(np.float32) for quantity, values in quantities.items()},
+                 **{name: values.astype(np.float64) for name, values in junctions.items()})
     return partial
 
 
@@ -284,7 +370,8 @@ def read_table(path):
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: unreadable table ({error}); run make tables to rebuild it") from None
 
-    names = ("key", "device", "corner", "temperature", "lengths_um", "finger_widths_um", "vgs", "vds", "vsb")
+    names = ("key", "device", "corner", "temperature", "lengths_um", "finger_widths_um", "vgs", "vds", "vsb",
+             "junction_v", "junction_drain", "junction_source")
     missing = [name for name in names + QUANTITIES if name not in contents]
     if missing:
         raise TableError(f"{path}: the table lacks {', '.join(missing)}; run make tables to rebuild it")
@@ -292,6 +379,10 @@ def read_table(path):
     for quantity in QUANTITIES:
         if contents[quantity].shape != shape:
             raise TableError(f"{path}: {quantity} has shape {contents[quantity].shape}, not {shape}")
+    junction_shape = (len(JUNCTION_PARTS), len(contents["junction_v"]))
+    for name in ("junction_drain", "junction_source"):
+        if contents[name].shape != junction_shape:
+            raise TableError(f"{path}: {name} has shape {contents[name].shape}, not {junction_shape}")
     return contents
 
 
@@ -337,34 +428,44 @@ def build(folder=FOLDER, devices=DEVICES, corners=CORNERS, temperatures=TEMPERAT
     for device in sorted({entry[0] for entry in stale}):
         check_quantities(device, runs / "show", quantities)
 
+    # Each table takes one sweep a length and one junction sweep, the job whose length is None
     jobs = [(device, corner, temperature, length, runs / f"{table_name(device, corner, temperature)}_L{length:g}")
             for device, corner, temperature in stale for length in grid["lengths_um"]]
+    jobs += [(device, corner, temperature, None, runs / f"{table_name(device, corner, temperature)}_junction")
+             for device, corner, temperature in stale]
     workers = min(workers or spice.workers_available(), spice.workers_available(), len(jobs))
     report(f"tables: {len(stale)} to build, {len(jobs)} sweeps on {workers} workers")
 
     grid_axes = axes(grid)
     shape = tuple(len(grid_axes[name]) for name in ("finger_widths_um", "lengths_um", "vgs", "vds", "vsb"))
     collected = {entry: {quantity: np.empty(shape, dtype=np.float32) for quantity in quantities} for entry in stale}
-    remaining = {entry: len(grid["lengths_um"]) for entry in stale}
+    junctions = {}
+    remaining = {entry: len(grid["lengths_um"]) + 1 for entry in stale}
     partials = []
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, job, grid, quantities): job for job in jobs}
+        futures = {pool.submit(run_job, job, grid, quantities) if job[3] is not None
+                   else pool.submit(run_junctions, job[0], job[1], job[2], job[4]): job for job in jobs}
         try:
             for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
                 device, corner, temperature, length, _ = futures[future]
                 result = future.result()
                 entry = (device, corner, temperature)
-                length_index = list(grid["lengths_um"]).index(length)
-                for quantity, values in result.items():
-                    collected[entry][quantity][:, length_index] = values
-                report(f"tables: [{done}/{len(jobs)}] {device} {corner} {temperature:g} C L {length:g} um "
+                if length is None:
+                    junctions[entry] = result
+                    what = "junctions"
+                else:
+                    length_index = list(grid["lengths_um"]).index(length)
+                    for quantity, values in result.items():
+                        collected[entry][quantity][:, length_index] = values
+                    what = f"L {length:g} um"
+                report(f"tables: [{done}/{len(jobs)}] {device} {corner} {temperature:g} C {what} "
                        f"after {time.monotonic() - start:.1f} s")
                 remaining[entry] -= 1
                 if remaining[entry] == 0:
                     path = table_path(folder, *entry)
-                    partials.append((write_table(path, keys[entry], *entry, grid, add_overlaps(collected.pop(entry))),
-                                     path))
+                    partials.append((write_table(path, keys[entry], *entry, grid, add_overlaps(collected.pop(entry)),
+                                                 junctions.pop(entry)), path))
         except BaseException:
             for other in futures:
                 other.cancel()

@@ -33,8 +33,8 @@ stage "build of both designs" make build
 stage "kit LVS of both designs" make kit-lvs
 stage "label check of both designs" make label-check
 stage "operating check of both designs" make operating-check
-stage "bench check of both designs" make bench-check
 stage "reduction of both top cells" make reduce
+stage "bench check of both designs" make bench-check
 stage "second simulation of both designs" make reduction-check
 stage "pytest" make test
 stage "sign-off of both designs, with faults" make signoff

@@ -24,6 +24,9 @@ def analytic_table():
     contents["ids"] = width * np.exp(2 * gate + 0.5 * drain - 0.3 * bulk) / length
     contents["vth"] = np.full(width.shape, 0.5)
     contents.update(grid_axes, device="sg13_hv_nmos", corner="tt", temperature=27.0)
+    contents["junction_v"] = np.array([0.0, 1.0, 2.0])
+    for side in ("junction_drain", "junction_source"):
+        contents[side] = np.array([[1e-3, 0.8e-3, 0.6e-3], [1e-10, 0.9e-10, 0.8e-10], [2e-10, 1.8e-10, 1.6e-10]])
     return lookup.Table(contents)
 
 
@@ -165,12 +168,32 @@ def test_gate_capacitance_agrees_with_an_ac_run(tmp_path, typical_tables):
         table = lookup.load(device, "tt", 27)
         total = -alternating_current(device, point, "gate", tmp_path / device)
         drain = alternating_current(device, point, "drain", tmp_path / device)
-        assert table.at("cgg", *point) == pytest.approx(total, rel=0.05)
-        assert table.at("cgd", *point) == pytest.approx(drain, rel=0.05)
+        # Add the one instance's fringe and gate-bulk overlap, which the per-finger figures leave out
+        fringe = {name: table.at(name, *point) for name in ("lp_cfr", "lp_cfrd", "lp_cgbov")}
+        assert table.at("cgg", *point) + sum(fringe.values()) == pytest.approx(total, rel=0.05)
+        assert table.at("cgd", *point) + fringe["lp_cfrd"] == pytest.approx(drain, rel=0.05)
 
         # Show that the intrinsic value alone misses the run by more than the tolerance
-        intrinsic = table.at("cgg", *point) - sum(table.at(name, *point) for name in ("cgsol", "cgdol", "lp_cgbov"))
+        intrinsic = total - sum(table.at(name, *point) for name in ("cgsol", "cgdol", "lp_cgbov"))
         assert intrinsic < 0.95 * total
+
+
+# Junctions
+
+def test_junction_sums_its_parts_at_the_reverse_bias():
+    print("junction of 10 um2, 20 um and 10 um of width at 0.5 V, halfway between the tabled 0 and 1 V")
+    table = analytic_table()
+
+    # Parts at 0.5 V: 0.9e-3 F/m2, 0.95e-10 F/m and 1.9e-10 F/m
+    found = table.junction("drain", 0.5, 10e-12, 20e-6, 10e-6)
+    assert found == pytest.approx(0.9e-3 * 10e-12 + 0.95e-10 * 20e-6 + 1.9e-10 * 10e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("voltage", [-0.1, 2.1])
+def test_junction_outside_the_sweep_fails(voltage):
+    print(f"junction at {voltage} V, outside the tabled 0 to 2 V")
+    with pytest.raises(tables.TableError, match="outside the tabled"):
+        analytic_table().junction("source", voltage, 1e-12, 1e-6, 1e-6)
 
 
 # The gm/ID view

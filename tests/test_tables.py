@@ -88,12 +88,61 @@ def test_non_finite_value_fails():
 
 
 def test_overlaps_are_added():
-    # 10 + 2 + 3 + 0.5 = 15.5 for cgg, 4 + 2 for cgs, 1 + 3 for cgd and 6 + 3 for cdd
-    print("overlap capacitances folded in, against the sum written out in the test")
+    # Overlaps 2 and 3 less the fringes 0.25 and 0.5 leave 1.75 and 2.5 a finger, so cgg is 10 + 1.75 + 2.5,
+    # cgs 4 + 1.75, css 5 + 1.75, cgd 1 + 2.5, cdd 6 + 2.5 and cdg 7 + 2.5, and cds keeps its -3
+    print("per-finger overlap capacitances folded in, against the sums written out in the test")
     values = {name: np.array([value]) for name, value in
-              {"cgg": 10.0, "cgs": 4.0, "cgd": 1.0, "cdd": 6.0, "cgsol": 2.0, "cgdol": 3.0, "lp_cgbov": 0.5}.items()}
+              {"cgg": 10.0, "cgs": 4.0, "css": 5.0, "cgd": 1.0, "cdd": 6.0, "cdg": 7.0, "cds": -3.0, "cgsol": 2.0,
+               "cgdol": 3.0, "lp_cfr": 0.25, "lp_cfrd": 0.5, "lp_cgbov": 0.4}.items()}
     result = tables.add_overlaps(values)
-    assert [float(result[name][0]) for name in ("cgg", "cgs", "cgd", "cdd")] == [15.5, 6.0, 4.0, 9.0]
+    assert [float(result[name][0]) for name in ("cgg", "cgs", "css", "cgd", "cdd", "cdg", "cds")] == \
+        [14.25, 5.75, 6.75, 3.5, 8.5, 9.5, -3.0]
+
+
+# Junction parts
+
+def junction_vectors(device, parts):
+    # Vectors of the junction sweep for given area, perimeter and width parts
+    axis = tables.junction_axis()
+    sign = -1.0 if device == "sg13_hv_pmos" else 1.0
+    vectors = {"v(bias)": sign * axis}
+    for index, (area, perimeter) in enumerate(tables.JUNCTION_SHAPES):
+        value = (parts[0] * area * 1e-12 + parts[1] * perimeter * 1e-6
+                 + parts[2] * tables.JUNCTION_WIDTH_UM * 1e-6) * (1 + 0.1 * axis)
+        for side in ("cjd", "cjs"):
+            vectors[f"v({tables.vector(index, device, side)})"] = value
+    return vectors
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_junction_parts_are_recovered(device):
+    print(f"{device} junction sweep built from known parts, split back into them")
+    parts = (1e-3, 1e-10, 2e-11)
+    found = tables.parse_junctions(junction_vectors(device, parts), device, "deck")
+    for side in ("junction_drain", "junction_source"):
+        for index, part in enumerate(parts):
+            assert found[side][index] == pytest.approx(part * (1 + 0.1 * tables.junction_axis()), rel=1e-9)
+
+
+def test_short_junction_sweep_fails():
+    print("junction sweep one point short")
+    vectors = {name: values[:-1] for name, values in junction_vectors("sg13_hv_nmos", (1e-3, 1e-10, 0)).items()}
+    with pytest.raises(tables.TableError, match="does not follow"):
+        tables.parse_junctions(vectors, "sg13_hv_nmos", "deck")
+
+
+def test_missing_junction_vector_fails():
+    print("junction sweep without the third shape's cjs")
+    vectors = junction_vectors("sg13_hv_nmos", (1e-3, 1e-10, 0))
+    del vectors[f"v({tables.vector(2, 'sg13_hv_nmos', 'cjs')})"]
+    with pytest.raises(tables.TableError, match="no vector"):
+        tables.parse_junctions(vectors, "sg13_hv_nmos", "deck")
+
+
+def test_junction_without_an_area_part_fails():
+    print("junction sweep whose doubled area adds nothing")
+    with pytest.raises(tables.TableError, match="not finite and positive"):
+        tables.parse_junctions(junction_vectors("sg13_hv_nmos", (0.0, 1e-10, 0)), "sg13_hv_nmos", "deck")
 
 
 # Choices and kit
@@ -154,6 +203,16 @@ def test_table_lacking_a_quantity_is_refused(tmp_path, kit_available):
     del contents["sfl"]
     np.savez(path, **contents)
     with pytest.raises(tables.TableError, match="lacks sfl"):
+        tables.read_table(path)
+
+
+def test_table_with_a_short_junction_part_is_refused(tmp_path, kit_available):
+    print("small table whose drain junction parts lose a voltage")
+    path, = small_build(tmp_path)
+    contents = dict(tables.read_table(path))
+    contents["junction_drain"] = contents["junction_drain"][:, :-1]
+    np.savez(path, **contents)
+    with pytest.raises(tables.TableError, match="junction_drain has shape"):
         tables.read_table(path)
 
 

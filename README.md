@@ -181,8 +181,8 @@ The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the k
 
 | Design | Refresh unit | Sense unit | `sc_cmfb` area |
 |---|---|---|---|
-| fc_ota | 1.80 um square, 2 a side, 10.3 fF | 14.57 um square, 2 a side, 642 fF | 10,550 um2 |
-| fc_ota_lp | 1.80 um square, 2 a side, 10.3 fF | 9.30 um square, 2 a side, 262 fF | 6,192 um2 |
+| fc_ota | 1.80 um square, 2 a side, 10.3 fF | 14.31 um square, 2 a side, 619 fF | 10,311 um2 |
+| fc_ota_lp | 1.80 um square, 2 a side, 10.3 fF | 9.15 um square, 2 a side, 254 fF | 6,083 um2 |
 
 Every switch's diffusion lies within 3.2 um of a long side of its tap ring in both designs, far inside the 20 um of the kit's latch-up rules LU.a and LU.b.
 
@@ -194,18 +194,18 @@ The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at 
 
 ### Sign-off of the drawn cells
 
-`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the final drawing of 2026-12-26 passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
+`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the drawing of 2026-12-27 passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
 
 | Check | `fc_ota` | `fc_ota_lp` |
 |---|---|---|
 | drc | no violation in any cell | no violation in any cell |
 | lvs | all four cells match, ports in the configuration's order | the same |
-| pex, wiring of the whole block | 5627 fF, 12,623 resistors | 2490 fF, 4,489 resistors |
-| pex, wiring of `sc_cmfb` | 153 fF | 136 fF |
-| area of the top cell | 136,672 um2 | 80,066 um2 |
+| pex, wiring of the whole block | 5626 fF, 12,630 resistors | 2490 fF, 4,538 resistors |
+| pex, wiring of `sc_cmfb` | 152 fF | 136 fF |
+| area of the top cell | 136,031 um2 | 79,833 um2 |
 | lef | all four cells | all four cells |
 
-The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 3.42 times too large and that of `fc_ota_lp` 2.67 times. The core takes 86,403 um2 and 54,384 um2 of it and the CMFB 10,550 um2 and 6,192 um2. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
+The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 3.40 times too large and that of `fc_ota_lp` 2.66 times. The core takes 86,403 um2 and 54,384 um2 of it and the CMFB 10,311 um2 and 6,083 um2. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
 
 ### The refresh load as drawn
 
@@ -287,10 +287,10 @@ Every node, device and resistor name in the reduced netlist is one of Magic's. T
 
 | Top cell | Fingers | Drawn units | Resistors, Magic's | Resistors, reduced | Capacitors |
 |---|---|---|---|---|---|
-| `fc_ota` | 1,470 | 844 | 12,623 | 9,893 | 1,097 |
-| `fc_ota_lp` | 637 | 151 | 4,489 | 2,368 | 1,083 |
+| `fc_ota` | 1,470 | 844 | 12,630 | 9,900 | 1,097 |
+| `fc_ota_lp` | 637 | 151 | 4,538 | 2,402 | 1,083 |
 
-The figures come from `make reduce` on 2026-12-26. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice and holds the two netlists equal byte for byte. Two extractions of one drawing in one folder and environment then give the same netlist, but the builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, so the netlist still follows the folder, the command line and the environment. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
+The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice and holds the two netlists equal byte for byte. Two extractions of one drawing in one folder and environment then give the same netlist, but the builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, so the netlist still follows the folder, the command line and the environment. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
 
 `signoff` takes the reduced netlist through the top cell's key `extracted`, which the configurations set from the variable `block_extracted`. `signoff run signoff/DESIGN.toml --only lvs,pex -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice` passed on both designs on 2026-12-26, matching the reduced netlist to the schematic and its capacitance to Magic's.
 
@@ -309,21 +309,21 @@ The figures come from `make reduce` on 2026-12-26. Magic's resistance extraction
 
 Rows keyed `lerk:unreduced:DESIGN:ROW@CORNER` hold Magic's figures of the same runs to the specification's own limits, since a reduced figure inside its tolerance could still pass a row that Magic's netlist misses. A row that fails fails the command unless `signoff/pending` lists its key, and a listed key whose row passes fails it too. Stretch rows are printed and gate nothing. A missing netlist or bench, a run that fails, or a figure that is missing or not a number fails the command.
 
-The runs of 2026-12-26 passed every row on both designs.
+The run of 2026-12-27 passed every row of `fc_ota_lp` and every row of `fc_ota` but one.
 
 | Figure | `fc_ota` Magic's | `fc_ota` reduced | `fc_ota_lp` Magic's | `fc_ota_lp` reduced |
 |---|---|---|---|---|
-| DC gain at tt (dB) | 72.521 | 72.527 | 71.752 | 71.754 |
-| DC gain at ff_3v63_m40c (dB) | 72.999 | 73.005 | 72.423 | 72.425 |
-| unity-gain frequency at tt (MHz) | 126.99 | 126.85 | 114.58 | 114.68 |
-| unity-gain frequency at ff_3v63_m40c (MHz) | 147.38 | 147.20 | 133.14 | 133.29 |
-| phase margin at tt (deg) | 62.31 | 62.50 | 65.67 | 65.69 |
-| phase margin at ff_3v63_m40c (deg) | **60.06** | 60.25 | 63.82 | 63.82 |
+| DC gain at tt (dB) | 72.521 | 72.526 | 71.752 | 71.754 |
+| DC gain at ff_3v63_m40c (dB) | 72.998 | 73.004 | 72.423 | 72.425 |
+| unity-gain frequency at tt (MHz) | 127.73 | 127.59 | 115.10 | 115.21 |
+| unity-gain frequency at ff_3v63_m40c (MHz) | 148.14 | 147.95 | 133.68 | 133.83 |
+| phase margin at tt (deg) | 62.12 | 62.32 | 65.51 | 65.52 |
+| phase margin at ff_3v63_m40c (deg) | **59.88** | 60.07 | 63.65 | 63.65 |
 | supply current at tt (mA) | 1.1772 | 1.1772 | 0.4978 | 0.4980 |
 | systematic offset at tt (mV) | 0.014 | 0.010 | 0.035 | 0.023 |
-| slew rate at tt (V/us) | 123.00 | 123.09 | 114.17 | 114.15 |
+| slew rate at tt (V/us) | 123.71 | 123.81 | 114.72 | 114.70 |
 
-These figures come from the `make reduction-check` stage of the two-core timing run of 2026-12-26 in the section CI. The reduced netlist reads the phase margin of `fc_ota` 0.19 to 0.20 degrees higher than Magic's at both corners, just inside the 0.2 degree tolerance, and Magic's own figure clears the 60 degree row by 0.06 degrees at ff_3v63_m40c, which its `lerk:unreduced` row holds. The reduction joins the drain fingers of each 55-finger PMOS cascode unit on the outputs into one node, which shunts the output bus along the unit, and that is the likely source of the difference. It was not traced further. Every other reduced figure lies within a tenth of its tolerance. An earlier extraction of the same GDS gave phase margins 0.06 to 0.07 degrees lower for `fc_ota_lp` on both netlists, since Magic places its coupling capacitors differently from run to run.
+These figures come from `make reduction-check` on 2026-12-27, on eight cores, in 1224 s for `fc_ota` and 322 s for `fc_ota_lp`. Magic's netlist of `fc_ota` misses the 60 degree row by 0.12 degrees at ff_3v63_m40c, which `signoff/pending` lists as the row `lerk:unreduced:fc_ota:phase_margin@ff_3v63_m40c`. The same check of the earlier drawing read 60.06 degrees there. The sense capacitors have since shrunk from 642 to 619 fF, as the section Prediction says, and the lighter outputs moved the schematic's phase margin at that corner down by 0.12 degrees too. The drawn wiring takes about 4.4 degrees at that corner, against the schematic's 64.25, and the sizing does not see it yet. The reduced netlist reads the phase margin of `fc_ota` 0.19 to 0.20 degrees higher than Magic's at both corners, just inside the 0.2 degree tolerance. The reduction joins the drain fingers of each 55-finger PMOS cascode unit on the outputs into one node, which shunts the output bus along the unit, and that is the likely source of the difference. It was not traced further. Every other reduced figure lies within a tenth of its tolerance. An earlier extraction of the same GDS gave phase margins 0.06 to 0.07 degrees lower for `fc_ota_lp` on both netlists, since Magic places its coupling capacitors differently from run to run.
 
 With a copy of Magic's netlist in place of the reduced one, every difference of `fc_ota_lp` came out exactly zero, so the check adds no error of its own. `tests/test_reduction_check.py` holds each tolerance and limit just inside and just past its edge, takes the worst of the two clock phases in both orders, and fails on a missing or garbled figure, a missing netlist and the pending list's misuses. `tests/test_reduction_strap.py` reduces a common-source stage drawn in Magic's form and runs it in ngspice. The reduced netlist holds both rows, and with the one strap of a load's source dropped it fails both, the supply current by 33.3 percent and the gain by 0.49 dB. A strap lost beside a parallel one moved the supply current by 0.15 percent in a run outside the test, which the rows do not catch, and `signoff/pending` keeps that as the row `lerk:check:reduction_parallel_strap`.
 
@@ -337,7 +337,7 @@ The kit draws its length and width mismatch once for each instance, whatever the
 | reduced | one for each drawn unit | 1.18 mV | 0.023 mV |
 | Magic's | one for each finger | 0.944 mV | 0.035 mV |
 
-The sign-off row judges the form that sign-off simulates, which on the drawn block is the reduced netlist. The prediction and the sizing still follow the schematic's form, which reads highest.
+The sign-off row judges the form that sign-off simulates, which on the drawn block is the reduced netlist. The prediction gives all three forms, and the sizing aims at the reduced netlist's, as the section Prediction says.
 
 #### Bench times on the reduced netlist
 
@@ -468,7 +468,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make label-check` | nothing; prints PASS, or FAIL for each inner net a bench reaches that the top cell does not label on metal | `python3 -m lerk_sizer check-labels DESIGN` |
 | `make kit-lvs` | nothing; prints PASS or FAIL for each cell, with the deck's messages on a mismatch | `python3 -m lerk_sizer kit-lvs DESIGN` |
 | `make operating-check` | nothing; prints each corner's least headroom and PASS or FAIL | `python3 -m lerk_sizer operating-check DESIGN` |
-| `make bench-check` | nothing; prints the clocked gain against the loop bench and the offset sigma against the prediction, each with PASS or FAIL | `python3 -m lerk_sizer bench-check DESIGN` |
+| `make bench-check` | nothing; prints the clocked gain against the loop bench, the phase margin at each corner and the offset sigma of each form against the prediction, each with PASS or FAIL | `python3 -m lerk_sizer bench-check DESIGN` |
 | `make reduce` | `build/DESIGN/extracted/magic/DESIGN.spice`, Magic's RC netlist of the drawn top cell from `signoff extract`, and `build/DESIGN/extracted/DESIGN.spice`, its reduction | `python3 -m lerk_sizer reduce DESIGN` |
 | `make reduction-test` | nothing; runs the reduction's test on the built `fc_ota_lp`, which reads what `make reduce` wrote and so runs after it, apart from `make test` | `python3 -m pytest -v tests/test_reduced_extraction.py` |
 | `make reduction-check` | nothing; prints each row of the second simulation on both netlists of the top cell with PASS or FAIL | `python3 -m lerk_sizer reduction-check DESIGN` |
@@ -510,7 +510,7 @@ The stage tries the pair current at rising shares of what the spendable current 
 | phase_margin | the row's min plus 3 degrees |
 | output_swing | 1.1 times the row's min |
 | supply_current | the specification's current budget, but at most 98 percent of the row's max |
-| offset_sigma | 1.6 mV, or the row's max if that is tighter |
+| offset_sigma | 1.6 mV, or the row's max if that is tighter, in the unit form of the section Prediction |
 | slew_rate, where the specification has it | 1.1 times the row's min |
 | every device of the signal path and the bias | 0.1 V of VDS above VDSsat |
 
@@ -520,16 +520,28 @@ Each output carries a refresh load of 1/(fclk C), where C is the refresh capacit
 
 ### Prediction
 
-The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with the refresh load. The unity-gain frequency and phase margin come from two poles, the output node and the fold node, with the overlap and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. Each output also carries the gate of one pair device, since the loop bench closes a unity-gain loop. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma follows the kit's own mismatch model, which gives every device instance a random threshold and current factor that shrink with the root of its gate area, and a random width and length of 3 nm whatever its size. The stage reads those coefficients from the kit, turns each into a drain current error with the device's gm/ID and with its current's sensitivity to length from the tables, and refers the pair's, the sinks' and the sources' errors on both sides to the input through the pair's gm. The length term dominates the 0.45 um pair, whose current moves by 1.4 percent for 3 nm at tt, twice what 1/L alone would give, which is why the pair is drawn as four instances a side. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
+The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with the refresh load. The unity-gain frequency and phase margin come from two poles and two zeros. The poles are those of the output node and the fold node, with the overlap, fringe and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. The cascode's source loads the fold node with its own capacitance css, which is about three quarters of the gate's cgs. Each output also carries the gate of one pair device, since the loop bench closes a unity-gain loop, and that gate's capacitance to the fold node counts once more times the ratio of the pair's gm to the cascode's. The zeros lie in the right half plane. A signal on the pair's gates moves channel charge straight into its drains, through cdg, and a signal on the cascode's source moves charge into the output, through cds. Each of these currents opposes the device's transconductance, which gives the pair a zero at gm/cdg and the cascode one at (gm+gmb)/(-cds), about 2.6 and 1.4 GHz in `fc_ota`. At its unity-gain frequency of 137 MHz at tt they cost 3.0 and 5.6 degrees of phase margin, which the earlier prediction missed while it counted the cascode's cgs and a one-finger table's junctions on the fold node. The two errors partly cancelled, and that prediction read 3.2 to 4.3 degrees high at every corner. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma follows the kit's own mismatch model, which gives every device instance a random threshold and current factor that shrink with the root of its gate area, and a random width and length of 3 nm whatever its size. The stage reads those coefficients from the kit, turns each into a drain current error with the device's gm/ID and with its current's sensitivity to length from the tables, and refers the pair's, the sinks' and the sources' errors on both sides to the input through the pair's gm. The length term dominates the 0.45 um pair, whose current moves by 1.4 percent for 3 nm at tt, twice what 1/L alone would give, which is why the pair is drawn as four instances a side. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
 
-These are the predictions of `make build` on 2026-12-26, after the sizing stage's rounds against the drawn refresh load, at the typical corner and at the worst corner of each figure.
+The kit draws the length and width errors once for each instance, so the offset sigma depends on how the netlist splits a device, and the stage predicts it in three forms.
 
-| Design | Corner | DC gain (dB) | UGB (MHz) | Phase margin (deg) | Noise (nV/rtHz) | Slew (V/us) | Swing (Vpp) | Supply (mA) | Offset sigma (mV) |
+| Form | Length and width draws of each device | Netlist that carries it | Figure in `prediction.json` |
+|---|---|---|---|
+| instance | one for each schematic instance | the schematic | `vos_sigma_instance_mv` |
+| unit | one for each drawn unit of the floor plan | the reduced extracted top cell | `vos_sigma_mv` |
+| finger | one for each finger | the schematic split into one-finger instances, and Magic's netlist | `vos_sigma_finger_mv` |
+
+The drawn units come from the core's floor plan, which the stage computes from the sizing without drawing it. The sizing aims its offset at the unit form, which is the one that sign-off judges on the drawn block.
+
+These are the predictions of `make build` on 2026-12-27, after the sizing stage's rounds against the drawn refresh load, at the typical corner and at the worst corner of each figure.
+
+| Design | Corner | DC gain (dB) | UGB (MHz) | Phase margin (deg) | Noise (nV/rtHz) | Slew (V/us) | Swing (Vpp) | Supply (mA) | Offset sigma, instance, unit and finger form (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_ota | tt | 72.7 | 128 | 70.2 | 6.00 | 145 | 4.43 | 1.20 | 1.05 |
-| fc_ota | worst | 71.9 | 107 | 68.7 | 7.56 | 145 | 3.12 | 1.20 | 1.17 |
-| fc_ota_lp | tt | 71.8 | 115 | 71.7 | 9.25 | 127 | 4.43 | 0.498 | 1.22 |
-| fc_ota_lp | worst | 70.8 | 95.5 | 70.3 | 11.6 | 127 | 3.14 | 0.498 | 1.32 |
+| fc_ota | tt | 72.7 | 137 | 66.1 | 6.00 | 150 | 4.43 | 1.20 | 1.05, 1.01, 0.576 |
+| fc_ota | worst | 71.9 | 114 | 63.9 | 7.56 | 149 | 3.12 | 1.20 | 1.17, 1.13, 0.585 |
+| fc_ota_lp | tt | 71.8 | 121 | 68.1 | 9.25 | 131 | 4.43 | 0.498 | 1.22, 1.20, 0.882 |
+| fc_ota_lp | worst | 70.8 | 101 | 66.0 | 11.6 | 129 | 3.14 | 0.498 | 1.32, 1.30, 0.895 |
+
+The sizing chose the same devices and currents with this prediction as with the earlier one of two poles. The sense capacitors shrank from 14.57 to 14.31 um in `fc_ota` and from 9.30 to 9.15 um in `fc_ota_lp`, since the gate capacitance of the `cmc`-driven sink now counts its fringe once for each instance. The lighter outputs cost `fc_ota` 0.12 degrees of phase margin at ff_3v63_m40c, which Magic's extracted netlist no longer has to spare, as the section Reduction of the extracted top cell says.
 
 Every binding row of both designs is predicted to hold at all nine corners, but the sizing's gain aim of 72 dB is not. With the drawn refresh load of 10.0 fF beyond the 10.3 fF refresh capacitor, no candidate of either design clears it. The load 1/(fclk C) of the refresh path and the cascodes' output resistance then lie close together, so longer cascodes buy little, and the current budget is spent. The stage therefore writes the candidate that misses the fewest aims by least and prints the miss, `fc_ota` at 71.7 dB in the search's coarser lookup and `fc_ota_lp` at 70.7 dB. Both refresh capacitors sit at the 10 fF floor, two units of the least side. Three other changes were tried and left out. A search that also offered the PMOS cascodes 1.0 um and the sources 2.5 um gained 0.5 dB for `fc_ota` and 0.2 dB for `fc_ota_lp` at 17 fF of drawn load. PMOS switches of 0.5 um cut the switches' own addition from 4.9 fF to 3.8 fF and gained about 0.3 dB, but left the start-up row of `fc_ota_lp` at 43.4 mV against 20 mV at fs_3v63_m40c in the sign-off run on the schematic. The cause was not traced, though the two halves of each transmission gate then inject unequal charge. Taking the candidate whose furthest miss is least, whatever the count of misses, gave `fc_ota_lp` 1.8 um cascodes, and its loop bench then read a phase margin of 53.0 degrees at ff_3v63_m40c on the schematic. `signoff/pending` holds the missed aim. The rows `gain_prediction` and `bandwidth_prediction` compare the prediction with the loop bench at sign-off.
 
@@ -581,16 +593,33 @@ The rows `biased_BENCH` are the project's own, in both sign-off configurations, 
 
 `tests/test_benches.py` runs the loop, noise, slew, settle and clocked gain benches on a behavioural transconductor with a known answer. The loop bench's gain and unity-gain frequency agree with an open-loop AC run of the same stage and with gm times the output resistance and gm over 2 pi C, the noise bench reads sqrt(4 k T R) from a 1 kohm input resistor, the slew bench reads 2 I/C for a stage limited to 100 uA a side, the settle bench reads the one-pole settling time of a linear stage in the integrator, counted from the charge shared at the switch instant, and the clocked gain bench reads gm ro. `tests/test_swing.py` runs the swing bench on a tanh stage, whose gain is 6 dB down at a known level. `tests/test_refresh.py` measures the refresh path with ideal switches around a plain 10 fF capacitor and reads 10 fF.
 
-`make bench-check` holds two figures of each design to a second simulation at the typical corner.
+`make bench-check` holds the refresh load, the predicted phase margin and the three forms of the predicted offset sigma of each design to second simulations. It reads the reduced extracted top cell, so it runs after `make reduce`.
 
 | Check | Second simulation | Fails where |
 |---|---|---|
-| refresh load | the `clocked_gain` bench with the drawn `sc_cmfb` as `signoff extract` writes it, under the schematic core, which closes the unity-gain loop through a source in each feedback wire with the clocks running, flips the source's sign after 20 periods and reads the change of the output difference over the change of the input difference | the loop bench's gain in either held phase lies more than 1 dB from the clocked gain, or the clocked gain moved more than 0.1 dB between the last two periods and the two before |
-| offset sigma | the offset bench over 30 mismatch samples with seeds 101 to 130, apart from sign-off's | their sigma lies more than 30 percent from the prediction |
+| refresh load | the `clocked_gain` bench at tt with the drawn `sc_cmfb` as `signoff extract` writes it, under the schematic core, which closes the unity-gain loop through a source in each feedback wire with the clocks running, flips the source's sign after 20 periods and reads the change of the output difference over the change of the input difference | the loop bench's gain in either held phase lies more than 1 dB from the clocked gain, or the clocked gain moved more than 0.1 dB between the last two periods and the two before |
+| phase margin | the loop bench on the schematic at each of the nine corners | the prediction lies more than 1.5 degrees from the bench at any corner in either held phase |
+| offset sigma, instance form | the offset bench at tt on the schematic over 30 mismatch samples with seeds 101 to 130, apart from sign-off's | their sigma lies more than 30 percent from the predicted instance form |
+| offset sigma, finger form | the same samples on the schematic with every device split into one-finger instances | their sigma lies more than 30 percent from the predicted finger form |
+| offset sigma, unit form | the same samples on the reduced extracted top cell | their sigma lies more than 30 percent from the predicted unit form |
+
+`tests/test_loop_zeros.py` computes the fold node's pole and both zeros by hand from the operating point that the loop bench of `fc_ota` prints at tt, from each device's gm, gmb, gds, css, cds, cdg, overlaps and junctions. They lie within 2.6 percent of the prediction's, and the phase margin at the bench's own unity-gain frequency comes out 0.5 degrees from the bench's 66.43. Left without the two zeros, the same hand calculation misses the bench by 8.3 degrees. `tests/test_offset_forms.py` runs 200 copies of one unit of the pair, 21 fingers of 5 um by 0.45 um, written once as one instance and once as 21 one-finger instances, in one mismatch run. The current's relative sigma was 1.647 and 0.931 percent against 1.634 and 0.865 percent from the prediction's formula, and the test holds each within 25 percent.
 
 The clocked gain found what the held-phase benches had hidden. On the earlier sizing, with 2 um switches and a refresh load of 1/(fclk Cr), the loop bench printed 72.7 dB for `fc_ota` at the typical corner while the first run of the clocked gain bench gave 71.4 dB, since the switches added 6 fF to the 11 fF refresh capacitor. The refresh load now includes what the switches and the drawn wiring add, and the switches are 1 um wide.
 
-In its run on 2026-12-26 (`make bench-check` on the present sizing), the loop bench lay 0.32 dB below the clocked gain with the drawn CMFB for `fc_ota` and 0.33 dB below for `fc_ota_lp`, since the bench carries the drawn addition at its worst corner. The offset sigma over seeds 101 to 130 was 1.26 mV against the predicted 1.05 mV for `fc_ota`, 20.4 percent above, and 1.43 mV against 1.22 mV for `fc_ota_lp`, 17.4 percent above.
+These are the figures of `make bench-check` on 2026-12-27, on the present sizing. It took 4.4 minutes for both designs side by side on eight cores.
+
+| Figure | `fc_ota` | `fc_ota_lp` |
+|---|---|---|
+| loop bench against the clocked gain at tt | -0.32 dB | -0.33 dB |
+| phase margin at tt, bench and prediction, phase 1 | 66.30 and 66.06 deg | 68.21 and 68.11 deg |
+| phase margin at ff_3v63_m40c, bench and prediction, phase 1 | 64.25 and 63.87 deg | 66.38 and 66.03 deg |
+| phase margin, largest difference of prediction from bench | -1.19 deg at ss_2v97_m40c | -1.12 deg at ss_2v97_m40c |
+| offset sigma, instance form, bench and prediction | 1.262 and 1.048 mV, +20.4 % | 1.432 and 1.220 mV, +17.4 % |
+| offset sigma, finger form, bench and prediction | 0.623 and 0.576 mV, +8.0 % | 0.984 and 0.882 mV, +11.5 % |
+| offset sigma, unit form, bench and prediction | 0.924 and 1.014 mV, -8.8 % | 1.434 and 1.201 mV, +19.4 % |
+
+The loop bench lies below the clocked gain since it carries the drawn addition at its worst corner. The prediction now lies between 1.2 degrees below and 0.3 degrees above the bench, where it read 3.2 to 4.3 degrees high before the two zeros, the source capacitance and the junctions of shared diffusions went in. It lies closest at the corners of 3.63 V and farthest at those of 2.97 V, most at the ss corners. The offset's three forms order as predicted on `fc_ota`. On `fc_ota_lp` the unit form reads as high as the instance form over these 30 samples, although the prediction puts it 1.6 percent lower. A sigma from 30 samples spreads by about 13 percent, so these runs can't tell a few percent apart.
 
 ## Device tables
 
@@ -625,17 +654,20 @@ The tables keep PSP 103's own names. It has no `id` or `vdsat`, and a deck that 
 |---|---|---|
 | ids | drain current | A |
 | gm, gds, gmb | gate, output and bulk transconductance | S |
-| cgg, cgs, cgd, cdd | gate and drain capacitances, overlap included | F |
+| cgg, cgs, cgd, cdd, css | gate, drain and source capacitances, overlap included | F |
+| cds, cdg | charge moved to the drain by the source and by the gate, -dQd/dVs and -dQd/dVg | F |
 | cgsol, cgdol, lp_cgbov | gate-source, gate-drain and gate-bulk overlap | F |
-| cjs, cjd | source and drain junction capacitance | F |
+| lp_cfr, lp_cfrd | outer fringe of the source and drain side | F |
 | vth, vdss | threshold and saturation voltage | V |
 | sid, sfl | thermal and flicker noise density of the drain current | A^2/Hz |
 
-PSP reports cgg, cgs, cgd and cdd without the overlap capacitances. The writer adds cgsol and cgdol into them as the circuit sees them, and the gate-bulk overlap `lp_cgbov` into cgg.
+PSP reports the capacitances without the overlaps. The writer adds cgsol and cgdol into cgg, cgs, css, cgd, cdd and cdg as the circuit sees them. The outer fringe and the gate-bulk overlap come once for each instance whatever its finger count, 0.6 fF a side for the NMOS, so the writer leaves them out of those per-finger sums, and the prediction adds them once for each instance. A table of one finger that kept them would give the 73-finger cascode of `fc_ota` 43 fF too much on its drain.
+
+The junction capacitance depends on the shape of the diffusions, which the kit's device subcircuit computes from the finger count, with the inner diffusions shared between fingers. So each table also holds one reverse-bias sweep of three off devices of given diffusion area and perimeter, from 0 to 4 V in 50 mV steps, which splits the junction capacitance of each side into parts per area, per perimeter and per width. The prediction computes each instance's diffusions as the kit's subcircuit does and sums the parts at the junction's reverse bias. On the 73-finger cascode and the two 44-finger sink instances of `fc_ota`, `tests/test_prediction.py` holds the junctions, overlaps and fringe to an ngspice operating point within 3 percent. They came out within 0.1 percent, where a table of one finger read both junctions 1.8 times too high.
 
 ### How a table is built
 
-Each length of a table is one job, a nested DC sweep of VGS inside VDS over one instance for each finger width and VSB, run by batch ngspice with `PDK=ihp-sg13g2` and the raw file written in binary. Every job runs in its own folder under a copy of the kit's `.spiceinit` with `set num_threads=1` added, since ngspice 45 ignores `OMP_NUM_THREADS` and otherwise runs two threads.
+Each length of a table is one job, a nested DC sweep of VGS inside VDS over one instance for each finger width and VSB, and the junction sweep is one more job, run by batch ngspice with `PDK=ihp-sg13g2` and the raw file written in binary. Every job runs in its own folder under a copy of the kit's `.spiceinit` with `set num_threads=1` added, since ngspice 45 ignores `OMP_NUM_THREADS` and otherwise runs two threads.
 
 A job fails the whole build when ngspice exits non-zero, prints an error, "no such vector", "no such parameter" or a zero-length warning, or leaves fewer points in the raw file than the grid asks for. ngspice exits with 0 after most of these, so its exit code alone is never trusted. The message names the deck and quotes ngspice's last lines. Jobs already started run to their end, and no table of that build is renamed into place.
 

@@ -14,7 +14,7 @@ Each plot has three panels that share the gm/ID axis in 1/V. Each panel draws on
 | Panel | Quantity | Unit | Scale |
 |---|---|---|---|
 | top | intrinsic gain gm/gds | none | log |
-| middle | transit frequency fT, from gm and the total gate capacitance | GHz | log |
+| middle | transit frequency fT, from gm and the gate capacitance of one finger in a row, without the fringe and gate-bulk overlap that each instance adds once | GHz | log |
 | bottom | current density ID/W | uA/um | log |
 
 Weak inversion lies to the right, at high gm/ID, and strong inversion lies to the left. The gain rises with length, while fT and the current density at a given gm/ID fall with it. At the far left the gain collapses, because VGS is then so high that the device leaves saturation at this VDS.

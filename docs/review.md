@@ -5,7 +5,7 @@ This table follows each finding of the design review of the architecture to the 
 | ID | Finding | Status | Covered by |
 |---|---|---|---|
 | R1 | Table quantities named wrongly | Covered | The tables save PSP 103's own names (`ids`, `vdss`). Before the first sweep the build compares them with the model's `show` list, and `tests/test_tables.py::test_quantity_missing_from_show_list_fails_the_build` asks for `vdsat` as well and expects the build to stop before any sweep. `tests/test_tables.py::test_sweep_of_a_missing_quantity_fails` runs a sweep deck that saves `vdsat`, which ngspice leaves as an empty vector with exit code 0 and no message, and expects the job to fail. `tests/test_spice.py::test_missing_quantity_fails_despite_exit_code` does the same for a printed quantity. |
-| R2 | Tabled capacitances lack overlap | Covered | The table writer adds cgsol and cgdol into cgg, cgs, cgd and cdd, and the gate-bulk overlap `lp_cgbov` into cgg. `tests/test_lookup.py::test_gate_capacitance_agrees_with_an_ac_run` compares the tabled cgg and cgd of both devices with a 1 MHz AC run at the same bias and checks that the intrinsic cgg alone would miss it. |
+| R2 | Tabled capacitances lack overlap | Covered | The table writer adds cgsol and cgdol into cgg, cgs, css, cgd, cdd and cdg, less the outer fringe, which the prediction adds once for each instance with the gate-bulk overlap `lp_cgbov`. `tests/test_lookup.py::test_gate_capacitance_agrees_with_an_ac_run` compares the tabled cgg and cgd of both devices, with one instance's fringe and gate-bulk overlap, with a 1 MHz AC run at the same bias and checks that the intrinsic cgg alone would miss it. `tests/test_prediction.py::test_capacitances_of_many_fingers_against_an_operating_point` holds the overlaps, fringe and junctions of a 73-finger and a two-instance 88-finger NMOS to an ngspice operating point. |
 | R3 | Views depend on sign-off output | Covered for the LEF | The LEF of all four cells is written from the drawn GDS before sign-off, and `[[rebuilt]]` in both sign-off configurations holds `lef/fc_pair.lef`, `lef/fc_core.lef`, `lef/sc_cmfb.lef`, `lef/fc_ota.lef` and their `_lp` twins to the ones CI builds. The symbol and the Verilog-A model are open views in `signoff/pending`. |
 | R4 | Inner nets of benches unlabelled | Covered on the drawn top cell | The top cell labels `cmc` and `vrep` on their Metal2 lines. `make label-check` reads every bench template and fails if the drawn top cell of a design lacks a label on metal for an inner net that a template reaches as `xdut.NAME`. `tests/test_inner_labels.py` holds it to a top cell with the `cmc` or the `vrep` label removed and to a label moved off its metal, which must fail. The fault `shorted_cascode_gain` judges dc_gain only on the extracted block, which `make signoff-extracted` runs; CI leaves the top cell undrawn, so there the fault is a row of `signoff/pending`. |
 | R5 | Swing read from a closed loop | Covered | The swing bench holds the output level in open loop through a DC feedback path of 1 TH inductors and reads the gain at 10 Hz at each level. `tests/test_swing.py::test_bench_on_a_known_gain_curve` runs it on a tanh stage whose gain falls 6 dB at a known level, and the other tests of that file hold the span's reading to hand calculations. |
@@ -23,7 +23,7 @@ This table follows each finding of the design review of the architecture to the 
 | T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
 | T4 | The sizing could read an extraction left by an earlier run | Done for the CMFB | The sizing stage's rounds against the drawn refresh load and `make bench-check` read an extraction of `sc_cmfb`. Each design now extracts into a folder of its own with a record of the SHA-256 of the GDS and netlist it came from, and a missing, garbled or differing record stops the reader. `tests/test_drawn_refresh.py` puts a stale record beside a new GDS and sees the read stop, and `tests/test_extraction_record.py` sees two designs with the same cell names read their own. The prediction does not read drawn wiring of the core yet, which stays with T3. |
 | T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c, sees 3.65 % and the row fail, and sees the nodeset restore it. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core itself has no start-up device, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
-| U1 | The offset row judges a form that nobody predicts | Measured, open in the prediction | The README's section Reduction of the extracted top cell gives the offset sigma of `fc_ota_lp` over sign-off's 30 samples at tt in all three forms, from `signoff sim` on 2026-12-26. The prediction and the sizing still follow the schematic's form. The systematic offset is a row of the reduction's second simulation. |
+| U1 | The offset row judges a form that nobody predicts | Covered at tt | The prediction gives the offset sigma in all three forms from the sizing and the core's floor plan, and the sizing aims at the unit form, which the reduced netlist carries. `make bench-check` holds each form to 30 mismatch samples at tt on a netlist of that form, the schematic, the schematic split into one-finger instances and the reduced extracted top cell, within 30 percent. `tests/test_prediction.py` holds the three forms to a hand calculation, and `tests/test_offset_forms.py` holds the instance and finger forms of one pair unit to 200 mismatch copies of each. The systematic offset is a row of the reduction's second simulation. |
 | U2 | The phase margin verdict sits inside the reduction's tolerance | Covered at the corners of the second simulation | `make reduction-check` holds Magic's figures of its runs to the specification's limits in the rows `lerk:unreduced:DESIGN:ROW@CORNER`, beside the rows that hold the reduced figures to Magic's. `tests/test_reduction_check.py` covers both kinds of row and the pending list. |
 | U3 | Faults judged on a stale reduced netlist | Open | CI's sign-off still runs the faults on the schematic with the top cell undrawn, and no fault rebuilds through extraction and reduction yet. |
 | U4 | The CI budget has no line for the unreduced runs | Measured, over budget | The README's CI table gives the reduction and the second simulation their own lines, on all cores and under `taskset -c 2,3`. The second simulation takes 15.7 min on all cores and 20.2 min on two, against its 2 and 5 min, which the row `lerk:ci:second_simulation_budget` of `signoff/pending` keeps open. |
