@@ -290,7 +290,7 @@ Every node, device and resistor name in the reduced netlist is one of Magic's. T
 | `fc_ota` | 1,470 | 844 | 12,630 | 9,900 | 1,097 |
 | `fc_ota_lp` | 637 | 151 | 4,538 | 2,402 | 1,083 |
 
-The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice and holds the two netlists equal byte for byte. Two extractions of one drawing in one folder and environment then give the same netlist, but the builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, so the netlist still follows the folder, the command line and the environment. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
+The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice into folders `run1` and `run2` and holds the two netlists equal byte for byte. Two extractions of one drawing in one environment, with paths of the same length, then give the same netlist. The builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, and in the `.ci/run` of `scripts/time_stages.sh` on 2026-12-27 two extractions into folders named `first` and `second` gave netlists of 424,646 and 424,466 bytes, where the same two runs in this machine's own shell had given the same bytes. So the netlist follows the length of the paths Magic is given as well as the folder and the environment. The test keeps that case as an expected failure, and `signoff/pending` lists it as the row `lerk:check:extraction_folder_length`. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
 
 `signoff` takes the reduced netlist through the top cell's key `extracted`, which the configurations set from the variable `block_extracted`. `signoff run signoff/DESIGN.toml --only lvs,pex -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice` passed on both designs on 2026-12-26, matching the reduced netlist to the schematic and its capacitance to Magic's.
 
@@ -805,23 +805,23 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 `.ci/run` installs the Debian packages it uses, has make create the venv and install the Python packages into it, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` on all cores and `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The packages were already installed on that machine, so the install row is pip's check alone. Those runs predate the venv. Since then a fresh clone creates `.venv/` and installs every package into it, which took 23.7 s on two cores with an empty pip cache, as the section Setting up says. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
+The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that named the reduction's steps in whole words. One core ran the start-up bench of the reduced `fc_ota` throughout, so the stages had seven cores to themselves. The two-core column is of the commit that first brought in the reduction, whose stages do the same work. The bench timing runs of the section Reduction of the extracted top cell ran on two other cores meanwhile. The total row is a whole `.ci/run` in a fresh clone with an empty HOME, after the clone's `build/` folder was removed. On two cores it was stopped, and the row gives the sum of the stages instead.
+The all-core column is of the commit that brought in the loop's two zeros and the three offset forms. Its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, failed in `make reduction-test`, as the section Reduction of the extracted top cell says, so that column has no total. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 2,3` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 2.7 s | 3 min | 2.5 s | 3 min |
-| device tables | 112.6 s | 1.5 min | 303.5 s | 5 min |
-| build of both designs | 110.6 s | 2 min | 157.2 s | 3 min |
-| kit LVS of both designs | 14.1 s | within the build's | 32.1 s | within the build's |
-| label check of both designs | 1.9 s | within the build's | 1.6 s | within the build's |
-| operating check of both designs | 9.0 s | within the build's | 7.6 s | within the build's |
-| bench check of both designs | 33.0 s | within the build's | 37.7 s | within the build's |
-| reduction of both top cells | 53.6 s | within the second simulation's | 48.6 s | within the second simulation's |
-| second simulation of both designs | 944.7 s | 2 min | 1210.3 s | 5 min |
-| pytest | 157.4 s | 3 min | 155.6 s | 5 min |
-| sign-off of both designs, with faults | 850.8 s | 13 min | 2433.6 s | 35 min |
-| total `.ci/run` | 1879.9 s | 25 min | 4389.9 s, the sum of the stages | 56 min |
+| package install | 25.0 s | 3 min | 2.5 s | 3 min |
+| device tables | 104.7 s | 1.5 min | 303.5 s | 5 min |
+| build of both designs | 111.3 s | 2 min | 157.2 s | 3 min |
+| kit LVS of both designs | 12.6 s | within the build's | 32.1 s | within the build's |
+| label check of both designs | 1.3 s | within the build's | 1.6 s | within the build's |
+| operating check of both designs | 8.8 s | within the build's | 7.6 s | within the build's |
+| reduction of both top cells | 58.0 s | within the second simulation's | 48.6 s | within the second simulation's |
+| bench check of both designs | 260.6 s | within the build's | 37.7 s | within the build's |
+| second simulation of both designs | 1255.5 s | 2 min | 1210.3 s | 5 min |
+| pytest | 310.3 s | 3 min | 155.6 s | 5 min |
+| sign-off of both designs, with faults | 1071.6 s | 13 min | 2433.6 s | 35 min |
+| total `.ci/run` | failed in `make reduction-test` | 25 min | 4389.9 s, the sum of the stages | 56 min |
 
-The second simulation overruns its budget by far on both machines. Magic's netlist of `fc_ota` runs the slew bench alone for 13 to 18 minutes, and no corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. The machine ran slower in these runs than in the earlier ones of the same day. The tables took 112.6 s on all cores against 71.2 s before, the build and its checks 168.6 s against 119.6 s, and sign-off 850.8 s against 523.2 s, with the same drawing and sizing. So the build and sign-off rows overrun their budgets on all cores here too, and the sum of the two-core stages, 73.2 min, passes the 60 minutes that CI may take on two cores. The whole run took 31.3 min on all cores against its 25 min. `signoff/pending` holds these as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.
+The second simulation overruns its budget by far on both machines. Magic's netlist of `fc_ota` runs the slew bench alone for 13 to 18 minutes, and no corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. On all cores the build and its checks took 394.6 s against their 2 min, of which the bench check took 260.6 s, mostly in the 30 offset samples of the reduced `fc_ota`. Pytest took 310.3 s against its 3 min and sign-off 1071.6 s against its 13 min. The sum of the two-core stages of 2026-12-26, 73.2 min, passed the 60 minutes that CI may take on two cores. `signoff/pending` holds these as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.

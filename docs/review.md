@@ -26,5 +26,5 @@ This table follows each finding of the design review of the architecture to the 
 | U1 | The offset row judges a form that nobody predicts | Covered at tt | The prediction gives the offset sigma in all three forms from the sizing and the core's floor plan, and the sizing aims at the unit form, which the reduced netlist carries. `make bench-check` holds each form to 30 mismatch samples at tt on a netlist of that form, the schematic, the schematic split into one-finger instances and the reduced extracted top cell, within 30 percent. `tests/test_prediction.py` holds the three forms to a hand calculation, and `tests/test_offset_forms.py` holds the instance and finger forms of one pair unit to 200 mismatch copies of each. The systematic offset is a row of the reduction's second simulation. |
 | U2 | The phase margin verdict sits inside the reduction's tolerance | Covered at the corners of the second simulation | `make reduction-check` holds Magic's figures of its runs to the specification's limits in the rows `lerk:unreduced:DESIGN:ROW@CORNER`, beside the rows that hold the reduced figures to Magic's. `tests/test_reduction_check.py` covers both kinds of row and the pending list. |
 | U3 | Faults judged on a stale reduced netlist | Open | CI's sign-off still runs the faults on the schematic with the top cell undrawn, and no fault rebuilds through extraction and reduction yet. |
-| U4 | The CI budget has no line for the unreduced runs | Measured, over budget | The README's CI table gives the reduction and the second simulation their own lines, on all cores and under `taskset -c 2,3`. The second simulation takes 15.7 min on all cores and 20.2 min on two, against its 2 and 5 min, which the row `lerk:ci:second_simulation_budget` of `signoff/pending` keeps open. |
+| U4 | The CI budget has no line for the unreduced runs | Measured, over budget | The README's CI table gives the reduction and the second simulation their own lines, on all cores and under `taskset -c 2,3`. The second simulation took 20.9 min on all cores on 2026-12-27 and 20.2 min on two on 2026-12-26, against its 2 and 5 min, which the row `lerk:ci:second_simulation_budget` of `signoff/pending` keeps open. |
 | U5 | KLU chosen where its convergence was never shown | Covered | No bench and no run of the second simulation uses KLU. |
