@@ -807,7 +807,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that brought in the loop's two zeros and the three offset forms. Its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, failed in `make reduction-test`, as the section Reduction of the extracted top cell says, so that column has no total. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
+The all-core column is of the commit that brought in the loop's two zeros and the three offset forms. Its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, failed in `make reduction-test`, as the section Reduction of the extracted top cell says, so that column's total is a whole `.ci/run` of the next commit, which keeps that case as an expected failure, in a fresh clone under `env -i` with an empty HOME. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 2,3` | Budget on 2 cores |
 |---|---|---|---|---|
@@ -822,6 +822,6 @@ The all-core column is of the commit that brought in the loop's two zeros and th
 | second simulation of both designs | 1255.5 s | 2 min | 1210.3 s | 5 min |
 | pytest | 310.3 s | 3 min | 155.6 s | 5 min |
 | sign-off of both designs, with faults | 1071.6 s | 13 min | 2433.6 s | 35 min |
-| total `.ci/run` | failed in `make reduction-test` | 25 min | 4389.9 s, the sum of the stages | 56 min |
+| total `.ci/run` | 3399.3 s | 25 min | 4389.9 s, the sum of the stages | 56 min |
 
-The second simulation overruns its budget by far on both machines. Magic's netlist of `fc_ota` runs the slew bench alone for 13 to 18 minutes, and no corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. On all cores the build and its checks took 394.6 s against their 2 min, of which the bench check took 260.6 s, mostly in the 30 offset samples of the reduced `fc_ota`. Pytest took 310.3 s against its 3 min and sign-off 1071.6 s against its 13 min. The sum of the two-core stages of 2026-12-26, 73.2 min, passed the 60 minutes that CI may take on two cores. `signoff/pending` holds these as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.
+The second simulation overruns its budget by far on both machines. Magic's netlist of `fc_ota` runs the slew bench alone for 13 to 18 minutes, and no corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. On all cores the build and its checks took 394.6 s against their 2 min, of which the bench check took 260.6 s, mostly in the 30 offset samples of the reduced `fc_ota`. Pytest took 310.3 s against its 3 min, sign-off 1071.6 s against its 13 min, and the whole run 56.7 min against its 25 min. The sum of the two-core stages of 2026-12-26, 73.2 min, passed the 60 minutes that CI may take on two cores. `signoff/pending` holds these as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.
