@@ -1,23 +1,20 @@
-# Loop zeros and fold pole by hand
+# Loop zeros and fold pole from the operating point
 
-import json
 import math
-import pathlib
 
 import pytest
 
-from lerk_sizer import bench_check, netlist, prediction, specification, spice
+from lerk_sizer import bench_check, netlist, prediction, spice
+from test_biased_start import corner, design_files
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIXTURES = ROOT / "tests" / "fixtures"
 DESIGN = "fc_ota"
 CORNER = "tt"
 
-# Largest share by which the hand fold pole or zeros may differ from the prediction's. The tables land within
+# Largest share by which the computed fold pole or zeros may differ from the prediction's. The tables land within
 # 3 % of the operating point at tt, while a factor of 2 or a reversed sign lands far outside.
 FREQUENCY_TOLERANCE = 0.05
 
-# Largest difference between the hand phase margin and the bench's, in degrees
+# Largest difference between the computed phase margin and the bench's, in degrees
 MARGIN_TOLERANCE_DEG = 1.0
 
 QUANTITIES = ("gm", "gmb", "gds", "cds", "css", "cdd", "cdg", "cgd", "cgsol", "cgdol", "cjs", "cjd")
@@ -28,18 +25,6 @@ FOLD_NODE = "dn"
 
 FEMTO = 1e-15
 MEGA = 1e6
-
-
-def corner(name):
-    return next(entry for entry in specification.read(DESIGN).corners if entry["name"] == name)
-
-
-def design_files(folder):
-    # Write the design's cells and benches from its committed sizing
-    sizing = json.loads((FIXTURES / f"{DESIGN}_sizing.json").read_text())
-    cells = netlist.write_all(sizing, folder / "netlist")
-    benches = {path.stem: path for path in netlist.write_benches(sizing, folder / "benches")}
-    return sizing, cells, benches
 
 
 def pair_instances(text, node):
@@ -87,8 +72,8 @@ def device_figures(output, labels):
 
 def probed_loop(folder):
     # Run the loop bench at tt with the operating point of the fold node's devices printed
-    sizing, cells, benches = design_files(folder)
-    typical = corner(CORNER)
+    sizing, cells, benches = design_files(DESIGN, folder)
+    typical = corner(DESIGN, CORNER)
     pair_cell = next(path for path in cells if path.stem == netlist.cell_name(sizing, "fc_pair"))
     pair_names = pair_instances(pair_cell.read_text(), FOLD_NODE)
     assert len(pair_names) == sizing["devices"]["pair"]["instances"]
@@ -100,7 +85,7 @@ def probed_loop(folder):
     return sizing, typical, output, pair_names, device_figures(output, probed)
 
 
-def hand_figures(found, pair_names):
+def computed_figures(found, pair_names):
     # Fold node pole and both zeros from the printed operating point, in rad/s
     for label, figures in found.items():
         print(f"  {label:14s} gm {figures['gm'] * 1e3:.4f} mS, gmb {figures['gmb'] * 1e3:.4f} mS, "
@@ -158,10 +143,10 @@ def hand_figures(found, pair_names):
 
 
 def test_fold_pole_and_zeros_match_the_prediction(tmp_path, kit_available, typical_tables):
-    print(f"{DESIGN} at {CORNER}: the fold node pole and both zeros by hand from the loop bench's operating point, "
+    print(f"{DESIGN} at {CORNER}: the fold node pole and both zeros computed from the loop bench's operating point, "
           f"against the prediction from the tables")
     sizing, typical, _, pair_names, found = probed_loop(tmp_path)
-    hand = hand_figures(found, pair_names)
+    computed = computed_figures(found, pair_names)
 
     # Predict the same corner from the tables
     table_corner = prediction.Corner(typical["process"], typical["temp"], folder=typical_tables)
@@ -169,21 +154,21 @@ def test_fold_pole_and_zeros_match_the_prediction(tmp_path, kit_available, typic
                                           typical["params"]["cload"])["phases"][1]
 
     misses = []
-    for name, value in hand.items():
+    for name, value in computed.items():
         share = predicted[name] / value - 1
         holds = abs(share) <= FREQUENCY_TOLERANCE
-        print(f"{name}: hand {value:.1f} MHz, predicted {predicted[name]:.1f} MHz, {share * 100:+.2f} %: "
+        print(f"{name}: computed {value:.1f} MHz, predicted {predicted[name]:.1f} MHz, {share * 100:+.2f} %: "
               f"{'PASS' if holds else 'FAIL'} against {FREQUENCY_TOLERANCE * 100:g} %")
         if not holds:
             misses.append(name)
     assert not misses
 
 
-def test_hand_margin_matches_the_bench_only_with_the_zeros(tmp_path, kit_available):
-    print(f"{DESIGN} at {CORNER}: the phase margin by hand at the bench's unity-gain frequency, with and without "
+def test_computed_margin_matches_the_bench_only_with_the_zeros(tmp_path, kit_available):
+    print(f"{DESIGN} at {CORNER}: the phase margin computed at the bench's unity-gain frequency, with and without "
           f"both zeros, against the bench's margin")
     _, _, output, pair_names, found = probed_loop(tmp_path)
-    hand = hand_figures(found, pair_names)
+    computed = computed_figures(found, pair_names)
 
     # Take phase 1, the first of the two held phases the bench prints
     gain_db = bench_check.printed(output, "dc_gain_db", 2)[0]
@@ -196,15 +181,15 @@ def test_hand_margin_matches_the_bench_only_with_the_zeros(tmp_path, kit_availab
     print(f"  output pole {ugb_mhz:.2f} MHz / {10 ** (gain_db / 20):.1f} = {output_pole_mhz * 1e3:.2f} kHz")
 
     # Add the lag of each pole and zero at the unity-gain frequency
-    lags = {"output pole": output_pole_mhz, "second pole": hand["second_pole_mhz"],
-            "pair zero": hand["pair_zero_mhz"], "cascode zero": hand["cascode_zero_mhz"]}
+    lags = {"output pole": output_pole_mhz, "second pole": computed["second_pole_mhz"],
+            "pair zero": computed["pair_zero_mhz"], "cascode zero": computed["cascode_zero_mhz"]}
     degrees = {name: math.degrees(math.atan(ugb_mhz / frequency)) for name, frequency in lags.items()}
     for name, lag in degrees.items():
         print(f"  atan({ugb_mhz:.2f} / {lags[name]:.4g}) = {lag:.3f} deg for the {name}")
     with_zeros = 180 - sum(degrees.values())
     without_zeros = 180 - degrees["output pole"] - degrees["second pole"]
 
-    print(f"margin by hand {with_zeros:.3f} deg with both zeros, {without_zeros:.3f} deg without, bench "
+    print(f"margin computed {with_zeros:.3f} deg with both zeros, {without_zeros:.3f} deg without, bench "
           f"{bench_margin:.3f} deg")
     print(f"  with the zeros {with_zeros - bench_margin:+.3f} deg from the bench, within "
           f"{MARGIN_TOLERANCE_DEG:g} deg")
@@ -217,7 +202,7 @@ def test_hand_margin_matches_the_bench_only_with_the_zeros(tmp_path, kit_availab
 
 def test_pair_instances_pick_one_side_of_the_pair(tmp_path):
     print("the pair side on dn is the four B instances in lower case, dp the A ones, and a bare node fails")
-    _, cells, _ = design_files(tmp_path)
+    _, cells, _ = design_files(DESIGN, tmp_path)
     text = next(path for path in cells if path.stem == "fc_pair").read_text()
     assert pair_instances(text, "dn") == ["xmb01", "xmb02", "xmb10", "xmb13"]
     assert pair_instances(text, "dp") == ["xma00", "xma03", "xma11", "xma12"]
@@ -227,7 +212,7 @@ def test_pair_instances_pick_one_side_of_the_pair(tmp_path):
 
 def test_probes_follow_the_only_op(tmp_path):
     print("the probes go straight after the loop bench's op, and a bench with no op or two of them is refused")
-    sizing, _, benches = design_files(tmp_path)
+    sizing, _, benches = design_files(DESIGN, tmp_path)
     probed = probes(sizing, ["xmb01"])
     assert probed["ncascode"] == "@n.xdut.xcore.xncascode_p.nsg13_hv_nmos"
     assert probed["pair_xmb01"] == "@n.xdut.xcore.xpair.xmb01.nsg13_hv_pmos"

@@ -6,7 +6,7 @@ import time
 import numpy as np
 import pytest
 
-from lerk_sizer import lookup, prediction, spice
+from lerk_sizer import bench_check, lookup, prediction, spice
 
 # One unit of the OTA's input pair
 DEVICE = prediction.PMOS
@@ -80,8 +80,7 @@ def currents(output, names):
 
 
 def relative_spread(samples):
-    samples = np.asarray(samples, dtype=float)
-    return float(np.std(samples, ddof=1) / np.mean(samples))
+    return bench_check.sample_sigma(list(samples)) / float(np.mean(samples))
 
 
 def agrees(measured, expected, tolerance):

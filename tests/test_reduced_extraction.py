@@ -96,8 +96,7 @@ def extract_twice(folder, names):
     return texts
 
 
-# Magic's netlist follows the length of the paths it is given, which moves its memory layout, and the two folder
-# names here differ by a character
+# Magic's netlist can follow the names of the folders it writes to, and these two names differ in length
 @pytest.mark.xfail(reason="lerk:check:extraction_folder_length: folders first and second gave different netlists "
                           "in one environment")
 def test_extraction_is_the_same_from_run_to_run(tmp_path):

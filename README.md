@@ -290,7 +290,7 @@ Every node, device and resistor name in the reduced netlist is one of Magic's. T
 | `fc_ota` | 1,470 | 844 | 12,630 | 9,900 | 1,097 |
 | `fc_ota_lp` | 637 | 151 | 4,538 | 2,402 | 1,083 |
 
-The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice into folders `run1` and `run2` and holds the two netlists equal byte for byte. Two extractions of one drawing in one environment, with paths of the same length, then give the same netlist. The builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, and in the `.ci/run` of `scripts/time_stages.sh` on 2026-12-27 two extractions into folders named `first` and `second` gave netlists of 424,646 and 424,466 bytes, where the same two runs in this machine's own shell had given the same bytes. So the netlist follows the length of the paths Magic is given as well as the folder and the environment. The test keeps that case as an expected failure, and `signoff/pending` lists it as the row `lerk:check:extraction_folder_length`. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
+The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice into folders `run1` and `run2` and holds the two netlists equal byte for byte. Two extractions of one drawing in one environment into folders whose names have one length then give the same netlist. The builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, and in the `.ci/run` of `scripts/time_stages.sh` on 2026-12-27 two extractions into folders named `first` and `second` gave netlists of 424,646 and 424,466 bytes, where the same two runs in this machine's own shell had given the same bytes. In one of this shell's runs, folders `run1` and `run2` beside `first` and `second` gave a netlist other than theirs, the same for both. So the netlist can follow the names of the folders Magic writes to as well as the clone's folder and the environment, and folders whose names have one length have given the same bytes in every run so far. The test keeps the case of `first` and `second` as an expected failure, and `signoff/pending` lists it as the row `lerk:check:extraction_folder_length`. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
 
 `signoff` takes the reduced netlist through the top cell's key `extracted`, which the configurations set from the variable `block_extracted`. `signoff run signoff/DESIGN.toml --only lvs,pex -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice` passed on both designs on 2026-12-26, matching the reduced netlist to the schematic and its capacitance to Magic's.
 
@@ -603,7 +603,7 @@ The rows `biased_BENCH` are the project's own, in both sign-off configurations, 
 | offset sigma, finger form | the same samples on the schematic with every device split into one-finger instances | their sigma lies more than 30 percent from the predicted finger form |
 | offset sigma, unit form | the same samples on the reduced extracted top cell | their sigma lies more than 30 percent from the predicted unit form |
 
-`tests/test_loop_zeros.py` computes the fold node's pole and both zeros by hand from the operating point that the loop bench of `fc_ota` prints at tt, from each device's gm, gmb, gds, css, cds, cdg, overlaps and junctions. They lie within 2.6 percent of the prediction's, and the phase margin at the bench's own unity-gain frequency comes out 0.5 degrees from the bench's 66.43. Left without the two zeros, the same hand calculation misses the bench by 8.3 degrees. `tests/test_offset_forms.py` runs 200 copies of one unit of the pair, 21 fingers of 5 um by 0.45 um, written once as one instance and once as 21 one-finger instances, in one mismatch run. The current's relative sigma was 1.647 and 0.931 percent against 1.634 and 0.865 percent from the prediction's formula, and the test holds each within 25 percent.
+`tests/test_loop_zeros.py` computes the fold node's pole and both zeros in closed form from the operating point that the loop bench of `fc_ota` prints at tt, from each device's gm, gmb, gds, css, cds, cdg, overlaps and junctions. They lie within 2.6 percent of the prediction's, and the phase margin at the bench's own unity-gain frequency comes out 0.5 degrees from the bench's 66.43. Left without the two zeros, the same hand calculation misses the bench by 8.3 degrees. `tests/test_offset_forms.py` runs 200 copies of one unit of the pair, 21 fingers of 5 um by 0.45 um, written once as one instance and once as 21 one-finger instances, in one mismatch run. The current's relative sigma was 1.647 and 0.931 percent against 1.634 and 0.865 percent from the prediction's formula, and the test holds each within 25 percent.
 
 The clocked gain found what the held-phase benches had hidden. On the earlier sizing, with 2 um switches and a refresh load of 1/(fclk Cr), the loop bench printed 72.7 dB for `fc_ota` at the typical corner while the first run of the clocked gain bench gave 71.4 dB, since the switches added 6 fF to the 11 fF refresh capacitor. The refresh load now includes what the switches and the drawn wiring add, and the switches are 1 um wide.
 
