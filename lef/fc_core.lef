@@ -6,7 +6,7 @@ MACRO fc_core
   CLASS BLOCK ;
   FOREIGN fc_core 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 223.320 BY 386.900 ;
+  SIZE 317.000 BY 361.100 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -82,15 +82,15 @@ MACRO fc_core
   END vrep
   OBS
     LAYER Metal1 ;
-      RECT 35.700 41.200 222.220 385.800 ;
+      RECT 35.700 41.200 315.900 360.000 ;
     LAYER Metal2 ;
-      RECT 0.000 1.600 222.220 384.500 ;
+      RECT 0.000 1.600 315.900 358.700 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 220.720 384.500 ;
+      RECT 0.000 0.000 314.400 358.700 ;
     LAYER Metal4 ;
-      RECT 26.400 1.600 220.720 383.300 ;
+      RECT 26.400 1.600 314.400 357.500 ;
     LAYER Metal5 ;
-      RECT 26.400 0.000 220.720 383.300 ;
+      RECT 26.400 0.000 314.400 357.500 ;
     LAYER TopMetal1 ;
       RECT 37.200 0.830 77.170 37.370 ;
   END

@@ -6,14 +6,14 @@ MACRO fc_ota
   CLASS BLOCK ;
   FOREIGN fc_ota 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 331.380 BY 410.500 ;
+  SIZE 421.160 BY 384.700 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 138.060 0.000 141.060 0.800 ;
+        RECT 134.160 0.000 137.160 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO fc_ota
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 134.460 0.000 137.460 0.800 ;
+        RECT 130.560 0.000 133.560 0.800 ;
     END
   END vss
   PIN inp
@@ -29,7 +29,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 133.260 0.000 133.860 0.800 ;
+        RECT 129.360 0.000 129.960 0.800 ;
     END
   END inp
   PIN inn
@@ -37,7 +37,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 132.060 0.000 132.660 0.800 ;
+        RECT 128.160 0.000 128.760 0.800 ;
     END
   END inn
   PIN outp
@@ -45,7 +45,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 130.860 0.000 131.460 0.800 ;
+        RECT 126.960 0.000 127.560 0.800 ;
     END
   END outp
   PIN outn
@@ -53,7 +53,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 129.660 0.000 130.260 0.800 ;
+        RECT 125.760 0.000 126.360 0.800 ;
     END
   END outn
   PIN vcm
@@ -61,7 +61,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 48.780 0.000 49.280 0.800 ;
+        RECT 46.830 0.000 47.330 0.800 ;
     END
   END vcm
   PIN ibias
@@ -69,7 +69,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 128.460 0.000 129.060 0.800 ;
+        RECT 124.560 0.000 125.160 0.800 ;
     END
   END ibias
   PIN phi1
@@ -77,7 +77,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 46.780 0.000 47.280 0.800 ;
+        RECT 44.830 0.000 45.330 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -85,7 +85,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.780 0.000 55.280 0.800 ;
+        RECT 52.830 0.000 53.330 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -93,7 +93,7 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.780 0.000 48.280 0.800 ;
+        RECT 45.830 0.000 46.330 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -101,22 +101,22 @@ MACRO fc_ota
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 53.780 0.000 54.280 0.800 ;
+        RECT 51.830 0.000 52.330 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 26.150 25.100 330.280 409.400 ;
+      RECT 24.200 25.100 420.060 383.600 ;
     LAYER Metal2 ;
-      RECT 26.150 1.500 330.280 408.100 ;
+      RECT 24.200 1.500 420.060 382.300 ;
     LAYER Metal3 ;
-      RECT 36.470 0.000 328.780 408.100 ;
+      RECT 34.520 0.000 418.560 382.300 ;
     LAYER Metal4 ;
-      RECT 36.470 25.200 328.780 406.900 ;
+      RECT 34.520 25.200 418.560 381.100 ;
     LAYER Metal5 ;
-      RECT 0.000 23.600 328.780 406.900 ;
+      RECT 0.000 23.600 418.560 381.100 ;
     LAYER TopMetal1 ;
-      RECT 0.000 24.430 185.230 124.630 ;
+      RECT 0.000 24.430 181.330 122.680 ;
   END
 END fc_ota
 

@@ -6,7 +6,7 @@ MACRO fc_pair
   CLASS BLOCK ;
   FOREIGN fc_pair 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 86.780 BY 21.100 ;
+  SIZE 80.140 BY 21.100 ;
   SYMMETRY X Y ;
   PIN inp
     DIRECTION INPUT ;
@@ -29,7 +29,7 @@ MACRO fc_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 81.680 20.300 82.280 21.100 ;
+        RECT 75.040 20.300 75.640 21.100 ;
     END
   END dp
   PIN dn
@@ -37,7 +37,7 @@ MACRO fc_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 82.780 20.300 83.380 21.100 ;
+        RECT 76.140 20.300 76.740 21.100 ;
     END
   END dn
   PIN tail
@@ -53,16 +53,16 @@ MACRO fc_pair
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 42.740 0.400 44.740 0.900 ;
+        RECT 39.420 0.400 41.420 0.900 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 1.100 0.400 86.380 20.000 ;
+      RECT 1.100 0.400 79.740 20.000 ;
     LAYER Metal2 ;
-      RECT 0.000 4.285 84.480 16.115 ;
+      RECT 0.000 4.285 77.840 16.115 ;
     LAYER Metal3 ;
-      RECT 4.100 4.285 83.380 21.100 ;
+      RECT 4.100 4.285 76.740 21.100 ;
   END
 END fc_pair
 

@@ -6,14 +6,14 @@ MACRO sc_cmfb
   CLASS BLOCK ;
   FOREIGN sc_cmfb 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 102.060 BY 101.030 ;
+  SIZE 98.160 BY 99.080 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 55.780 0.000 56.280 0.800 ;
+        RECT 53.830 0.000 54.330 0.800 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO sc_cmfb
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 45.780 0.000 46.280 0.800 ;
+        RECT 43.830 0.000 44.330 0.800 ;
     END
   END vss
   PIN outp
@@ -29,7 +29,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 41.780 0.000 42.280 0.800 ;
+        RECT 39.830 0.000 40.330 0.800 ;
     END
   END outp
   PIN outn
@@ -37,7 +37,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 59.780 0.000 60.280 0.800 ;
+        RECT 57.830 0.000 58.330 0.800 ;
     END
   END outn
   PIN vcm
@@ -45,7 +45,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 48.780 0.000 49.280 0.800 ;
+        RECT 46.830 0.000 47.330 0.800 ;
     END
   END vcm
   PIN vrep
@@ -53,7 +53,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 52.780 0.000 53.280 0.800 ;
+        RECT 50.830 0.000 51.330 0.800 ;
     END
   END vrep
   PIN cmc
@@ -61,7 +61,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 50.780 0.000 51.280 0.800 ;
+        RECT 48.830 0.000 49.330 0.800 ;
     END
   END cmc
   PIN phi1
@@ -69,7 +69,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 46.780 0.000 47.280 0.800 ;
+        RECT 44.830 0.000 45.330 0.800 ;
     END
   END phi1
   PIN phi1b
@@ -77,7 +77,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.780 0.000 55.280 0.800 ;
+        RECT 52.830 0.000 53.330 0.800 ;
     END
   END phi1b
   PIN phi2
@@ -85,7 +85,7 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.780 0.000 48.280 0.800 ;
+        RECT 45.830 0.000 46.330 0.800 ;
     END
   END phi2
   PIN phi2b
@@ -93,22 +93,22 @@ MACRO sc_cmfb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 53.780 0.000 54.280 0.800 ;
+        RECT 51.830 0.000 52.330 0.800 ;
     END
   END phi2b
   OBS
     LAYER Metal1 ;
-      RECT 26.150 1.500 75.910 34.600 ;
+      RECT 24.200 1.500 73.960 34.600 ;
     LAYER Metal2 ;
-      RECT 26.150 2.600 75.910 33.500 ;
+      RECT 24.200 2.600 73.960 33.500 ;
     LAYER Metal3 ;
-      RECT 36.470 0.000 65.590 82.120 ;
+      RECT 34.520 0.000 63.640 80.820 ;
     LAYER Metal4 ;
-      RECT 36.470 9.500 65.590 82.120 ;
+      RECT 34.520 9.500 63.640 80.820 ;
     LAYER Metal5 ;
-      RECT 0.000 7.500 102.060 101.030 ;
+      RECT 0.000 7.500 98.160 99.080 ;
     LAYER TopMetal1 ;
-      RECT 0.000 7.500 102.060 101.030 ;
+      RECT 0.000 7.500 98.160 99.080 ;
   END
 END sc_cmfb
 

@@ -53,7 +53,10 @@ CURRENT_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 # Margins that the prediction must clear at every corner before a candidate is taken
 GAIN_MARGIN_DB = 2.0
 BANDWIDTH_MARGIN = 1.25
-PHASE_MARGIN_DEG = 3.0
+
+# The drawn wiring on the fold nodes and outputs, which the prediction does not carry yet, took about 4.4 degrees
+# of phase margin from fc_ota at ff_3v63_m40c, so the phase aim keeps 5 degrees over the row
+PHASE_MARGIN_DEG = 5.0
 SWING_MARGIN = 1.1
 SLEW_MARGIN = 1.1
 OFFSET_AIM_MV = 1.6

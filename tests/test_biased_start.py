@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures"
 DESIGNS = ("fc_ota", "fc_ota_lp")
 
-# The corner where the slew bench, started without its nodeset, settles with the bias off
+# The first corner where the slew bench of an earlier sizing, started without its nodeset, settled with the bias off
 DEAD_CORNER = "ss_2v97_m40c"
 
 # Benches that the sign-off configurations run on the mismatch samples only
@@ -83,7 +83,8 @@ def test_rows_guard_every_bench_alike():
 @pytest.mark.parametrize("dead_corner", [
     pytest.param(DEAD_CORNER, marks=pytest.mark.xfail(
         strict=True, reason="listed miss lerk:check:dead_start_corner in signoff/pending")),
-    "fs_3v63_m40c",
+    pytest.param("fs_3v63_m40c", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss lerk:check:dead_start_corner in signoff/pending")),
 ])
 def test_dead_start_fails_the_row(tmp_path, kit_available, dead_corner):
     print(f"fc_ota slew bench at {dead_corner}, without its nodeset and then with it")

@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Pairs at the sizes the sizing stage chose for the committed LEFs. When the sizing changes, the
 # committed LEFs and these fingers per unit change with it.
-PAIRS = {"fc_ota": ("", 21, 274.0), "fc_ota_lp": ("_lp", 9, 112.0)}
+PAIRS = {"fc_ota": ("", 19, 248.0), "fc_ota_lp": ("_lp", 9, 112.0)}
 
 
 def pair_sizing(name):

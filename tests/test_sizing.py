@@ -42,12 +42,12 @@ def corners(first=None, second=None):
     return worst
 
 
-# Aims of the rows above with the sizing's margins: 70 + 2 dB, 60 x 1.25 MHz, 60 + 3 deg, 2.5 x 1.1 Vpp,
+# Aims of the rows above with the sizing's margins: 70 + 2 dB, 60 x 1.25 MHz, 60 + 5 deg, 2.5 x 1.1 Vpp,
 # the 1.2 mA budget, the lesser of 1.6 mV and the 2 mV row, and 100 x 1.1 V/us
 AIMS = [
     ("dc_gain", "dc_gain_db", 72.0, min),
     ("unity_gain_bandwidth", "ugb_mhz", 75.0, min),
-    ("phase_margin", "pm_deg", 63.0, min),
+    ("phase_margin", "pm_deg", 65.0, min),
     ("output_swing", "vpp_diff", 2.75, min),
     ("supply_current", "idd_ma", 1.2, max),
     ("offset_sigma", "vos_sigma_mv", 1.6, max),

@@ -45,10 +45,10 @@ The sizing stage sets the pair's size. `make pair-sweep` simulates one pair devi
 
 | Design | W/L per device (um) | Units x fingers x finger width | Drain current (uA) | gm (mS) | gm/ID (1/V) | Offset sigma, pair only (mV) |
 |---|---|---|---|---|---|---|
-| fc_ota | 420 / 0.45 | 4 x 21 x 5 um | 274 | 3.256 | 11.88 | 0.46 |
+| fc_ota | 380 / 0.45 | 4 x 19 x 5 um | 248 | 2.946 | 11.88 | 0.49 |
 | fc_ota_lp | 180 / 0.45 | 4 x 9 x 5 um | 112 | 1.353 | 12.08 | 0.71 |
 
-The figures in this table come from `make pair-sweep` on 2026-12-25, at tt and 27 C with 1.5 V across source and drain and the well tied to the source. The offset sigma is computed from the kit's sg13_hv_pmos mismatch coefficients in the model library, for threshold and current factor of both devices.
+The figures in this table come from `make pair-sweep` on 2026-12-27, at tt and 27 C with 1.5 V across source and drain and the well tied to the source. The offset sigma is computed from the kit's sg13_hv_pmos mismatch coefficients in the model library, for threshold and current factor of both devices.
 
 ## Layout of the core
 
@@ -77,15 +77,15 @@ The core is one column of device rows with a routing region on its left. The row
 | 11 | `nmos_diode` | bias_vbnc_diode | vbnc |
 | 12 | hold capacitor | replica_hold, 37.00 um square in both designs | |
 
-Each row carries its gates at the top. A poly bar joins the fingers of each unit, and a Metal1 stub takes it up to the row's Metal2 line of that gate net. Every drain and source net of a row has a Metal2 bus across the fingers, and each diffusion strip lands on its own net's bus through via1. In a row of three or more buses with the rail among them, the rail's bus runs between the last two, which are the two sides' fold nodes in the sink row and the two sides' source nodes in the source row, so that it shields them from each other. With the fold nodes side by side, their coupling counted twice for a differential signal, and the extracted `fc_ota` read a phase margin of 59.6 degrees at ff_3v63_m40c, against 60.1 degrees with the rail between them (`signoff sim signoff/fc_ota.toml loop -D block_layout=build/fc_ota/gds/fc_ota.gds --corner ff_3v63_m40c` on 2026-12-26, at an earlier step of this session's sizing). The buses and gate lines run left into the routing region, where each net has one vertical Metal3 track and a via2 sits only where a line meets its own net's track. The pair's gates join the inp and inn tracks on Metal2, and its Metal3 pins for dp, dn and tail rise to Metal2 junctions above the pair that run to their tracks.
+Each row carries its gates at the top. A poly bar joins the fingers of each unit, and a Metal1 stub takes it up to the row's Metal2 line of that gate net. Every drain and source net of a row has a Metal2 bus across the fingers, and each diffusion strip lands on its own net's bus through via1. In a row of three or more buses with the rail among them, the rail's bus runs between the last two, which are the two sides' fold nodes in the sink row and the two sides' source nodes in the source row, so that it shields them from each other. With the fold nodes side by side, their coupling counted twice for a differential signal, and the extracted `fc_ota` read a phase margin of 59.6 degrees at ff_3v63_m40c, against 60.1 degrees with the rail between them (`signoff sim signoff/fc_ota.toml loop -D block_layout=build/fc_ota/gds/fc_ota.gds --corner ff_3v63_m40c` on 2026-12-26, on a sizing of that day). The buses and gate lines run left into the routing region, where each net has one vertical Metal3 track and a via2 sits only where a line meets its own net's track. The pair's gates join the inp and inn tracks on Metal2, and its Metal3 pins for dp, dn and tail rise to Metal2 junctions above the pair that run to their tracks.
 
-A row whose rail is a source net has the rail strapped. Metal3 runs over the rail's bus, Metal4 and Metal5 cover the whole diffusion, and the Metal4 and Metal5 straps run on to the rail's 3 um track. The source row of `fc_ota` carries 1.1 mA in all, about 0.12 mA in each of its nine 184 um sub-rows. At the kit's 0.103 ohm per square for Metal2 to Metal5, a 0.7 um Metal2 bus alone would drop an estimated 2 mV to a sub-row's far end, and the straps take most of that away. The estimate is a hand calculation from the sheet resistance, not a simulation.
+A row whose rail is a source net has the rail strapped. Metal3 runs over the rail's bus, Metal4 and Metal5 cover the whole diffusion, and the Metal4 and Metal5 straps run on to the rail's 3 um track. The source row of `fc_ota` carries 0.99 mA in all, 0.12 mA in each of its eight units. It is folded into seven sub-rows, six of one unit and 141 um and a middle one of two units and 277 um. At the kit's 0.103 ohm per square for Metal2 to Metal5, a 0.7 um Metal2 bus alone would drop an estimated 1.3 mV to the far end of a one-unit sub-row and 5 mV along the middle one, and the straps take most of that away. The estimate is a hand calculation from the sheet resistance, not a simulation.
 
 The hold capacitor sits below the rows. Its bottom plate reaches the vss track through a Metal5 tab and a via stack down to Metal2, and its top plate reaches the vrep track through a TopMetal1 tab, a TopVia1 onto a Metal5 island and a via stack.
 
 | Design | Cell | Size (um) |
 |---|---|---|
-| fc_ota | `fc_core` | 223.32 by 386.90 |
+| fc_ota | `fc_core` | 317.00 by 361.10 |
 | fc_ota_lp | `fc_core_lp` | 230.54 by 235.90 |
 
 Every port is a Metal3 pin at the foot of its track on the cell's bottom edge, so `cmc` and `vrep` are labelled on metal by their pins. The vdd and vss tracks are 3 um wide and the others 0.6 um. The cell's lower-left corner is at (0, 0), and a boundary rectangle on layer 189/0 covers it.
@@ -103,21 +103,21 @@ Every port is a Metal3 pin at the foot of its track on the cell's bottom edge, s
 
 Each matched group and each bias mirror is one row. The generator splits every device of a row into equal units, with one finger count for all units of the row. It takes the largest common divisor of the row's finger counts, at most the PCell's 100 gates, that leaves every device an even number of units. If no such divisor exists, it takes the largest one that leaves every device two units or more, and otherwise the largest one, as in the rows of a single one-finger diode. Half of each device's units are spread evenly over the left half of the row and mirrored into the right half, and a device with an odd number of units puts its odd unit at the centre. Letters at mirrored places in a row's letter list below are the row's matched pairs, such as P and N in P, T, N or F and R and V and C in F, V, C, R. Each pair is symmetric about the row's centre, and a letter alone in the middle of the list, such as T, is symmetric by itself. A one-finger dummy of the row's finger width and length closes each row end, with its gate and both strips tied to the row's tap ring, which is on vdd in a PMOS row and on vss in an NMOS row.
 
-A row whose units and dummies would be longer than 200 um is folded. The generator cuts its order into the least odd number of pieces that keeps each piece within 200 um, with piece sizes that mirror about the middle piece and differ by one unit at most. Since the order is mirrored, the first piece is the last one read backwards, the second is the second last read backwards, and the middle piece holds the row's centre. The pieces are stacked from the top down as sub-rows, each with its own dummies, tap ring, buses and gate lines, and each centred on the row's vertical axis. Every sub-row keeps a place for each gate line of the whole row, drawing only those of its own units, so that all sub-rows of a row are of one height and stack evenly about the middle one. Every matched pair therefore keeps one centroid both across and along the stack, which `tests/test_core.py::test_matched_pairs_share_a_centroid` checks on the drawn cells of both designs. That test found the sinks of this session's `fc_ota` sizing 0.07 um off their row's middle, since the middle sub-row alone carried the `cmc` gate line and stood taller than the outer ones.
+A row whose units and dummies would be longer than 200 um is folded. The generator cuts its order into the least odd number of pieces that keeps each piece within 200 um, with piece sizes that mirror about the middle piece and differ by one unit at most. Since the order is mirrored, the first piece is the last one read backwards, the second is the second last read backwards, and the middle piece holds the row's centre. A row whose units are longer than half of 200 um can't keep every piece within that length. The source row of `fc_ota`, eight units of 141 um, folds into seven sub-rows whose middle one holds two units and runs to 277 um, which sets the core's width. The generator picks a row's unit from its finger counts alone, and `signoff/pending` holds this as the row `lerk:layout:fold_of_long_units`. The pieces are stacked from the top down as sub-rows, each with its own dummies, tap ring, buses and gate lines, and each centred on the row's vertical axis. Every sub-row keeps a place for each gate line of the whole row, drawing only those of its own units, so that all sub-rows of a row are of one height and stack evenly about the middle one. Every matched pair therefore keeps one centroid both across and along the stack, which `tests/test_core.py::test_matched_pairs_share_a_centroid` checks on the drawn cells of both designs. That test found the sinks of an earlier `fc_ota` sizing 0.07 um off their row's middle, since the middle sub-row alone carried the `cmc` gate line and stood taller than the outer ones.
 
 In the order column, (P N)×37 means P N repeated 37 times. The order is the whole row's, before it is folded.
 
 | Design | Row | Letters | Unit fingers | Sub-rows | Order |
 |---|---|---|---|---|---|
-| fc_ota | `pmos_sources` | P source_p, T tail, N source_n | 1 | 9 | (T P N T)×34 (T T P N)×34 T P N (T N P T)×34 (T T N P)×34 T |
-| fc_ota | `pmos_cascodes` | P pcascode_p, N pcascode_n | 55 | 3 | P N N P |
+| fc_ota | `pmos_sources` | P source_p, T tail, N source_n | 62 | 7 | T P N T T N P T |
+| fc_ota | `pmos_cascodes` | P pcascode_p, N pcascode_n | 50 | 3 | P N N P |
 | fc_ota | `pmos_bias_sources` | V bias_vbp, C bias_vbnc_source, R replica_source | 5 | 1 | V C R R C V |
 | fc_ota | `pmos_bias_cascodes` | V bias_vbp_cascode, C bias_vbnc_cascode, R replica_source_cascode | 4 | 1 | V C R R C V |
 | fc_ota | `pmos_diode` | D bias_vbpc_diode | 1 | 1 | D |
-| fc_ota | `nmos_cascodes` | P ncascode_p, N ncascode_n | 1 | 3 | (P N)×37 (N P)×36 |
-| fc_ota | `nmos_sinks` | P sink_p, C sink_cmc_p, D sink_cmc_n, N sink_n | 1 | 5 | P N P N C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×5 C D (P N)×4 C D (P N)×4 C D (P N)×4 C D P N P N N P N P D C (N P)×4 D C (N P)×4 D C (N P)×4 D C (N P)×5 D C (N P)×4 D C (N P)×4 D C (N P)×4 D C N P N P |
+| fc_ota | `nmos_cascodes` | P ncascode_p, N ncascode_n | 33 | 3 | P N N P |
+| fc_ota | `nmos_sinks` | P sink_p, C sink_cmc_p, D sink_cmc_n, N sink_n | 1 | 5 | P N P N C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×3 C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×4 C D (P N)×3 N P N P D C (N P)×4 D C (N P)×4 D C (N P)×4 D C (N P)×4 D C (N P)×3 D C (N P)×4 D C (N P)×4 D C (N P)×4 D C (N P)×4 D C N P N P |
 | fc_ota | `nmos_bias_cascodes` | F reference_cascode, V bias_vbp_sink_cascode, C bias_vbpc_sink_cascode, R replica_cascode | 1 | 1 | (F V C R)×3 R C V F R C V F |
-| fc_ota | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | 1 | F V C R F V C R R C V F |
+| fc_ota | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 2 | 1 | F V C R R C V F |
 | fc_ota | `nmos_diode` | D bias_vbnc_diode | 1 | 1 | D |
 | fc_ota_lp | `pmos_sources` | P source_p, T tail, N source_n | 28 | 3 | T P N T T N P T |
 | fc_ota_lp | `pmos_cascodes` | P pcascode_p, N pcascode_n | 15 | 1 | P N P N N P |
@@ -130,7 +130,7 @@ In the order column, (P N)×37 means P N repeated 37 times. The order is the who
 | fc_ota_lp | `nmos_bias_sinks` | F reference, V bias_vbp_sink, C bias_vbpc_sink, R replica | 1 | 1 | F V C R R C V F |
 | fc_ota_lp | `nmos_diode` | D bias_vbnc_diode | 1 | 1 | D |
 
-In `fc_ota` the sources have 137 fingers, a prime above the PCell's 100 gates, and the NMOS cascodes have 73, so both rows use one-finger units. The sinks' row of 88 and 22 fingers uses units of 11 fingers. The 548 units of the source row, 1.6 mm long in one row, are folded into nine sub-rows of 60 or 61 units and 184 um.
+In `fc_ota` the sinks have 79 fingers, a prime, beside the 20 of the `cmc`-driven sinks, so the sink row uses one-finger units, 198 of them, folded into five sub-rows of 39 or 40 units and 189 to 194 um. The tail's 248 fingers and the sources' 124 share units of 62 fingers, each 141 um long, and the NMOS cascodes' 66 fingers units of 33. In the sizing before the phase aim rose to 5 degrees, the sources had 137 fingers and the NMOS cascodes 73, and those two rows were the ones of one-finger units.
 
 ### Taps and latch-up
 
@@ -138,17 +138,17 @@ Every PMOS row, and every sub-row of a folded one, sits in its own n-well inside
 
 ### Sign-off of the core
 
-The last runs were `make signoff` on 2026-12-25 with the folded core, which runs `signoff run signoff/DESIGN.toml` on both designs side by side and leaves the reports in `build/signoff/fc_ota/` and `build/signoff/fc_ota_lp/`. Both ended SIGNOFF OPEN, with only specification rows open that `signoff/pending` lists, and both cores passed every check below. The core's configuration entry sets `parasitics = "rc"`, so the extraction takes wire resistance too. The pex check, which extracts the pair and the core, took 62 s in `fc_ota` and 21 s in `fc_ota_lp`. Before the rows were folded, the extraction of the core alone had taken 1156 s on `fc_core` and 67 s on `fc_core_lp`.
+The last runs were `signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on 2026-12-27, on the present sizing, which leave the reports in `build/signoff/fc_ota/` and `build/signoff/fc_ota_lp/`. Both cores passed every check below. The core's configuration entry sets `parasitics = "rc"`, so the extraction takes wire resistance too. The pex check, which extracts all four cells of a design, took 27 s in `fc_ota` and 12 s in `fc_ota_lp`. Before the rows were folded, the extraction of the core alone had taken 1156 s on `fc_core` and 67 s on `fc_core_lp`.
 
 | Check | `fc_core` | `fc_core_lp` |
 |---|---|---|
 | drc | no violation | no violation |
 | lvs | 36 devices and 9 ports match, ports in the configuration's order | the same |
-| pex | 4969 fF and 12923 resistors of wiring | 2266 fF and 4240 resistors of wiring |
-| lef | 9 pins, no metal outside a PIN or OBS, 223.32 by 388.49 um | 9 pins, no metal outside a PIN or OBS, 230.54 by 236.93 um |
+| pex | 4243 fF and 9306 resistors of wiring | 2291 fF and 4261 resistors of wiring |
+| lef | 9 pins, no metal outside a PIN or OBS, 317.00 by 361.10 um | 9 pins, no metal outside a PIN or OBS, 230.54 by 235.90 um |
 | rebuilt | `lef/fc_core.lef` equals the built LEF | `lef/fc_core_lp.lef` equals the built LEF |
 
-Most of the wiring capacitance sits on the nets of the long rows. In `fc_core` vdd has about 1.9 pF, vbp 1.4 pF, vss 1.1 pF, tail 0.81 pF, sp and sn 0.6 pF each, dp and dn 0.43 pF each and outp and outn 0.24 pF each. Each figure sums every capacitor of the extracted netlist from that run that touches the net. Much of the fold nodes' share comes from Metal2 buses side by side in the sink and cascode rows, 78 fF between dp and dn and about 49 fF from each of them to each output. The prediction assumes 20 fF of wiring at each fold node and 30 fF at each output, so the drawn core's wiring is not yet in any figure, and `signoff/pending` holds that as an open row.
+Most of the wiring capacitance sits on the nets of the long rows. In `fc_core` vss has about 1.6 pF, vdd 1.4 pF, vbp 1.3 pF, ibias 0.81 pF, dp and dn 0.38 pF each, tail 0.36 pF, sp and sn 0.18 pF each and outp and outn 0.13 to 0.14 pF each. In `fc_core_lp` dp and dn have 0.18 to 0.19 pF each and outp and outn 0.10 to 0.11 pF. Each figure sums every capacitor of that run's extracted netlist that touches the net. Much of the fold nodes' share comes from Metal2 buses side by side in the sink and cascode rows, 38 fF between dp and dn and about 16 fF from each of them to the opposite output in `fc_core`. The prediction assumes 20 fF of wiring at each fold node and 30 fF at each output, so the drawn core's wiring is not yet in any figure, and `signoff/pending` holds that as an open row.
 
 ## Layout of the CMFB and the top cell
 
@@ -181,31 +181,31 @@ The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the k
 
 | Design | Refresh unit | Sense unit | `sc_cmfb` area |
 |---|---|---|---|
-| fc_ota | 1.80 um square, 2 a side, 10.3 fF | 14.31 um square, 2 a side, 619 fF | 10,311 um2 |
+| fc_ota | 1.80 um square, 2 a side, 10.3 fF | 13.66 um square, 2 a side, 564 fF | 9,726 um2 |
 | fc_ota_lp | 1.80 um square, 2 a side, 10.3 fF | 9.15 um square, 2 a side, 254 fF | 6,083 um2 |
 
 Every switch's diffusion lies within 3.2 um of a long side of its tap ring in both designs, far inside the 20 um of the kit's latch-up rules LU.a and LU.b.
 
 ### The top cell
 
-The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at the bottom, beside the core's routing region. A channel below both cells joins `cmc`, `vrep`, the outputs and the supplies on horizontal Metal2 lines, each reached from both cells' Metal3 pins through via2. The CMFB's output pins lie 14 um apart about its axis while the core's sit side by side, so the output that runs less far along the channel drops lower by half the difference. Both outputs' routes then have the same length, layers and vias, 99.11 um in `fc_ota` and 83.30 um in `fc_ota_lp`, which the generator checks to 10 nm. The twelve ports reach the bottom edge as Metal3 pins, and `cmc` and `vrep` carry plain labels on their Metal2 lines, so that a bench reaches them as `xdut.cmc` and `xdut.vrep`.
+The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at the bottom, beside the core's routing region. A channel below both cells joins `cmc`, `vrep`, the outputs and the supplies on horizontal Metal2 lines, each reached from both cells' Metal3 pins through via2. The CMFB's output pins lie 14 um apart about its axis while the core's sit side by side, so the output that runs less far along the channel drops lower by half the difference. Both outputs' routes then have the same length, layers and vias, 96.38 um in `fc_ota` and 82.85 um in `fc_ota_lp`, which the generator checks to 10 nm. The twelve ports reach the bottom edge as Metal3 pins, and `cmc` and `vrep` carry plain labels on their Metal2 lines, so that a bench reaches them as `xdut.cmc` and `xdut.vrep`.
 
 `make label-check` reads every bench template, collects every inner net that a template reaches as `xdut.NAME`, and fails if the drawn top cell lacks a label of that name on a shape of its own metal. A deeper name such as `xdut.xcore.vbnc` always fails, since only the top cell's labels reach inside the block. `tests/test_inner_labels.py` holds it to a top cell with the `cmc` or the `vrep` label removed, and to a label moved off its metal, which must fail.
 
 ### Sign-off of the drawn cells
 
-`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the drawing of 2026-12-27 passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
+`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the present drawings, on 2026-12-27, passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
 
 | Check | `fc_ota` | `fc_ota_lp` |
 |---|---|---|
 | drc | no violation in any cell | no violation in any cell |
 | lvs | all four cells match, ports in the configuration's order | the same |
-| pex, wiring of the whole block | 5626 fF, 12,630 resistors | 2490 fF, 4,538 resistors |
-| pex, wiring of `sc_cmfb` | 152 fF | 136 fF |
-| area of the top cell | 136,031 um2 | 79,833 um2 |
+| pex, wiring of the whole block | 4463 fF, 9,591 resistors | 2490 fF, 4,538 resistors |
+| pex, wiring of `sc_cmfb` | 150 fF | 136 fF |
+| area of the top cell | 162,020 um2 | 79,833 um2 |
 | lef | all four cells | all four cells |
 
-The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 3.40 times too large and that of `fc_ota_lp` 2.66 times. The core takes 86,403 um2 and 54,384 um2 of it and the CMFB 10,311 um2 and 6,083 um2. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
+The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 4.05 times too large and that of `fc_ota_lp` 2.66 times. The core takes 114,469 um2 and 54,384 um2 of it and the CMFB 9,726 um2 and 6,083 um2. The sizing before the wider phase aim gave `fc_ota` a block of 136,031 um2 with a core of 86,403 um2. Its lower pair current turned the sink row into one-finger units and gave the source row units of 141 um, which fold into a core 317 um wide, as the section Unit order says. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
 
 ### The refresh load as drawn
 
@@ -258,9 +258,9 @@ Two changes to the simulation were tried and left out. The KLU solver ran the ex
 
 Three rows moved past their limits on the extracted block of the earlier sizing. The phase margin of `fc_ota` lost 5.3 degrees to the drawn wiring on the fold nodes and outputs, which the sizing does not see yet. The worst clocked gain of `fc_ota_lp` fell 3.4 dB, since the drawn refresh plates switched 15 fF more than the sizing's refresh load. The settle bench's operating point failed gmin and source stepping on the extracted block, and ngspice's transient fallback left the bias dead at several corners, which the `biased_settle` row caught and which made that bench's settling times meaningless there. The offset sigma falls on the extracted netlists, which hold one device per finger, each with its own mismatch draw. The cause of the drop was not traced in this session.
 
-Four changes answer those misses. The sizing stage sizes against the refresh load of the drawn `sc_cmfb`, the refresh capacitors are drawn as a quad between the switch rows, which cut the drawing's addition from 15.2 fF to 5.2 fF, the sink row's rail runs between the two fold nodes' buses, and the settle bench resets its integrating capacitors for the operating point. The present sizing and drawing were then run on the extracted block at the corners where the three rows had been worst, with `signoff sim signoff/DESIGN.toml BENCH -D block_layout=build/DESIGN/gds/DESIGN.gds --corner CORNER` on 2026-12-26, one or two corners at a time. A whole `make signoff-extracted` of the present design was not run, so the other corners, benches, samples and faults have no extracted figure on it.
+Four changes answer those misses. The sizing stage sizes against the refresh load of the drawn `sc_cmfb`, the refresh capacitors are drawn as a quad between the switch rows, which cut the drawing's addition from 15.2 fF to 5.2 fF, the sink row's rail runs between the two fold nodes' buses, and the settle bench resets its integrating capacitors for the operating point. The sizing and drawing of that day were then run on the extracted block at the corners where the three rows had been worst, with `signoff sim signoff/DESIGN.toml BENCH -D block_layout=build/DESIGN/gds/DESIGN.gds --corner CORNER` on 2026-12-26, one or two corners at a time. Both designs have been sized again since, `fc_ota_lp` with smaller sense capacitors and `fc_ota` with a lower pair current, and a whole `make signoff-extracted` of the present designs was not run, so their other corners, benches, samples and faults have no extracted figure.
 
-| Row | Limit | Corner | `fc_ota` earlier | `fc_ota` present | `fc_ota_lp` earlier | `fc_ota_lp` present |
+| Row | Limit | Corner | `fc_ota` earlier | `fc_ota` of 2026-12-26 | `fc_ota_lp` earlier | `fc_ota_lp` of 2026-12-26 |
 |---|---|---|---|---|---|---|
 | phase_margin (deg) | at least 60 | ff_3v63_m40c | 58.0 | 60.05 | 63.3 | 63.71 |
 | dc_gain (dB) | at least 70 | ff_3v63_m40c | | 73.00 | | 72.42 |
@@ -269,7 +269,7 @@ Four changes answer those misses. The sizing stage sizes against the refresh loa
 | biased_settle (%) | at least 50 | sf_3v63_m40c for `fc_ota`, tt for `fc_ota_lp` | -3.9 | 98.27 | -7.7 | 99.96 |
 | settling_time (ns) | at most 25 and 50 | the same | meaningless | 15.21 | meaningless | 20.26 |
 
-The phase margin of `fc_ota` clears its row by 0.05 degrees, so the drawn wiring on the fold nodes, which the sizing does not see, still decides it. The clocked gain of `fc_ota_lp` clears its row by 0.67 dB at its worst corner, where the prediction gives 70.9 dB, and that of `fc_ota` by 1.65 dB. The two corners of `fc_ota`'s clocked gain took 59 min side by side, and those of `fc_ota_lp` 19 min.
+The phase margin of `fc_ota` cleared its row by 0.05 degrees, so the drawn wiring on the fold nodes, which the sizing does not see, decided it, and the sizing's phase aim has since widened to 5 degrees. The clocked gain of `fc_ota_lp` cleared its row by 0.67 dB at its worst corner, where the prediction gave 70.9 dB, and that of `fc_ota` by 1.65 dB. The two corners of `fc_ota`'s clocked gain took 59 min side by side, and those of `fc_ota_lp` 19 min.
 
 Before the drive was flipped, the clocked gain bench read the extracted `fc_ota_lp` at 73.9 to 79.5 dB. The block's own offset on the extracted netlist, 37 uV at ss_2v97_m40c, is close to the 50 uV input difference that the loop leaves, so the ratio of output to input difference read the offset as gain. The bench now flips the sign of its drive after 20 periods and takes the gain from the change between the halves, which leaves the offset out. `tests/test_benches.py` holds it to gm ro on a stage with 30 uV of input offset of either sign, where the first half alone reads more than 3 dB off. On the schematic it reads 73.29 dB for `fc_ota` at tt, the same as before to 0.001 dB.
 
@@ -287,10 +287,10 @@ Every node, device and resistor name in the reduced netlist is one of Magic's. T
 
 | Top cell | Fingers | Drawn units | Resistors, Magic's | Resistors, reduced | Capacitors |
 |---|---|---|---|---|---|
-| `fc_ota` | 1,470 | 844 | 12,630 | 9,900 | 1,097 |
+| `fc_ota` | 1,342 | 336 | 9,591 | 5,511 | 1,095 |
 | `fc_ota_lp` | 637 | 151 | 4,538 | 2,402 | 1,083 |
 
-The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice into folders `run1` and `run2` and holds the two netlists equal byte for byte. Two extractions of one drawing in one environment into folders whose names have one length then give the same netlist. The builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, and in the `.ci/run` of `scripts/time_stages.sh` on 2026-12-27 two extractions into folders named `first` and `second` gave netlists of 424,646 and 424,466 bytes, where the same two runs in this machine's own shell had given the same bytes. In one of this shell's runs, folders `run1` and `run2` beside `first` and `second` gave a netlist other than theirs, the same for both. So the netlist can follow the names of the folders Magic writes to as well as the clone's folder and the environment, and folders whose names have one length have given the same bytes in every run so far. The test keeps the case of `first` and `second` as an expected failure, and `signoff/pending` lists it as the row `lerk:check:extraction_folder_length`. `fc_ota` keeps most of its devices, since its source row and NMOS cascodes are drawn as one-finger units.
+The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction of the same GDS splits and names its resistor networks differently from run to run when the kernel randomises its addresses, and two CI runs of the same commit gave `fc_ota` 12,625 and 12,624 resistors. So every `signoff extract` of the project now runs under `setarch -R`, which turns that randomisation off, and `tests/test_reduced_extraction.py` extracts `fc_ota_lp`'s top cell twice into folders `run1` and `run2` and holds the two netlists equal byte for byte. Two extractions of one drawing in one environment into folders whose names have one length then give the same netlist. The builds of two fresh clones in folders of different names still gave netlists of `fc_ota` that differ by a few elements, and in the `.ci/run` of `scripts/time_stages.sh` on 2026-12-27 two extractions into folders named `first` and `second` gave netlists of 424,646 and 424,466 bytes, where the same two runs in this machine's own shell had given the same bytes. In one of this shell's runs, folders `run1` and `run2` beside `first` and `second` gave a netlist other than theirs, the same for both. So the netlist can follow the names of the folders Magic writes to as well as the clone's folder and the environment, and folders whose names have one length have given the same bytes in every run so far. The test keeps the case of `first` and `second` as an expected failure, and `signoff/pending` lists it as the row `lerk:check:extraction_folder_length`. `fc_ota` keeps 198 of its 336 devices in the sink row, which is drawn as one-finger units.
 
 `signoff` takes the reduced netlist through the top cell's key `extracted`, which the configurations set from the variable `block_extracted`. `signoff run signoff/DESIGN.toml --only lvs,pex -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice` passed on both designs on 2026-12-26, matching the reduced netlist to the schematic and its capacitance to Magic's.
 
@@ -309,21 +309,21 @@ The figures come from `make reduce` on 2026-12-27. Magic's resistance extraction
 
 Rows keyed `lerk:unreduced:DESIGN:ROW@CORNER` hold Magic's figures of the same runs to the specification's own limits, since a reduced figure inside its tolerance could still pass a row that Magic's netlist misses. A row that fails fails the command unless `signoff/pending` lists its key, and a listed key whose row passes fails it too. Stretch rows are printed and gate nothing. A missing netlist or bench, a run that fails, or a figure that is missing or not a number fails the command.
 
-The run of 2026-12-27 passed every row of `fc_ota_lp` and every row of `fc_ota` but one.
+The runs of 2026-12-27 on the present sizing passed every row of both designs.
 
 | Figure | `fc_ota` Magic's | `fc_ota` reduced | `fc_ota_lp` Magic's | `fc_ota_lp` reduced |
 |---|---|---|---|---|
-| DC gain at tt (dB) | 72.521 | 72.526 | 71.752 | 71.754 |
-| DC gain at ff_3v63_m40c (dB) | 72.998 | 73.004 | 72.423 | 72.425 |
-| unity-gain frequency at tt (MHz) | 127.73 | 127.59 | 115.10 | 115.21 |
-| unity-gain frequency at ff_3v63_m40c (MHz) | 148.14 | 147.95 | 133.68 | 133.83 |
-| phase margin at tt (deg) | 62.12 | 62.32 | 65.51 | 65.52 |
-| phase margin at ff_3v63_m40c (deg) | **59.88** | 60.07 | 63.65 | 63.65 |
-| supply current at tt (mA) | 1.1772 | 1.1772 | 0.4978 | 0.4980 |
-| systematic offset at tt (mV) | 0.014 | 0.010 | 0.035 | 0.023 |
-| slew rate at tt (V/us) | 123.71 | 123.81 | 114.72 | 114.70 |
+| DC gain at tt (dB) | 72.064 | 72.079 | 71.752 | 71.754 |
+| DC gain at ff_3v63_m40c (dB) | 72.574 | 72.590 | 72.423 | 72.425 |
+| unity-gain frequency at tt (MHz) | 125.68 | 126.06 | 115.10 | 115.21 |
+| unity-gain frequency at ff_3v63_m40c (MHz) | 145.77 | 146.31 | 133.67 | 133.82 |
+| phase margin at tt (deg) | 62.83 | 62.88 | 65.46 | 65.48 |
+| phase margin at ff_3v63_m40c (deg) | 60.66 | 60.65 | 63.60 | 63.60 |
+| supply current at tt (mA) | 1.0777 | 1.0781 | 0.4978 | 0.4980 |
+| systematic offset at tt (mV) | 0.041 | 0.048 | 0.035 | 0.023 |
+| slew rate at tt (V/us) | 130.54 | 130.43 | 114.71 | 114.69 |
 
-These figures come from `make reduction-check` on 2026-12-27, on eight cores, in 1224 s for `fc_ota` and 322 s for `fc_ota_lp`. Magic's netlist of `fc_ota` misses the 60 degree row by 0.12 degrees at ff_3v63_m40c, which `signoff/pending` lists as the row `lerk:unreduced:fc_ota:phase_margin@ff_3v63_m40c`. The same check of the earlier drawing read 60.06 degrees there. The sense capacitors have since shrunk from 642 to 619 fF, as the section Prediction says, and the lighter outputs moved the schematic's phase margin at that corner down by 0.12 degrees too. The drawn wiring takes about 4.4 degrees at that corner, against the schematic's 64.25, and the sizing does not see it yet. The reduced netlist reads the phase margin of `fc_ota` 0.19 to 0.20 degrees higher than Magic's at both corners, just inside the 0.2 degree tolerance. The reduction joins the drain fingers of each 55-finger PMOS cascode unit on the outputs into one node, which shunts the output bus along the unit, and that is the likely source of the difference. It was not traced further. Every other reduced figure lies within a tenth of its tolerance. An earlier extraction of the same GDS gave phase margins 0.06 to 0.07 degrees lower for `fc_ota_lp` on both netlists, since Magic places its coupling capacitors differently from run to run.
+These figures come from `make reduction-check` on 2026-12-27, one design at a time on eight cores shared with other runs, in 441 s for `fc_ota` and 159 s for `fc_ota_lp`. Magic's netlist of `fc_ota` clears the 60 degree row by 0.66 degrees at ff_3v63_m40c, where the schematic's loop bench reads 65.50 degrees, so the drawn wiring takes about 4.8 degrees there. The sizing's aim of 5 degrees over the row covers that until the prediction carries the wiring. On the sizing before, with a pair current of 274 uA and an aim of 3 degrees, the same check read 59.88 degrees on Magic's netlist and 60.07 on the reduced one, and Magic's netlist missed the row. That drawing's sources and NMOS cascodes were one-finger units, and its reduced netlist read the phase margin 0.19 to 0.20 degrees higher than Magic's, just inside the 0.2 degree tolerance. The present drawing's reduced netlist lies within 0.05 degrees of Magic's, and every reduced figure of both designs lies within 40 percent of its tolerance. Magic places its coupling capacitors differently from run to run, and an earlier extraction of the same GDS of `fc_ota_lp` on the same day gave phase margins 0.04 to 0.05 degrees higher on both netlists at both corners.
 
 With a copy of Magic's netlist in place of the reduced one, every difference of `fc_ota_lp` came out exactly zero, so the check adds no error of its own. `tests/test_reduction_check.py` holds each tolerance and limit just inside and just past its edge, takes the worst of the two clock phases in both orders, and fails on a missing or garbled figure, a missing netlist and the pending list's misuses. `tests/test_reduction_strap.py` reduces a common-source stage drawn in Magic's form and runs it in ngspice. The reduced netlist holds both rows, and with the one strap of a load's source dropped it fails both, the supply current by 33.3 percent and the gain by 0.49 dB. A strap lost beside a parallel one moved the supply current by 0.15 percent in a run outside the test, which the rows do not catch, and `signoff/pending` keeps that as the row `lerk:check:reduction_parallel_strap`.
 
@@ -341,7 +341,7 @@ The sign-off row judges the form that sign-off simulates, which on the drawn blo
 
 #### Bench times on the reduced netlist
 
-Every bench of both designs ran at tt with `signoff sim signoff/DESIGN.toml BENCH --corner tt -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice -j 2` under `taskset -c 0,1` on 2026-12-26, each right after the same command without the two variables, which runs the schematic. Rows with mismatch samples were left out with `--samples 0`. The PSRR bench, which only has such rows, ran two samples under `taskset -c 4,5`. Other runs shared the machine's other cores. Each time includes `signoff`'s own work around the simulation.
+Every bench of both designs ran at tt with `signoff sim signoff/DESIGN.toml BENCH --corner tt -D block_layout=build/DESIGN/gds/DESIGN.gds -D block_extracted=build/DESIGN/extracted/DESIGN.spice -j 2` under `taskset -c 0,1` on 2026-12-26, each right after the same command without the two variables, which runs the schematic. Rows with mismatch samples were left out with `--samples 0`. The PSRR bench, which only has such rows, ran two samples under `taskset -c 4,5`. Other runs shared the machine's other cores. Each time includes `signoff`'s own work around the simulation. The reduced netlist of `fc_ota` then held 844 devices, against 336 in the present drawing, and these benches were not run again on the present drawing.
 
 | Bench | `fc_ota` schematic | `fc_ota` reduced | `fc_ota_lp` schematic | `fc_ota_lp` reduced |
 |---|---|---|---|---|
@@ -507,12 +507,14 @@ The stage tries the pair current at rising shares of what the spendable current 
 |---|---|
 | dc_gain | the row's min plus 2 dB, with the refresh load |
 | unity_gain_bandwidth | 1.25 times the row's min |
-| phase_margin | the row's min plus 3 degrees |
+| phase_margin | the row's min plus 5 degrees |
 | output_swing | 1.1 times the row's min |
 | supply_current | the specification's current budget, but at most 98 percent of the row's max |
 | offset_sigma | 1.6 mV, or the row's max if that is tighter, in the unit form of the section Prediction |
 | slew_rate, where the specification has it | 1.1 times the row's min |
 | every device of the signal path and the bias | 0.1 V of VDS above VDSsat |
+
+The phase aim keeps 5 degrees over the row because the prediction does not yet carry the drawn wiring on the fold nodes and outputs, which took 4.4 degrees from the extracted `fc_ota` at ff_3v63_m40c when the aim was 3 degrees. That sizing cleared the row after extraction by 0.05 degrees at best, and Magic's netlist of one drawing missed it by 0.04 to 0.12 degrees, depending on the folder it was extracted into. With the wider aim the sizing of `fc_ota` takes the next lower pair current, 248 uA against 274 uA, and its extracted phase margin at that corner reads 60.66 degrees, as the section Reduction of the extracted top cell says. `fc_ota_lp` already cleared the wider aim and kept its sizing.
 
 Each output carries a refresh load of 1/(fclk C), where C is the refresh capacitor plus the capacitance its switches add, because the switches' junctions and channel charge are charged and dumped with it every period. Before its search the stage measures that addition on the CMFB cell itself, rendered from its template with a 10 fF refresh capacitor and the 1 um switches. A 10-period ngspice transient at each of the nine corners holds the outputs 0.1 V either side of vcm and reads the charge each output gives per period, and the stage keeps the largest addition over the corners. The refresh capacitor is then the largest that keeps the gain aim with this load at every corner, and at least 10 fF. That first round's addition is only the switches'. After the round the stage draws `sc_cmfb` at the sizes it chose, extracts it with `signoff extract`, and runs the same transient on the extracted cell at the nine corners. When the drawn cell switches more than 5 % over the addition sized for, it sizes again with the drawn addition, draws and measures again, for at most three rounds. The addition sized for only grows, so two drawings can't make the rounds cycle, and a drawing that still adds more after the third round stops the stage with its figures. Each design extracts into `build/DESIGN/extracted/cells/`, so that two designs whose cells share a name never read each other's drawing. The extraction's old netlist and its record are removed before each run, so that a failed extraction can never leave an earlier drawing's to be read. The record, `CELL.json` beside the netlist, holds the SHA-256 of the GDS and the netlist that the cell's entry in `signoff/DESIGN.toml` names, and whatever reads the extraction first compares it with the files there now. A missing, garbled or differing record stops the stage with the files' names. `tests/test_extraction_record.py` extracts two designs with the same cell names and different refresh capacitors side by side and sees each read its own. `sizing.json` records each round under `refresh_rounds`. The sense capacitor is the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink on its side. A hold capacitor of 200 refresh capacitors from `vrep` to vss keeps the replica's output still while the refresh capacitors charge from it. All three are square `cap_cmim` on a 10 nm grid.
 
@@ -520,7 +522,7 @@ Each output carries a refresh load of 1/(fclk C), where C is the refresh capacit
 
 ### Prediction
 
-The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with the refresh load. The unity-gain frequency and phase margin come from two poles and two zeros. The poles are those of the output node and the fold node, with the overlap, fringe and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. The cascode's source loads the fold node with its own capacitance css, which is about three quarters of the gate's cgs. Each output also carries the gate of one pair device, since the loop bench closes a unity-gain loop, and that gate's capacitance to the fold node counts once more times the ratio of the pair's gm to the cascode's. The zeros lie in the right half plane. A signal on the pair's gates moves channel charge straight into its drains, through cdg, and a signal on the cascode's source moves charge into the output, through cds. Each of these currents opposes the device's transconductance, which gives the pair a zero at gm/cdg and the cascode one at (gm+gmb)/(-cds), about 2.6 and 1.4 GHz in `fc_ota`. At its unity-gain frequency of 137 MHz at tt they cost 3.0 and 5.6 degrees of phase margin, which the earlier prediction missed while it counted the cascode's cgs and a one-finger table's junctions on the fold node. The two errors partly cancelled, and that prediction read 3.2 to 4.3 degrees high at every corner. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma follows the kit's own mismatch model, which gives every device instance a random threshold and current factor that shrink with the root of its gate area, and a random width and length of 3 nm whatever its size. The stage reads those coefficients from the kit, turns each into a drain current error with the device's gm/ID and with its current's sensitivity to length from the tables, and refers the pair's, the sinks' and the sources' errors on both sides to the input through the pair's gm. The length term dominates the 0.45 um pair, whose current moves by 1.4 percent for 3 nm at tt, twice what 1/L alone would give, which is why the pair is drawn as four instances a side. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
+The prediction stage evaluates every device at its current and terminal voltages at each corner. It first solves the fold, source and tail nodes from the bias diodes at that corner. The gain is the pair's gm times the output resistance, the NMOS cascode over the fold node in parallel with the PMOS cascode over its source and with the refresh load. The unity-gain frequency and phase margin come from two poles and two zeros. The poles are those of the output node and the fold node, with the overlap, fringe and junction capacitance of each device and 20 fF of wiring at the fold node and 30 fF at each output. The cascode's source loads the fold node with its own capacitance css, which is about three quarters of the gate's cgs. Each output also carries the gate of one pair device, since the loop bench closes a unity-gain loop, and that gate's capacitance to the fold node counts once more times the ratio of the pair's gm to the cascode's. The zeros lie in the right half plane. A signal on the pair's gates moves channel charge straight into its drains, through cdg, and a signal on the cascode's source moves charge into the output, through cds. Each of these currents opposes the device's transconductance, which gives the pair a zero at gm/cdg and the cascode one at (gm+gmb)/(-cds), about 2.6 and 1.4 GHz in `fc_ota`. At its unity-gain frequency of 130 MHz at tt they cost 2.9 and 5.3 degrees of phase margin, which the earlier prediction missed while it counted the cascode's cgs and a one-finger table's junctions on the fold node. The two errors partly cancelled, and that prediction read 3.2 to 4.3 degrees high at every corner. Noise at 1 MHz sums the thermal and flicker noise of the pair, the sinks and the sources referred to the input. The offset sigma follows the kit's own mismatch model, which gives every device instance a random threshold and current factor that shrink with the root of its gate area, and a random width and length of 3 nm whatever its size. The stage reads those coefficients from the kit, turns each into a drain current error with the device's gm/ID and with its current's sensitivity to length from the tables, and refers the pair's, the sinks' and the sources' errors on both sides to the input through the pair's gm. The length term dominates the 0.45 um pair, whose current moves by 1.4 percent for 3 nm at tt, twice what 1/L alone would give, which is why the pair is drawn as four instances a side. Each figure is computed with the CMFB held in each phase, and the worse of the two is kept, since the refresh capacitor loads the outputs only in phase 2.
 
 The kit draws the length and width errors once for each instance, so the offset sigma depends on how the netlist splits a device, and the stage predicts it in three forms.
 
@@ -536,20 +538,20 @@ These are the predictions of `make build` on 2026-12-27, after the sizing stage'
 
 | Design | Corner | DC gain (dB) | UGB (MHz) | Phase margin (deg) | Noise (nV/rtHz) | Slew (V/us) | Swing (Vpp) | Supply (mA) | Offset sigma, instance, unit and finger form (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_ota | tt | 72.7 | 137 | 66.1 | 6.00 | 150 | 4.43 | 1.20 | 1.05, 1.01, 0.576 |
-| fc_ota | worst | 71.9 | 114 | 63.9 | 7.56 | 149 | 3.12 | 1.20 | 1.17, 1.13, 0.585 |
+| fc_ota | tt | 72.3 | 129 | 67.3 | 6.31 | 142 | 4.43 | 1.09 | 1.06, 1.04, 0.606 |
+| fc_ota | worst | 71.4 | 108 | 65.2 | 7.95 | 140 | 3.12 | 1.09 | 1.18, 1.15, 0.616 |
 | fc_ota_lp | tt | 71.8 | 121 | 68.1 | 9.25 | 131 | 4.43 | 0.498 | 1.22, 1.20, 0.882 |
 | fc_ota_lp | worst | 70.8 | 101 | 66.0 | 11.6 | 129 | 3.14 | 0.498 | 1.32, 1.30, 0.895 |
 
-The sizing chose the same devices and currents with this prediction as with the earlier one of two poles. The sense capacitors shrank from 14.57 to 14.31 um in `fc_ota` and from 9.30 to 9.15 um in `fc_ota_lp`, since the gate capacitance of the `cmc`-driven sink now counts its fringe once for each instance. The lighter outputs cost `fc_ota` 0.12 degrees of phase margin at ff_3v63_m40c, which Magic's extracted netlist no longer has to spare, as the section Reduction of the extracted top cell says.
+With the earlier prediction of two poles and a phase aim of 3 degrees, the sizing of `fc_ota` took a pair current of 274 uA. The wider aim took it to 248 uA, which lowered the unity-gain frequency at tt from 137 to 129 MHz and the predicted gain there from 72.7 to 72.3 dB, and raised the least predicted phase margin from 63.9 to 65.2 degrees. The sense capacitors are 13.66 um square in `fc_ota` and 9.15 um in `fc_ota_lp`, each the larger of four refresh capacitors and half the gate capacitance of the `cmc`-driven sink, which counts its fringe once for each instance.
 
-Every binding row of both designs is predicted to hold at all nine corners, but the sizing's gain aim of 72 dB is not. With the drawn refresh load of 10.0 fF beyond the 10.3 fF refresh capacitor, no candidate of either design clears it. The load 1/(fclk C) of the refresh path and the cascodes' output resistance then lie close together, so longer cascodes buy little, and the current budget is spent. The stage therefore writes the candidate that misses the fewest aims by least and prints the miss, `fc_ota` at 71.7 dB in the search's coarser lookup and `fc_ota_lp` at 70.7 dB. Both refresh capacitors sit at the 10 fF floor, two units of the least side. Three other changes were tried and left out. A search that also offered the PMOS cascodes 1.0 um and the sources 2.5 um gained 0.5 dB for `fc_ota` and 0.2 dB for `fc_ota_lp` at 17 fF of drawn load. PMOS switches of 0.5 um cut the switches' own addition from 4.9 fF to 3.8 fF and gained about 0.3 dB, but left the start-up row of `fc_ota_lp` at 43.4 mV against 20 mV at fs_3v63_m40c in the sign-off run on the schematic. The cause was not traced, though the two halves of each transmission gate then inject unequal charge. Taking the candidate whose furthest miss is least, whatever the count of misses, gave `fc_ota_lp` 1.8 um cascodes, and its loop bench then read a phase margin of 53.0 degrees at ff_3v63_m40c on the schematic. `signoff/pending` holds the missed aim. The rows `gain_prediction` and `bandwidth_prediction` compare the prediction with the loop bench at sign-off.
+Every binding row of both designs is predicted to hold at all nine corners, but the sizing's gain aim of 72 dB is not. With the drawn refresh load of about 9.8 fF beyond the 10.3 fF refresh capacitor, no candidate of either design clears it. The load 1/(fclk C) of the refresh path and the cascodes' output resistance then lie close together, so longer cascodes buy little, and the current budget is spent. The stage therefore writes the candidate that misses the fewest aims by least and prints the miss, `fc_ota` at 71.2 dB in the search's coarser lookup and `fc_ota_lp` at 70.7 dB. Both refresh capacitors sit at the 10 fF floor, two units of the least side. Three other changes were tried and left out. A search that also offered the PMOS cascodes 1.0 um and the sources 2.5 um gained 0.5 dB for `fc_ota` and 0.2 dB for `fc_ota_lp` at 17 fF of drawn load. PMOS switches of 0.5 um cut the switches' own addition from 4.9 fF to 3.8 fF and gained about 0.3 dB, but left the start-up row of `fc_ota_lp` at 43.4 mV against 20 mV at fs_3v63_m40c in the sign-off run on the schematic. The cause was not traced, though the two halves of each transmission gate then inject unequal charge. Taking the candidate whose furthest miss is least, whatever the count of misses, gave `fc_ota_lp` 1.8 um cascodes, and its loop bench then read a phase margin of 53.0 degrees at ff_3v63_m40c on the schematic. `signoff/pending` holds the missed aim. The rows `gain_prediction` and `bandwidth_prediction` compare the prediction with the loop bench at sign-off.
 
 ### Operating-point check
 
 `make operating-check` runs one ngspice operating point of `fc_ota` at each of the nine corners. The bench drives `ibias` with the reference current, holds both clock phases in phase 1, closes a unity-gain differential loop with the input common mode set apart, and holds `cmc` at the output common mode plus `vrep` minus vcm through a 1 TH inductor. It prints the output common mode, `cmc`, `vrep` and the supply current, and fails at a corner where a transistor of the signal path or the bias has less than 50 mV of VDS above VDSsat. The CMFB switches are left out, since they work in the linear region.
 
-In its run on 2026-12-25 on the final sizing both designs passed at all nine corners. The output common mode stayed within 7 mV of 1.65 V. The least headroom was 104 mV in `fc_ota` and 105 mV in `fc_ota_lp`, both at the PMOS bias reference `xbias_vbp` at a corner of -40 C, and the supply current was at most 1.205 mA and 0.501 mA.
+In its run on 2026-12-27 on the present sizing both designs passed at all nine corners. The output common mode stayed within 7 mV of 1.65 V. The least headroom was 102 mV in `fc_ota`, at the replica `xreplica` at ff_3v63_m40c, and 105 mV in `fc_ota_lp`, at the PMOS bias reference `xbias_vbp` at corners of -40 C, and the supply current was at most 1.100 mA and 0.501 mA.
 
 ## Benches
 
@@ -572,22 +574,22 @@ The netlist stage also renders the bench decks of each design from `templates/be
 
 The rows `startup`, `cmc_in_rails` and `clocked_gain` are the project's own, in both sign-off configurations, and gate like rows of the specification. The first allows 20 mV between the output common mode and vcm at the end of the start-up, the second requires `cmc` to stay inside the rails in the slew bench, and the third holds the clocked gain to the dc_gain row's 70 dB at all nine corners. The held-phase benches carry the refresh load as the resistor that the sizing computed, so only the clocked gain bench sees what the drawn refresh plates add. It tightens the voltage tolerances for its microvolt input difference and leaves the current tolerance at 1 pA, since at 1 fA its transient on the extracted block stopped on a too small time step in its first picosecond.
 
-In the sign-off run on the schematic netlists inside the two-core CI timing of 2026-12-26, on the present sizing, every binding row but the start-up row of `fc_ota` held at all nine corners, the clocked gain row included. The loop bench's gain now carries the drawn refresh load, so the least DC gain lies below the clocked gain, whose schematic CMFB lacks the drawn wiring.
+In the sign-off run on the schematic netlists of `make signoff` on 2026-12-27, on the present sizing, every binding row but the start-up row of `fc_ota` held at all nine corners, the clocked gain row included. The loop bench's gain now carries the drawn refresh load, so the least DC gain lies below the clocked gain, whose schematic CMFB lacks the drawn wiring.
 
 | Design | Least DC gain (dB) | Least UGB (MHz) | Least phase margin (deg) | Most supply current (mA) | Least swing (Vpp) | Offset sigma, 30 samples (mV) | Gain and UGB error at tt | Least clocked gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| fc_ota | 71.83 at fs_2v97_125c | 111.0 at ss_2v97_125c | 64.4 at ff_3v63_m40c | 1.205 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.12 | 0.01 dB, 5.8 % | 73.22 at fs_2v97_125c |
-| fc_ota_lp | 70.80 at fs_2v97_125c | 99.8 at ss_2v97_125c | 66.5 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.28 at ss_2v97_125c | 1.35 | 0.01 dB, 6.5 % | 72.28 at fs_2v97_125c |
+| fc_ota | 71.35 at fs_2v97_125c | 105.9 at ss_2v97_125c | 65.5 at ff_3v63_m40c | 1.100 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.04 | 0.01 dB, 0.3 % | 72.76 at fs_2v97_125c |
+| fc_ota_lp | 70.80 at fs_2v97_125c | 100.3 at ss_2v97_125c | 66.4 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.28 at ss_2v97_125c | 1.35 | 0.01 dB, 1.9 % | 72.28 at fs_2v97_125c |
 
-The start-up row holds for `fc_ota_lp`, at most 15.9 mV at ff_3v63_125c, and misses for `fc_ota`, whose output common mode settles 32.9 mV from vcm at ff_3v63_m40c. On the earlier sizing, with 2.5 um sinks and 341 fF sense capacitors, it missed by less, 21.8 mV at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 10 fF refresh capacitors. `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
+The start-up row holds for `fc_ota_lp`, at most 16.1 mV at ff_3v63_125c, and misses for `fc_ota` at four corners, most at fs_3v63_m40c, where the output common mode ends 62.8 mV from vcm. The same decks run for 60 us, three times the bench's 400 periods, show what kind of miss it is. At fs_3v63_m40c, ff_3v63_m40c and fs_2v97_125c the output common mode stops moving after 14 us and holds one level to 1 uV, 62.8, 34.7 and 19.5 mV from vcm, so the CMFB has stopped correcting. At the other six corners it settles to between 4.2 and 20.0 mV. The sizing before the wider phase aim stuck the same way at ff_3v63_m40c alone, 34.4 mV from vcm, and was still settling at fs_3v63_m40c when the bench ended, at 23.0 mV. On an earlier sizing, with 2.5 um sinks and 341 fF sense capacitors, the row missed by 21.8 mV at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 10 fF refresh capacitors. What holds the stuck state was not traced, and `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
 
 ### Biased start
 
-The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. Without a hint, ngspice settled there in the slew and start-up benches at ss_2v97_m40c and fs_3v63_m40c on the earlier sizing, and in the slew bench at fs_3v63_m40c on the present one. Whether it does at a given corner depends on the sizing, so `tests/test_biased_start.py` keeps the earlier corner as a listed miss and shows the row catching the dead start at fs_3v63_m40c. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
+The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. Without a hint, ngspice settled there in the slew and start-up benches at ss_2v97_m40c and fs_3v63_m40c on an earlier sizing, and in the slew bench at fs_3v63_m40c on the one before the present sizing. The present sizing's slew bench started biased without a hint at all nine corners, at 100.27 to 100.72 % of the predicted current (a run of the test's deck at each corner on 2026-12-27). Whether ngspice finds the dead state depends on the sizing, so `tests/test_biased_start.py` keeps both corners as listed misses, and no case of the present design shows the row catching a real dead start. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
 
-Every bench therefore starts its operating point from a `.nodeset`. The DC and AC benches take `cmc` and `vrep` at the replica's typical level from `templates/benches/biased.sp.j2`, and the cmloop bench names the two ends of its broken `cmc` wire instead. The slew, settle and clocked gain benches also set the outputs at vcm, since with `cmc` and `vrep` alone the clocked gain bench's transient failed at its first time step. The start-up bench sets the outputs and `vrep`, and leaves `cmc` out, since it starts discharged. The DC and AC benches leave the outputs out of the hint for their run time. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. The settle bench also resets its integrating capacitors for the operating point, as a modulator resets its integrator, through switches that open with the hold switch. An integrator has no feedback at DC, and without the reset the operating point of the extracted `fc_ota_lp` failed gmin and source stepping at tt, and ngspice's transient fallback left the bias off, with 10 uA forced into an `ibias` node at 14 V. With the reset the same run drew 99.95 % of the prediction and settled in 20.14 ns (`signoff sim signoff/fc_ota_lp.toml settle -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds --corner tt` on 2026-12-26, on the drawing before this session's changes). On the schematic the reset moved the settling time at tt from 20.012 ns to 20.010 ns. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
+Every bench therefore starts its operating point from a `.nodeset`. The DC and AC benches take `cmc` and `vrep` at the replica's typical level from `templates/benches/biased.sp.j2`, and the cmloop bench names the two ends of its broken `cmc` wire instead. The slew, settle and clocked gain benches also set the outputs at vcm, since with `cmc` and `vrep` alone the clocked gain bench's transient failed at its first time step. The start-up bench sets the outputs and `vrep`, and leaves `cmc` out, since it starts discharged. The DC and AC benches leave the outputs out of the hint for their run time. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. The settle bench also resets its integrating capacitors for the operating point, as a modulator resets its integrator, through switches that open with the hold switch. An integrator has no feedback at DC, and without the reset the operating point of the extracted `fc_ota_lp` failed gmin and source stepping at tt, and ngspice's transient fallback left the bias off, with 10 uA forced into an `ibias` node at 14 V. With the reset the same run drew 99.95 % of the prediction and settled in 20.14 ns (`signoff sim signoff/fc_ota_lp.toml settle -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds --corner tt` on 2026-12-26, on a drawing of that day). On the schematic the reset moved the settling time at tt from 20.012 ns to 20.010 ns. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
 
-The rows `biased_BENCH` are the project's own, in both sign-off configurations, one for every bench and one more for the offset bench's 30 mismatch samples, and gate like rows of the specification. Each requires idd_pct of at least 50 %. That limit lies far from both states. In the sign-off run of 2026-12-26 on the schematic netlists, every bench drew between 97.9 and 103.0 % of the prediction at every corner and sample of both designs. The slew bench of `fc_ota` started without its nodeset at fs_3v63_m40c drew 4.02 %, in the run of `tests/test_biased_start.py`. The same test shows that the nodeset brings that bench back to 100.64 %, and that the supply bench's idd_pct equals 100 idd_ma over the prediction and falls on the right side of the limit half a percent either way.
+The rows `biased_BENCH` are the project's own, in both sign-off configurations, one for every bench and one more for the offset bench's 30 mismatch samples, and gate like rows of the specification. Each requires idd_pct of at least 50 %. That limit lies far from both states. In the sign-off run of `make signoff` on 2026-12-27 on the schematic netlists, every bench drew between 97.95 and 103.02 % of the prediction at every corner and sample of both designs. The slew bench of `fc_ota` started without its nodeset at fs_3v63_m40c drew 4.02 % on the sizing before the present one, in the run of `tests/test_biased_start.py`, and the nodeset brought it back to 100.64 %. The same test shows that the supply bench's idd_pct equals 100 idd_ma over the prediction and falls on the right side of the limit half a percent either way.
 
 ### Second simulations
 
@@ -603,23 +605,23 @@ The rows `biased_BENCH` are the project's own, in both sign-off configurations, 
 | offset sigma, finger form | the same samples on the schematic with every device split into one-finger instances | their sigma lies more than 30 percent from the predicted finger form |
 | offset sigma, unit form | the same samples on the reduced extracted top cell | their sigma lies more than 30 percent from the predicted unit form |
 
-`tests/test_loop_zeros.py` computes the fold node's pole and both zeros in closed form from the operating point that the loop bench of `fc_ota` prints at tt, from each device's gm, gmb, gds, css, cds, cdg, overlaps and junctions. They lie within 2.6 percent of the prediction's, and the phase margin at the bench's own unity-gain frequency comes out 0.5 degrees from the bench's 66.43. Left without the two zeros, the same hand calculation misses the bench by 8.3 degrees. `tests/test_offset_forms.py` runs 200 copies of one unit of the pair, 21 fingers of 5 um by 0.45 um, written once as one instance and once as 21 one-finger instances, in one mismatch run. The current's relative sigma was 1.647 and 0.931 percent against 1.634 and 0.865 percent from the prediction's formula, and the test holds each within 25 percent.
+`tests/test_loop_zeros.py` computes the fold node's pole and both zeros in closed form from the operating point that the loop bench of `fc_ota` prints at tt, from each device's gm, gmb, gds, css, cds, cdg, overlaps and junctions. They lie within 2.6 percent of the prediction's, and the phase margin at the bench's own unity-gain frequency comes out 67.01 degrees, 0.47 degrees from the bench's 67.47. Left without the two zeros, the same calculation gives 75.36 degrees and misses the bench by 7.9 degrees. `tests/test_offset_forms.py` runs 200 copies of one pair unit of 21 fingers of 5 um by 0.45 um, the unit of `fc_ota`'s pair before the wider phase aim, written once as one instance and once as 21 one-finger instances, in one mismatch run. The current's relative sigma was 1.647 and 0.931 percent against 1.634 and 0.865 percent from the prediction's formula, and the test holds each within 25 percent.
 
 The clocked gain found what the held-phase benches had hidden. On the earlier sizing, with 2 um switches and a refresh load of 1/(fclk Cr), the loop bench printed 72.7 dB for `fc_ota` at the typical corner while the first run of the clocked gain bench gave 71.4 dB, since the switches added 6 fF to the 11 fF refresh capacitor. The refresh load now includes what the switches and the drawn wiring add, and the switches are 1 um wide.
 
-These are the figures of `make bench-check` on 2026-12-27, on the present sizing. It took 4.4 minutes for both designs side by side on eight cores.
+These are the figures of `make bench-check` on 2026-12-27, on the present sizing.
 
 | Figure | `fc_ota` | `fc_ota_lp` |
 |---|---|---|
-| loop bench against the clocked gain at tt | -0.32 dB | -0.33 dB |
-| phase margin at tt, bench and prediction, phase 1 | 66.30 and 66.06 deg | 68.21 and 68.11 deg |
-| phase margin at ff_3v63_m40c, bench and prediction, phase 1 | 64.25 and 63.87 deg | 66.38 and 66.03 deg |
-| phase margin, largest difference of prediction from bench | -1.19 deg at ss_2v97_m40c | -1.12 deg at ss_2v97_m40c |
-| offset sigma, instance form, bench and prediction | 1.262 and 1.048 mV, +20.4 % | 1.432 and 1.220 mV, +17.4 % |
-| offset sigma, finger form, bench and prediction | 0.623 and 0.576 mV, +8.0 % | 0.984 and 0.882 mV, +11.5 % |
-| offset sigma, unit form, bench and prediction | 0.924 and 1.014 mV, -8.8 % | 1.434 and 1.201 mV, +19.4 % |
+| loop bench against the clocked gain at tt | -0.28 dB | -0.33 dB |
+| phase margin at tt, bench and prediction, phase 1 | 67.47 and 67.28 deg | 68.21 and 68.11 deg |
+| phase margin at ff_3v63_m40c, bench and prediction, phase 1 | 65.50 and 65.19 deg | 66.38 and 66.03 deg |
+| phase margin, largest difference of prediction from bench | -1.11 deg at ss_2v97_m40c | -1.12 deg at ss_2v97_m40c |
+| offset sigma, instance form, bench and prediction | 1.219 and 1.063 mV, +14.7 % | 1.432 and 1.220 mV, +17.4 % |
+| offset sigma, finger form, bench and prediction | 0.688 and 0.606 mV, +13.6 % | 0.984 and 0.882 mV, +11.5 % |
+| offset sigma, unit form, bench and prediction | 1.125 and 1.040 mV, +8.2 % | 1.434 and 1.201 mV, +19.4 % |
 
-The loop bench lies below the clocked gain since it carries the drawn addition at its worst corner. The prediction now lies between 1.2 degrees below and 0.3 degrees above the bench, where it read 3.2 to 4.3 degrees high before the two zeros, the source capacitance and the junctions of shared diffusions went in. It lies closest at the corners of 3.63 V and farthest at those of 2.97 V, most at the ss corners. The offset's three forms order as predicted on `fc_ota`. On `fc_ota_lp` the unit form reads as high as the instance form over these 30 samples, although the prediction puts it 1.6 percent lower. A sigma from 30 samples spreads by about 13 percent, so these runs can't tell a few percent apart.
+The loop bench lies below the clocked gain since it carries the drawn addition at its worst corner. The prediction now lies between 1.1 degrees below and 0.3 degrees above the bench, where it read 3.2 to 4.3 degrees high before the two zeros, the source capacitance and the junctions of shared diffusions went in. It lies closest at the corners of 3.63 V and farthest at those of 2.97 V, most at the ss corners. The offset's three forms order as predicted on `fc_ota`, and each reads 8 to 15 percent above its prediction. On `fc_ota_lp` the unit form reads as high as the instance form over these 30 samples, although the prediction puts it 1.6 percent lower. A sigma from 30 samples spreads by about 13 percent, so these runs can't tell a few percent apart.
 
 ## Device tables
 
@@ -760,7 +762,7 @@ The PMOS lambda misses, and it stays a row of `signoff/pending`. Three ways of t
 
 The report fits the square law to four ngspice operating points of one 2 um finger, at the thesis's 1 um and at every length the sizing stage chose, at every corner and 27 C. It then compares the fit's Id, gm and gds with ngspice and with the device tables at gm/ID from 6 to 15 1/V and VDS from 0.5 V to 1.5 V, in saturation. In the run of 2026-12-25 the square law was off by a median of 5 to 190 percent in Id, 4 to 32 percent in gm and 9 to 88 percent in gds, depending on device and length, while the tables stayed within 0.3 percent of ngspice at the same points. The short NMOS of the CMFB switches and the long NMOS of the sinks fare worst. At 3.5 um the fit puts Vth at 0.630 V at tt, and at gm/ID of 15 1/V the tables bias the device only tens of millivolts above it, so the square law sees almost no overdrive and gives almost no current.
 
-The first cut sizes the PMOS input pair of each design for the gm that puts the unity-gain bandwidth row's limit into the tt load, at the pair's drain current from the sizing stage. The sizing gives the pair more current than that gm needs, so both first cuts are narrow devices in strong inversion, near the gate voltages the fit was made at. In that run the square-law pair came out 0.4 percent above its gm in ngspice for `fc_ota` and 1.4 percent below for `fc_ota_lp`, and the pair sized from the gm/ID tables 0.2 and 0.1 percent below. The square law does well here only because the pair sits at the fit's own length and near its bias, and the tables above show how quickly that goes at other lengths and biases.
+The first cut sizes the PMOS input pair of each design for the gm that puts the unity-gain bandwidth row's limit into the tt load, at the pair's drain current from the sizing stage. The sizing gives the pair more current than that gm needs, so both first cuts are narrow devices in strong inversion, near the gate voltages the fit was made at. In the run of 2026-12-27 the square-law pair came out 1.4 percent above its gm in ngspice for `fc_ota` and 3.6 percent below for `fc_ota_lp`, and the pair sized from the gm/ID tables 0.3 percent below and 0.1 percent above. The square law does well here only because the pair sits at the fit's own length and near its bias, and the tables above show how quickly that goes at other lengths and biases.
 
 ## The guard-ring check
 
