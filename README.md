@@ -269,7 +269,7 @@ Four changes answer those misses. The sizing stage sizes against the refresh loa
 | biased_settle (%) | at least 50 | sf_3v63_m40c for `fc_ota`, tt for `fc_ota_lp` | -3.9 | 98.27 | -7.7 | 99.96 |
 | settling_time (ns) | at most 25 and 50 | the same | meaningless | 15.21 | meaningless | 20.26 |
 
-The phase margin of `fc_ota` cleared its row by 0.05 degrees, so the drawn wiring on the fold nodes, which the sizing does not see, decided it, and the sizing's phase aim has since widened to 5 degrees. The clocked gain of `fc_ota_lp` cleared its row by 0.67 dB at its worst corner, where the prediction gave 70.9 dB, and that of `fc_ota` by 1.65 dB. The two corners of `fc_ota`'s clocked gain took 59 min side by side, and those of `fc_ota_lp` 19 min.
+The phase margin of `fc_ota` cleared its row by 0.05 degrees, so the drawn wiring on the fold nodes, which the sizing does not see, decided it, and the sizing's phase aim has since widened to 5 degrees. The clocked gain of `fc_ota_lp` cleared its row by 0.67 dB at its worst corner, where the prediction gave 70.9 dB, and that of `fc_ota` by 1.65 dB. The two corners of `fc_ota`'s clocked gain took 59 min side by side, and those of `fc_ota_lp` 19 min. On the present sizing the clocked gain bench on the reduced netlist of `fc_ota` read 71.12 dB at fs_2v97_125c and 71.14 dB at ss_2v97_125c (`signoff sim signoff/fc_ota.toml clocked_gain --corner CORNER -D block_layout=build/fc_ota/gds/fc_ota.gds -D block_extracted=build/fc_ota/extracted/fc_ota.spice` on 2026-12-27, 17 min for the two corners side by side). That clears the row by 1.12 dB, 0.5 dB less than Magic's netlist of the drawing of 2026-12-26, since the lower pair current costs gain.
 
 Before the drive was flipped, the clocked gain bench read the extracted `fc_ota_lp` at 73.9 to 79.5 dB. The block's own offset on the extracted netlist, 37 uV at ss_2v97_m40c, is close to the 50 uV input difference that the loop leaves, so the ratio of output to input difference read the offset as gain. The bench now flips the sign of its drive after 20 periods and takes the gain from the change between the halves, which leaves the offset out. `tests/test_benches.py` holds it to gm ro on a stage with 30 uV of input offset of either sign, where the first half alone reads more than 3 dB off. On the schematic it reads 73.29 dB for `fc_ota` at tt, the same as before to 0.001 dB.
 
@@ -323,7 +323,7 @@ The runs of 2026-12-27 on the present sizing passed every row of both designs.
 | systematic offset at tt (mV) | 0.041 | 0.048 | 0.035 | 0.023 |
 | slew rate at tt (V/us) | 130.54 | 130.43 | 114.71 | 114.69 |
 
-These figures come from `make reduction-check` on 2026-12-27, one design at a time on eight cores shared with other runs, in 441 s for `fc_ota` and 159 s for `fc_ota_lp`. Magic's netlist of `fc_ota` clears the 60 degree row by 0.66 degrees at ff_3v63_m40c, where the schematic's loop bench reads 65.50 degrees, so the drawn wiring takes about 4.8 degrees there. The sizing's aim of 5 degrees over the row covers that until the prediction carries the wiring. On the sizing before, with a pair current of 274 uA and an aim of 3 degrees, the same check read 59.88 degrees on Magic's netlist and 60.07 on the reduced one, and Magic's netlist missed the row. That drawing's sources and NMOS cascodes were one-finger units, and its reduced netlist read the phase margin 0.19 to 0.20 degrees higher than Magic's, just inside the 0.2 degree tolerance. The present drawing's reduced netlist lies within 0.05 degrees of Magic's, and every reduced figure of both designs lies within 40 percent of its tolerance. Magic places its coupling capacitors differently from run to run, and an earlier extraction of the same GDS of `fc_ota_lp` on the same day gave phase margins 0.04 to 0.05 degrees higher on both netlists at both corners.
+These figures come from `make reduction-check` on 2026-12-27, one design at a time on eight cores shared with other runs, in 441 s for `fc_ota` and 159 s for `fc_ota_lp`. Magic's netlist of `fc_ota` clears the 60 degree row by 0.66 degrees at ff_3v63_m40c, where the schematic's loop bench reads 65.50 degrees, so the drawn wiring takes about 4.8 degrees there. The two clones of `scripts/time_stages.sh` on the same day read 60.61 and 60.53 degrees there, so the spread between extractions of one drawing stays far inside that margin. The sizing's aim of 5 degrees over the row covers the wiring until the prediction carries it. On the sizing before, with a pair current of 274 uA and an aim of 3 degrees, the same check read 59.88 degrees on Magic's netlist and 60.07 on the reduced one, and Magic's netlist missed the row. That drawing's sources and NMOS cascodes were one-finger units, and its reduced netlist read the phase margin 0.19 to 0.20 degrees higher than Magic's, just inside the 0.2 degree tolerance. The present drawing's reduced netlist lies within 0.05 degrees of Magic's, and every reduced figure of both designs lies within 40 percent of its tolerance. Magic places its coupling capacitors differently from run to run, and an earlier extraction of the same GDS of `fc_ota_lp` on the same day gave phase margins 0.04 to 0.05 degrees higher on both netlists at both corners.
 
 With a copy of Magic's netlist in place of the reduced one, every difference of `fc_ota_lp` came out exactly zero, so the check adds no error of its own. `tests/test_reduction_check.py` holds each tolerance and limit just inside and just past its edge, takes the worst of the two clock phases in both orders, and fails on a missing or garbled figure, a missing netlist and the pending list's misuses. `tests/test_reduction_strap.py` reduces a common-source stage drawn in Magic's form and runs it in ngspice. The reduced netlist holds both rows, and with the one strap of a load's source dropped it fails both, the supply current by 33.3 percent and the gain by 0.49 dB. A strap lost beside a parallel one moved the supply current by 0.15 percent in a run outside the test, which the rows do not catch, and `signoff/pending` keeps that as the row `lerk:check:reduction_parallel_strap`.
 
@@ -809,21 +809,21 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that brought in the loop's two zeros and the three offset forms. Its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, failed in `make reduction-test`, as the section Reduction of the extracted top cell says, so that column's total is a whole `.ci/run` of the next commit, which keeps that case as an expected failure, in a fresh clone under `env -i` with an empty HOME. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
+The all-core column is of the commit that widened the sizing's phase aim to 5 degrees, and its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, passed. The commit after it changed only the README and `signoff/pending`. The device tables, whose code that commit did not touch, took 55.5 s against 104.7 s in the run of the commit before on the same day, so the machine's own speed accounts for part of every difference between the two runs. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 2,3` | Budget on 2 cores |
 |---|---|---|---|---|
-| package install | 25.0 s | 3 min | 2.5 s | 3 min |
-| device tables | 104.7 s | 1.5 min | 303.5 s | 5 min |
-| build of both designs | 111.3 s | 2 min | 157.2 s | 3 min |
-| kit LVS of both designs | 12.6 s | within the build's | 32.1 s | within the build's |
-| label check of both designs | 1.3 s | within the build's | 1.6 s | within the build's |
-| operating check of both designs | 8.8 s | within the build's | 7.6 s | within the build's |
-| reduction of both top cells | 58.0 s | within the second simulation's | 48.6 s | within the second simulation's |
-| bench check of both designs | 260.6 s | within the build's | 37.7 s | within the build's |
-| second simulation of both designs | 1255.5 s | 2 min | 1210.3 s | 5 min |
-| pytest | 310.3 s | 3 min | 155.6 s | 5 min |
-| sign-off of both designs, with faults | 1071.6 s | 13 min | 2433.6 s | 35 min |
-| total `.ci/run` | 3399.3 s | 25 min | 4389.9 s, the sum of the stages | 56 min |
+| package install | 13.6 s | 3 min | 2.5 s | 3 min |
+| device tables | 55.5 s | 1.5 min | 303.5 s | 5 min |
+| build of both designs | 56.1 s | 2 min | 157.2 s | 3 min |
+| kit LVS of both designs | 6.1 s | within the build's | 32.1 s | within the build's |
+| label check of both designs | 0.7 s | within the build's | 1.6 s | within the build's |
+| operating check of both designs | 4.5 s | within the build's | 7.6 s | within the build's |
+| reduction of both top cells | 19.2 s | within the second simulation's | 48.6 s | within the second simulation's |
+| bench check of both designs | 96.7 s | within the build's | 37.7 s | within the build's |
+| second simulation of both designs | 485.7 s | 2 min | 1210.3 s | 5 min |
+| pytest | 172.7 s | 3 min | 155.6 s | 5 min |
+| sign-off of both designs, with faults | 708.3 s | 13 min | 2433.6 s | 35 min |
+| total `.ci/run` | 1615.5 s | 25 min | 4389.9 s, the sum of the stages | 56 min |
 
-The second simulation overruns its budget by far on both machines. Magic's netlist of `fc_ota` runs the slew bench alone for 13 to 18 minutes, and no corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. On all cores the build and its checks took 394.6 s against their 2 min, of which the bench check took 260.6 s, mostly in the 30 offset samples of the reduced `fc_ota`. Pytest took 310.3 s against its 3 min, sign-off 1071.6 s against its 13 min, and the whole run 56.7 min against its 25 min. The sum of the two-core stages of 2026-12-26, 73.2 min, passed the 60 minutes that CI may take on two cores. `signoff/pending` holds these as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.
+The second simulation overruns its budget on both machines. On all cores it took 504.9 s with the reduction against its 2 min, where the run before took 1313.5 s, since the present drawing of `fc_ota` reduces to 336 devices instead of 844 and Magic's netlist of it runs the slew bench in 7 to 10 minutes instead of 13 to 18. No corner or row is dropped to meet the budget, so `signoff/pending` holds the row `lerk:ci:second_simulation_budget`. On all cores the build and its checks took 164.1 s against their 2 min, of which the bench check took 96.7 s. Pytest took 172.7 s within its 3 min, sign-off 708.3 s within its 13 min, and the whole run 26.9 min against its 25 min. The sum of the two-core stages of 2026-12-26, 73.2 min, passed the 60 minutes that CI may take on two cores. `signoff/pending` holds the stages past their budgets as the row `lerk:ci:stage_budgets`. The whole block on its extracted netlist lies further still outside the budget, as the section Reduction of the extracted top cell says, so CI's sign-off leaves the top cell undrawn.
