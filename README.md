@@ -809,7 +809,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that widened the sizing's phase aim to 5 degrees, and its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, passed. The commit after it changed only the README and `signoff/pending`. The device tables, whose code that commit did not touch, took 55.5 s against 104.7 s in the run of the commit before on the same day, so the machine's own speed accounts for part of every difference between the two runs. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
+The all-core column is of the commit that widened the sizing's phase aim to 5 degrees, and its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, passed. The commits after it changed only the README, `signoff/pending` and `docs/review.md`. The device tables, whose code that commit did not touch, took 55.5 s against 104.7 s in the run of the commit before on the same day, so the machine's own speed accounts for part of every difference between the two runs. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 2,3` | Budget on 2 cores |
 |---|---|---|---|---|
