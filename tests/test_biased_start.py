@@ -13,8 +13,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures"
 DESIGNS = ("fc_ota", "fc_ota_lp")
 
-# The first corner where the slew bench of an earlier sizing, started without its nodeset, settled with the bias off
-DEAD_CORNER = "ss_2v97_m40c"
+# Corners where the slew bench of earlier sizings, started without its nodeset, settled with the bias off
+DEAD_CORNERS = ("ss_2v97_m40c", "fs_3v63_m40c")
+
+# The present sizing's slew bench starts biased there without its nodeset too, so neither case sees the row fail
+DEAD_START_MISS = pytest.mark.xfail(
+    strict=True, reason="listed miss lerk:check:dead_start_corner: the present sizing starts biased without a nodeset")
 
 # Benches that the sign-off configurations run on the mismatch samples only
 SAMPLED = {"psrr"}
@@ -80,12 +84,7 @@ def test_rows_guard_every_bench_alike():
     assert limits == {(50, "%")}
 
 
-@pytest.mark.parametrize("dead_corner", [
-    pytest.param(DEAD_CORNER, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss lerk:check:dead_start_corner in signoff/pending")),
-    pytest.param("fs_3v63_m40c", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss lerk:check:dead_start_corner in signoff/pending")),
-])
+@pytest.mark.parametrize("dead_corner", [pytest.param(name, marks=DEAD_START_MISS) for name in DEAD_CORNERS])
 def test_dead_start_fails_the_row(tmp_path, kit_available, dead_corner):
     print(f"fc_ota slew bench at {dead_corner}, without its nodeset and then with it")
     _, cells, benches = design_files("fc_ota", tmp_path)

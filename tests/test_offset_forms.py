@@ -8,7 +8,7 @@ import pytest
 
 from lerk_sizer import bench_check, lookup, prediction, spice
 
-# One unit of the OTA's input pair
+# One 21-finger unit of a PMOS input pair
 DEVICE = prediction.PMOS
 LENGTH_UM = 0.45
 FINGER_WIDTH_UM = 5.0

@@ -581,7 +581,7 @@ In the sign-off run on the schematic netlists of `make signoff` on 2026-12-27, o
 | fc_ota | 71.35 at fs_2v97_125c | 105.9 at ss_2v97_125c | 65.5 at ff_3v63_m40c | 1.100 at ff_3v63_m40c | 3.24 at ss_2v97_125c | 1.04 | 0.01 dB, 0.3 % | 72.76 at fs_2v97_125c |
 | fc_ota_lp | 70.80 at fs_2v97_125c | 100.3 at ss_2v97_125c | 66.4 at ff_3v63_m40c | 0.501 at ff_3v63_m40c | 3.28 at ss_2v97_125c | 1.35 | 0.01 dB, 1.9 % | 72.28 at fs_2v97_125c |
 
-The start-up row holds for `fc_ota_lp`, at most 16.1 mV at ff_3v63_125c, and misses for `fc_ota` at four corners, most at fs_3v63_m40c, where the output common mode ends 62.8 mV from vcm. The same decks run for 60 us, three times the bench's 400 periods, show what kind of miss it is. At fs_3v63_m40c, ff_3v63_m40c and fs_2v97_125c the output common mode stops moving after 14 us and holds one level to 1 uV, 62.8, 34.7 and 19.5 mV from vcm, so the CMFB has stopped correcting. At the other six corners it settles to between 4.2 and 20.0 mV. The sizing before the wider phase aim stuck the same way at ff_3v63_m40c alone, 34.4 mV from vcm, and was still settling at fs_3v63_m40c when the bench ended, at 23.0 mV. On an earlier sizing, with 2.5 um sinks and 341 fF sense capacitors, the row missed by 21.8 mV at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 10 fF refresh capacitors. What holds the stuck state was not traced, and `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
+The start-up row holds for `fc_ota_lp`, at most 16.1 mV at ff_3v63_125c, and misses for `fc_ota` at four corners, most at fs_3v63_m40c, where the output common mode ends 62.8 mV from vcm. The same decks run for 60 us, three times the bench's 400 periods, show what kind of miss it is. At fs_3v63_m40c, ff_3v63_m40c and fs_2v97_125c the output common mode stops moving after 14 us and holds one level to 1 uV, 62.8, 34.7 and 19.5 mV from vcm, so the CMFB has stopped correcting. At the other six corners it settles to between 4.2 and 19.95 mV. The sizing before the wider phase aim stuck the same way at ff_3v63_m40c alone, 34.4 mV from vcm, and was still settling at fs_3v63_m40c when the bench ended, at 23.0 mV. On an earlier sizing, with 2.5 um sinks and 341 fF sense capacitors, the row missed by 21.8 mV at ff_3v63_125c. The error is largest at 3.63 V, which points at the charge that the CMFB switches inject into the 10 fF refresh capacitors. What holds the stuck state was not traced, and `signoff/pending` records the attempts. Among the stretch rows, noise, PSRR, slew, settling and the common-mode loop's phase margin are met on the schematic at every corner, and the gain stays near 72 dB against 80 dB.
 
 ### Biased start
 
