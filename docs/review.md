@@ -22,7 +22,7 @@ This table follows each finding of the design review of the architecture to the 
 | T2 | Bench time on the RC-extracted block was never measured | Measured, over budget | The README's section Timing trial gives the start-up, slew, clocked gain and loop benches and one offset sample on the extracted core joined to the schematic CMFB, under `taskset -c 0,1`, and the extrapolation to a whole sign-off. It lies far beyond the CI budget, so CI judges the rows on the schematic and `make signoff-extracted` runs the extracted block outside CI, the row `lerk:ci:extracted_block` of `signoff/pending`. |
 | T3 | The size, layout, extract and predict loop can cycle | Open | The prediction does not read drawn wiring yet, which the row `lerk:layout:fc_core_wiring` of `signoff/pending` records. |
 | T4 | The sizing could read an extraction left by an earlier run | Done for the CMFB | The sizing stage's rounds against the drawn refresh load and `make bench-check` read an extraction of `sc_cmfb`. Each design now extracts into a folder of its own with a record of the SHA-256 of the GDS and netlist it came from, and a missing, garbled or differing record stops the reader. `tests/test_drawn_refresh.py` puts a stale record beside a new GDS and sees the read stop, and `tests/test_extraction_record.py` sees two designs with the same cell names read their own. The prediction does not read drawn wiring of the core yet, which stays with T3. |
-| T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c and fs_3v63_m40c, where earlier sizings settled with the bias off, at 3.65 % and 4.02 %, and the row failed. The present sizing starts biased there without the nodeset, so both cases are listed misses under `lerk:check:dead_start_corner`, and no case of the present design shows the row catching a dead start. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core itself has no start-up device, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
+| T5 | Offset and supply rows can pass on the dead operating point | Covered on the schematic | Every bench starts from the biased `.nodeset` and prints its vdd current in percent of the prediction, and the rows `biased_BENCH` of both sign-off configurations require at least 50 %. `tests/test_biased_start.py::test_dead_start_fails_the_row` starts the slew bench of `fc_ota` without its nodeset at ss_2v97_m40c and fs_3v63_m40c, where earlier sizings settled with the bias off, at 3.65 % and 4.02 %, and the row failed. ngspice's operating point of the present sizing is biased there without the nodeset, so both cases are listed misses under `lerk:check:dead_start_corner`, and no case of the present design shows the row catching a dead start. `tests/test_biased_start.py::test_percent_against_hand_and_both_edges_of_the_limit` holds the printed percent to 100 idd_ma over the prediction and puts it half a percent either side of the limit. The core has no start-up device, so after power-up the block stays with the bias off at every corner, which the row `lerk:circuit:bias_start_up` of `signoff/pending` keeps open. |
 | U1 | The offset row judges a form that nobody predicts | Covered at tt | The prediction gives the offset sigma in all three forms from the sizing and the core's floor plan, and the sizing aims at the unit form, which the reduced netlist carries. `make bench-check` holds each form to 30 mismatch samples at tt on a netlist of that form, the schematic, the schematic split into one-finger instances and the reduced extracted top cell, within 30 percent. `tests/test_prediction.py` holds the three forms to a hand calculation, and `tests/test_offset_forms.py` holds the instance and finger forms of one pair unit to 200 mismatch copies of each. The systematic offset is a row of the reduction's second simulation. |
 | U2 | The phase margin verdict sits inside the reduction's tolerance | Covered at the corners of the second simulation | `make reduction-check` holds Magic's figures of its runs to the specification's limits in the rows `lerk:unreduced:DESIGN:ROW@CORNER`, beside the rows that hold the reduced figures to Magic's. `tests/test_reduction_check.py` covers both kinds of row and the pending list. |
 | U3 | Faults judged on a stale reduced netlist | Open | CI's sign-off still runs the faults on the schematic with the top cell undrawn, and no fault rebuilds through extraction and reduction yet. |
