@@ -589,7 +589,7 @@ The start-up row holds for `fc_ota_lp`, at most 16.1 mV at ff_3v63_125c, and mis
 
 ### Biased start
 
-The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. A supply ramp from 0 V with no initial condition ends in this state at every corner of the extracted block of `fc_ota` and at every corner run on its schematic. ngspice's operating point of its slew bench without a hint finds the biased state at all nine corners, which says nothing of power-up. `tests/test_biased_start.py` starts that bench without a hint at ss_2v97_m40c and fs_3v63_m40c, where earlier sizings settled in the dead state. The present sizing does not settle there, so both cases are listed misses and no case of the present design shows the row catching a dead start. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
+The bias has a second operating point. When `vbnc` sits near ground, the cascode that feeds the `vbp` diode is off, so `vbp` rises to vdd and the PMOS mirror that feeds the `vbnc` diode is off too. Only the reference current flows, `ibias` climbs far above the supply and `cmc` falls below ground. A supply ramp from 0 V with no initial condition ends in this state at every corner of the extracted block of `fc_ota` and at every corner run on its schematic. ngspice's operating point of its slew bench without a hint finds the biased state at all nine corners, which says nothing of power-up. `tests/test_biased_start.py` starts that bench without a hint at ss_2v97_m40c and fs_3v63_m40c, where earlier sizings settled in the dead state, so both cases are listed misses and no case of the present design shows the row catching a dead start. In that state the offset bench would print about 0 mV and the supply bench little more than the reference current, so both rows would pass on a dead block.
 
 Every bench therefore starts its operating point from a `.nodeset`. The DC and AC benches take `cmc` and `vrep` at the replica's typical level from `templates/benches/biased.sp.j2`, and the cmloop bench names the two ends of its broken `cmc` wire instead. The slew, settle and clocked gain benches also set the outputs at vcm, since with `cmc` and `vrep` alone the clocked gain bench's transient failed at its first time step. The start-up bench sets the outputs and `vrep`, and leaves `cmc` out, since it starts discharged. The DC and AC benches leave the outputs out of the hint for their run time. With them in it, the cmloop bench, which runs on the extracted core, took 318 s at ff_3v63_m40c against 143 s without a hint and 181 s with `cmc` and `vrep` alone (`signoff sim` on 2026-12-26, three runs side by side). A hint of `vrep` alone is not enough, since the slew bench then still settled with the bias off at fs_3v63_m40c. The settle bench also resets its integrating capacitors for the operating point, as a modulator resets its integrator, through switches that open with the hold switch. An integrator has no feedback at DC, and without the reset the operating point of the extracted `fc_ota_lp` failed gmin and source stepping at tt, and ngspice's transient fallback left the bias off, with 10 uA forced into an `ibias` node at 14 V. With the reset the same run drew 99.95 % of the prediction and settled in 20.14 ns (`signoff sim signoff/fc_ota_lp.toml settle -D block_layout=build/fc_ota_lp/gds/fc_ota_lp.gds --corner tt` on 2026-12-26, on a drawing of that day). On the schematic the reset moved the settling time at tt from 20.012 ns to 20.010 ns. Every bench also prints its vdd current as idd_ma and as idd_pct, in percent of the supply current that the sizing predicts. The DC benches print both from the operating point they measure, the AC benches from one operating point in phase 1 before their sweeps, the slew and settle benches at the start of the transient, and the start-up bench at its end, once the discharged `cmc` has recovered.
 
