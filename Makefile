@@ -15,7 +15,7 @@ LERK := $(PYTHON) -m lerk_sizer
 # Sign-off's post commands call python3 by name, so the venv's folder goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build packages limits sizing prediction netlists layout lef ring-check label-check kit-lvs operating-check bench-check test signoff check \
+.PHONY: all build packages limits sizing prediction netlists layout lef ring-check label-check spacing-check kit-lvs operating-check bench-check test signoff check \
 	signoff-extracted pair-sweep tables plots squarelaw-report table-accuracy benchmark-tables clean $(DESIGNS:%=signoff-%) $(DESIGNS:%=size-%) \
 	$(DESIGNS:%=predict-%) $(DESIGNS:%=bench-check-%) $(DESIGNS:%=layout-%) $(DESIGNS:%=kit-lvs-%) \
 	reduce $(DESIGNS:%=reduce-%) reduction-test reduction-check $(DESIGNS:%=reduction-check-%)
@@ -81,6 +81,9 @@ ring-check: $(PACKAGES)
 label-check: $(PACKAGES)
 	$(LERK) check-labels $(DESIGNS)
 
+spacing-check: $(PACKAGES)
+	$(LERK) check-spacing $(DESIGNS)
+
 # Run the kit's deck on the designs side by side, one process each
 kit-lvs:
 	$(MAKE) --no-print-directory -j2 --output-sync=target $(DESIGNS:%=kit-lvs-%)
@@ -136,6 +139,7 @@ check:
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory ring-check
 	$(MAKE) --no-print-directory label-check
+	$(MAKE) --no-print-directory spacing-check
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory operating-check
 	$(MAKE) --no-print-directory reduce

@@ -6,7 +6,7 @@ import sys
 
 from . import (bench_check, drawn_refresh, kit, kit_lvs, lef, netlist, operating_check, prediction, reduce,
                reduction_check, sizing, specification, spice, tables)
-from .checks import guard_ring, inner_labels
+from .checks import guard_ring, inner_labels, wide_space
 from .layout import cmfb, core, pair, top
 
 BUILD = pathlib.Path("build")
@@ -81,6 +81,12 @@ def stage_check_labels(name):
     return inner_labels.main(BUILD / name / "gds" / f"{cell}.gds", cell)
 
 
+def stage_check_spacing(name):
+    chosen = sizing.load(name, BUILD)
+    cells = [netlist.cell_name(chosen, kind) for kind in netlist.CELLS]
+    return wide_space.main([(BUILD / name / "gds" / f"{cell}.gds", cell) for cell in cells])
+
+
 def stage_operating_check(name):
     return operating_check.main(name, BUILD)
 
@@ -119,7 +125,7 @@ def stage_tables(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lerk-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    for stage in list(STAGES) + ["build", "check-ring", "check-labels", "operating-check", "bench-check",
+    for stage in list(STAGES) + ["build", "check-ring", "check-labels", "check-spacing", "operating-check", "bench-check",
                                   "reduce", "reduction-check", "kit-lvs", "limits"]:
         command = commands.add_parser(stage)
         command.add_argument("designs", nargs="+", metavar="DESIGN")
@@ -144,6 +150,8 @@ def main(argv=None):
                 status |= stage_check_ring(name)
             elif arguments.command == "check-labels":
                 status |= stage_check_labels(name)
+            elif arguments.command == "check-spacing":
+                status |= stage_check_spacing(name)
             elif arguments.command == "operating-check":
                 status |= stage_operating_check(name)
             elif arguments.command == "bench-check":

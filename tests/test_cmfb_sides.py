@@ -11,6 +11,7 @@ import subprocess
 import pytest
 
 from lerk_sizer import netlist, sizing
+from lerk_sizer.checks import wide_space
 from lerk_sizer.layout import cmfb
 
 DESIGN = "fc_ota_lp"
@@ -54,23 +55,30 @@ def draw_and_extract(root, project_root, chosen):
     return result.returncode, lines[-1] if lines else "", root / "extracted" / f"{cell}.spice"
 
 
-def test_every_sense_side_extracts_clean(tmp_path, project_root, fixture_sizing):
+def test_every_sense_side_extracts_clean_and_keeps_wide_spaces(tmp_path, project_root, fixture_sizing):
     if shutil.which("signoff") is None:
         pytest.fail("no signoff on PATH, so the CMFB can't be extracted")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set, so the CMFB can't be drawn")
+    rules = wide_space.kit_rules()
 
     def one(side):
-        code, last, path = draw_and_extract(tmp_path / f"side_{side:g}", project_root, at_side(fixture_sizing, side))
+        chosen = at_side(fixture_sizing, side)
+        root = tmp_path / f"side_{side:g}"
+        code, last, path = draw_and_extract(root, project_root, chosen)
         print(f"sense units of {side:g} um: signoff extract exit {code}, {last}", flush=True)
-        return side, code, last, path
+        cell = netlist.cell_name(chosen, "sc_cmfb")
+        crowded = wide_space.findings(root / "build" / DESIGN / "gds" / f"{cell}.gds", cell, rules)
+        print(f"sense units of {side:g} um: {len(crowded)} spaces beside wide metal too small", flush=True)
+        return side, code, last, path, crowded
 
     # Extract two sides at a time, each in its own folder
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, sides()))
 
-    failed = [(side, last) for side, code, last, path in results if code != 0 or not path.is_file()]
-    assert failed == []
+    failed = [(side, last) for side, code, last, path, _ in results if code != 0 or not path.is_file()]
+    crowded = [(side, finding) for side, *_, found in results for finding in found]
+    assert (failed, crowded) == ([], [])
 
 
 def test_sides_cover_the_sizing_range():

@@ -93,15 +93,17 @@ CHANNEL_CLEAR = 0.60
 
 # Refresh quad: MIM gaps between its rows, the outer ones wide enough for a top plate's tab and its TopVia1 to keep
 # 1.64 um from the dummies' TopMetal1, and distances from a MIM edge of a top plate's tab, TopVia1 and Metal5
-# island. The island keeps 0.81 um from the MIM, as Via4 must. The centre gap and the gap to the side dummies are
-# wider than the rows' so that the bottom plates keep their distance from each other and from the vss dummies.
+# island. The island and the unit's Metal5 plate are both wider than 0.39 um and face each other over 1.64 um, so
+# the island keeps the 0.24 um that the kit's rule Mn.e asks beyond the plate. The centre gap and the gap to the
+# side dummies are wider than the rows' so that the bottom plates keep their distance from each other and from the
+# vss dummies.
 QUAD_RING_GAP = 3.70
 QUAD_CENTRE_GAP = 4.20
 QUAD_SIDE_GAP = 3.20
 QUAD_CLEAR = 1.00
 TOP_TAB_REACH = 1.90
 TOP_TAB_VIA = 1.17
-TOP_ISLAND = (0.81, 2.00)
+TOP_ISLAND = (0.84, 2.00)
 TOP_LINE_HEIGHT = 0.40
 
 # Bottom plates: width of their tracks and Metal5 bars, and the Metal5 tabs that join side n's two units under

@@ -173,13 +173,13 @@ The CMFB is mirror-symmetric about a vertical axis. Side p, which senses `outp`,
 | PMOS switch row | the two PMOS switches of each side, mirrored, a dummy at both ends of each side, in a closed n-tap ring on vdd in its own n-well |
 | sense array | the sense capacitors, one row DABBAD between a row of six dummies below and six above |
 
-The refresh capacitors' bottom plates are the nets the floor plan is built around. Each is switched between vcm and its output every period, so whatever is drawn on it loads the output like the capacitor itself. The quad therefore sits between the two switch rows, and the two switches of each bottom plate take the slots next to the spine in both rows. The first of them is turned, so that the two face each other drain to drain, and their drains land on a 0.3 um Metal2 line across the diffusion. The PMOS row is flipped, with its gates towards the quad. Each bottom plate climbs on a 0.2 um Metal5 track of its own from the NMOS row's diffusion to the PMOS row's, between its two switches, 14.4 um either side of the axis. A 0.2 um Metal5 bar along the quad's 4.2 um centre gap joins the track to the plate's two units, and touches each unit only at a corner, so that it runs along neither side's plates. Side p's bar crosses the middle, and side n's two units join on Metal4 under it. The top plates, which swing only between vrep and cmc, take TopMetal1 tabs away from the centre and Metal4 lines to tracks beside the quad. Four spine tracks that would pass under the quad step aside on Metal4 below it.
+The refresh capacitors' bottom plates are the nets the floor plan is built around. Each is switched between vcm and its output every period, so whatever is drawn on it loads the output like the capacitor itself. The quad therefore sits between the two switch rows, and the two switches of each bottom plate take the slots next to the spine in both rows. The first of them is turned, so that the two face each other drain to drain, and their drains land on a 0.3 um Metal2 line across the diffusion. The PMOS row is flipped, with its gates towards the quad. Each bottom plate climbs on a 0.2 um Metal5 track of its own from the NMOS row's diffusion to the PMOS row's, between its two switches, 14.4 um either side of the axis. A 0.2 um Metal5 bar along the quad's 4.2 um centre gap joins the track to the plate's two units, and touches each unit only at a corner, so that it runs along neither side's plates. Side p's bar crosses the middle, and side n's two units join on Metal4 under it. The top plates, which swing only between vrep and cmc, take TopMetal1 tabs away from the centre and Metal4 lines to tracks beside the quad. Each tab drops through TopVia1 onto a Metal5 island 0.24 um from its unit's Metal5 plate, the space that the kit's rule M5.e asks, since both are wider than 0.39 um and face each other over 1.64 um. Four spine tracks that would pass under the quad step aside on Metal4 below it.
 
 The sizing draws each refresh and each sense capacitor as two equal units in parallel, so that the two sides form a common-centroid pair. In the quad side p is also the mirror image of side n. In the sense array, where A is side p, B side n and D a dummy, side p takes both plates out into the channel below its row and side n into the channel above, each on a TopMetal1 line for the top plate and a Metal5 line for the bottom plate, and each line drops to its spine track through a via stack. The dummies have both plates tied together on vss.
 
 Each channel also holds the Metal5 island under the TopVia1 that takes the top plates' line down to the `cmc` track, which runs 8 um left of the axis above the quad. The units' bottom plates leave by Metal5 tabs that cross the channel, so at some sides a tab would land on that island and short the output to `cmc`. The generator therefore keeps every tab 0.6 um clear of the island. It tries the tabs on the units' outer sides with the island turned towards the axis first, which is the mirror image, and then the island turned away, the tabs on the inner sides, and both. A side where no arrangement keeps the distance, or where the channel's lines would come within 0.6 um of the end dummies' plates, stops the layout stage with a message rather than drawing a short. On side n the island turns away at sense units of 3.91 to 5.10 um and the tabs move inwards at 5.11 to 8.09 um. Side p and the two carried designs keep the mirror image at every side.
 
-The sizing chooses sense units from 3.65 um, four times the least refresh capacitor, up to 25 um, and a candidate that needs larger units is passed over. `tests/test_cmfb_sides.py` draws `sc_cmfb` at the least and the largest side and at ten steps between them, 6.18 um and 7.5 um among them, and has `signoff extract` match each drawing to its netlist. The kit's DRC deck, run as `signoff run --only drc` on a configuration of `sc_cmfb_lp` alone, passed the drawing of `fc_ota_lp`'s test sizing with sense units of 3.65, 4, 4.5, 5, 5.5, 6.18, 7.5, 7.8, 8, 9.3, 12, 20 and 25 um on 2026-12-26. The test itself runs no DRC. Before this arrangement, sense units of 6.18 um and 7.5 um shorted `outn` to `cmc`.
+The sizing chooses sense units from 3.65 um, four times the least refresh capacitor, up to 25 um, and a candidate that needs larger units is passed over. `tests/test_cmfb_sides.py` draws `sc_cmfb` at the least and the largest side and at ten steps between them, 6.18 um and 7.5 um among them, and has `signoff extract` match each drawing to its netlist. The kit's DRC deck, run as `signoff run --only drc` on a configuration of `sc_cmfb_lp` alone, passed the drawing of `fc_ota_lp`'s test sizing with sense units of 3.65, 4, 4.5, 5, 5.5, 6.18, 7.5, 7.8, 8, 9.3, 12, 20 and 25 um on 2026-12-28, and the spacing check of the section The wide-spacing check found nothing on any of them. The test runs that spacing check on each of its drawings, but not the kit's deck. Before this arrangement, sense units of 6.18 um and 7.5 um shorted `outn` to `cmc`.
 
 The sizing allows a unit no smaller than 1.8 um square, since below 2.4 um the kit's PCell covers one via alone with TopMetal1 narrower than the 1.64 um the rules require. The generator therefore covers every unit with TopMetal1 of its own.
 
@@ -198,31 +198,34 @@ The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at 
 
 ### Sign-off of the drawn cells
 
-`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the present drawings, on 2026-12-27, passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
+`signoff run signoff/DESIGN.toml -D block_layout=build/DESIGN/gds/DESIGN.gds --only drc,lvs,pex,lef,rebuilt` on the present drawings, on 2026-12-28, passed every item on all four cells of both designs. The top cell's configuration entry sets `parasitics = "rc"`.
 
 | Check | `fc_ota` | `fc_ota_lp` |
 |---|---|---|
 | drc | no violation in any cell | no violation in any cell |
 | lvs | all four cells match, ports in the configuration's order | the same |
-| pex, wiring of the whole block | 4463 fF, 9,591 resistors | 2490 fF, 4,538 resistors |
-| pex, wiring of `sc_cmfb` | 150 fF | 136 fF |
+| pex, wiring of the whole block | 4462 fF, 9,591 resistors | 2489 fF, 4,538 resistors |
+| pex, wiring of `sc_cmfb` | 150 fF | 135 fF |
 | area of the top cell | 162,020 um2 | 79,833 um2 |
 | lef | all four cells | all four cells |
+
+The drc row comes from the kit's KLayout deck, which does not see two lines closer than the rules M1.e, M1.f, Mn.e and Mn.f allow when both lines are wider than the rule's width. `make spacing-check` measures those rules itself and passed all four cells of both designs on the same drawings. `signoff/pending` keeps the row `lerk:tool:wide_metal_space` open for as long as sign-off's drc can't see such a pair.
 
 The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 4.05 times too large and that of `fc_ota_lp` 2.66 times. The core takes 114,469 um2 and 54,384 um2 of it and the CMFB 9,726 um2 and 6,083 um2. The sizing before the wider phase aim gave `fc_ota` a block of 136,031 um2 with a core of 86,403 um2. Its lower pair current turned the sink row into one-finger units and gave the source row units of 141 um, which fold into a core 317 um wide, as the section Unit order says. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
 
 ### The refresh load as drawn
 
-Whatever is drawn on a refresh capacitor's bottom plate is switched between vcm and an output every period, so it loads the output like the capacitor itself. The sizing stage measures that load on the drawn and extracted `sc_cmfb`, as the section Sizing describes, and sizes again until the drawing adds no more than the sizing assumed. Three drawings were measured at the typical corner with `signoff extract` and the sizing stage's deck, schematic CMFB against extracted, on 2026-12-26.
+Whatever is drawn on a refresh capacitor's bottom plate is switched between vcm and an output every period, so it loads the output like the capacitor itself. The sizing stage measures that load on the drawn and extracted `sc_cmfb`, as the section Sizing describes, and sizes again until the drawing adds no more than the sizing assumed. The drawings before the present one were measured at the typical corner with `signoff extract` and the sizing stage's deck, schematic CMFB against extracted, on 2026-12-26, and the present drawing the same way on 2026-12-28.
 
 | Drawing of the CMFB | Wiring on each bottom plate | Switched load added by the drawing at tt |
 |---|---|---|
 | refresh array a DABBAD row above both switch rows, bottom plates on spine tracks | 14.3 fF (side p) and 12.6 fF (side n) | 15.2 fF |
 | the same, bottom plates' switches next to the spine on a narrower level, the channels swapped | 10.4 fF and 10.4 fF | 12.5 fF |
 | refresh quad between the switch rows, bottom plates on tracks of their own | 7.1 fF and 7.3 fF | 7.3 fF |
-| the same, with the switches' drains landed on their diffusion, the PMOS row flipped, the climb on a 0.2 um Metal5 track between the two switches of each plate, and wider gaps in the quad (the present drawing) | 5.3 fF and 5.4 fF | 5.2 fF |
+| the same, with the switches' drains landed on their diffusion, the PMOS row flipped, the climb on a 0.2 um Metal5 track between the two switches of each plate, and wider gaps in the quad | 5.3 fF and 5.4 fF | 5.2 fF |
+| the same, with each top plate's Metal5 island 0.24 um from its unit's plate instead of 0.21 um (the present drawing) | 5.3 fF and 5.4 fF | 5.0 fF |
 
-The first drawing of all, with tracks 0.5 um apart and no empty places, gave 21.0 fF more. The present drawing still adds half the 10.3 fF refresh capacitor. What remains is mostly fixed by the capacitor cell itself, about 2.5 fF to vss, of which 0.9 fF is the units' own Metal5 plates, and 1.2 fF to the plate's own top plate, where the TopMetal1 tab that the rules require crosses the cell's Metal5 margin. In the build of 2026-12-26 the sizing stage's first round read 9.97 fF beyond each refresh capacitor of `fc_ota` and 9.90 fF of `fc_ota_lp` at ss_2v97_125c, the drawing's addition with the switches' own 4.9 fF. The second round sized both designs for that and read 9.79 fF on its drawing, which ended the rounds.
+The first drawing of all, with tracks 0.5 um apart and no empty places, gave 21.0 fF more. The present drawing still adds half the 10.3 fF refresh capacitor. What remains is mostly fixed by the capacitor cell itself, about 2.5 fF to vss, of which 0.9 fF is the units' own Metal5 plates, and 1.2 fF to the plate's own top plate, where the TopMetal1 tab that the rules require crosses the cell's Metal5 margin. In the build of 2026-12-28 the sizing stage's first round read 9.70 fF beyond each refresh capacitor of `fc_ota` and 9.82 fF of `fc_ota_lp` at ss_2v97_125c, the drawing's addition with the switches' own 4.9 fF. The second round sized both designs for that and read 9.70 fF on its drawing, which ended the rounds.
 
 ### Timing trial on the extracted core
 
@@ -470,6 +473,7 @@ Each stage reads the files of the one before it and writes its own under `build/
 | `make lef` | `build/DESIGN/lef/CELL.lef` of all four cells | `python3 -m lerk_sizer lef DESIGN` |
 | `make ring-check` | nothing; prints PASS or FAIL with the place of a gap | `python3 -m lerk_sizer check-ring DESIGN` |
 | `make label-check` | nothing; prints PASS, or FAIL for each inner net a bench reaches that the top cell does not label on metal | `python3 -m lerk_sizer check-labels DESIGN` |
+| `make spacing-check` | nothing; prints PASS for each cell, or FAIL with each space too small beside wide metal | `python3 -m lerk_sizer check-spacing DESIGN` |
 | `make kit-lvs` | nothing; prints PASS or FAIL for each cell, with the deck's messages on a mismatch | `python3 -m lerk_sizer kit-lvs DESIGN` |
 | `make operating-check` | nothing; prints each corner's least headroom and PASS or FAIL | `python3 -m lerk_sizer operating-check DESIGN` |
 | `make bench-check` | nothing; prints the clocked gain against the loop bench, the phase margin at each corner and the offset sigma of each form against the prediction, each with PASS or FAIL | `python3 -m lerk_sizer bench-check DESIGN` |
@@ -772,6 +776,10 @@ The first cut sizes the PMOS input pair of each design for the gm that puts the 
 
 `make ring-check` proves with klayout.db that the pair's gates sit inside a closed ring of n-tap diffusion and that this ring sits inside a closed ring of p-tap diffusion. Every stretch of each ring must lie within 1 um of a contact under Metal1. A gap, a missing ring, a bare stretch, a missing GDS or an unreadable one fails, and the message gives the place in the cell's own um. The checks that `signoff` makes (DRC, LVS, extraction and the LEF) are not repeated here.
 
+## The wide-spacing check
+
+The kit's rules M1.e and Mn.e widen the least space beside a wide line wherever two lines run side by side for more than 1 um, to 0.22 um beside a Metal1 line wider than 0.3 um and to 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um. M1.f and Mn.f ask 0.6 um beside a line wider than 10 um over more than 10 um. The kit's KLayout deck measures each of these rules from every line to the wide lines with shielding on, and run that way the check finds nothing between two lines that are both wide, however close they lie. `make spacing-check` measures the same rules with klayout.db with shielding off, on all four cells of every design, and prints each place in the cell's own um with the space it found. It reads the spaces, widths and runs from the kit's rule file `sg13g2_tech_default.json`, so it holds no figure of its own. A missing or unreadable GDS, a missing cell, a cell with no metal and a rule file without a usable value all fail. `tests/test_wide_space.py` holds it to lines 0.01 um inside and at the spaces of M1.e, M5.e and M5.f and the width and run of M5.e, with the wide line on either side of a narrow one, and `tests/test_cmfb_sides.py` runs it on every drawing of the CMFB it makes.
+
 ## The kit's LVS deck
 
 `make kit-lvs` runs the kit's own KLayout LVS runner, `libs.tech/klayout/tech/lvs/run_lvs.py` under `$PDK_ROOT/ihp-sg13g2`, on each drawn cell of a design against the netlist that the netlist stage wrote for it. It compares `build/DESIGN/gds/CELL.gds` with `build/DESIGN/netlist/CELL.spice` for all four cells, or the `_lp` cells for `fc_ota_lp`. The copy for the deck of the core is preceded by the pair's netlist, and that of the top cell by the netlists of the pair, the core and the CMFB. Each cell runs in its own folder under a new temporary folder, whose path the step prints. The deck runs in its default flat mode, which uses one thread, and in strict port mode. A run still going after 600 s is stopped and fails.
@@ -803,7 +811,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 ## Open items
 
-`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the views not built yet, the extracted block that CI does not sign off, the misses of the project's own checks and of the reduction's second simulation, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
+`signoff/pending` holds a row for everything not met or not built yet. Rows whose key starts with a design's name are sign-off's own. Rows whose key starts with `lerk:` are the project's own, for the stretch rows that sign-off only notes, the views not built yet, the extracted block that CI does not sign off, a rule that sign-off's drc can't see, the misses of the project's own checks and of the reduction's second simulation, the kit's own KLayout LVS deck, the cases of the project's second design review, and the later releases. CI prints the list on every run. No release is cut while it holds a row.
 
 `docs/review.md` follows each finding of the design review to the test or run that covers it.
 
@@ -811,7 +819,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 `.ci/run` installs the Debian packages it uses, has make create the venv and install the Python packages into it, runs `make check` and prints `signoff/pending`. It passes with an empty HOME.
 
-The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
+The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the spacing check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
 The all-core column is of the commit that widened the sizing's phase aim to 5 degrees, and its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, passed. The commits after it changed only the README, `signoff/pending` and `docs/review.md`. The device tables, whose code that commit did not touch, took 55.5 s against 104.7 s in the run of the commit before on the same day, so the machine's own speed accounts for part of every difference between the two runs. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
 
