@@ -125,8 +125,8 @@ def stage_tables(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lerk-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    for stage in list(STAGES) + ["build", "check-ring", "check-labels", "check-spacing", "operating-check", "bench-check",
-                                  "reduce", "reduction-check", "kit-lvs", "limits"]:
+    for stage in list(STAGES) + ["build", "check-ring", "check-labels", "check-spacing", "operating-check",
+                                  "bench-check", "reduce", "reduction-check", "kit-lvs", "limits"]:
         command = commands.add_parser(stage)
         command.add_argument("designs", nargs="+", metavar="DESIGN")
 

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from .. import kit
 from ..layout import layers
+from . import guard_ring
 
 RULE_FILE = ("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 
@@ -58,22 +59,15 @@ def kit_rules(path=None):
 
 
 def load(path, cell_name):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SpacingError(f"{path}: no such GDS file")
-    layout = db.Layout()
+    # Read the GDS as the guard-ring check does, failing with this check's own error
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SpacingError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise SpacingError(f"{path}: no cell {cell_name}")
-    return layout, cell
+        return guard_ring.load(path, cell_name)
+    except guard_ring.RingError as error:
+        raise SpacingError(str(error)) from None
 
 
 def findings(path, cell_name, rules):
-    # Every place where a line wider than a rule's width lies closer than its space over more than its run
+    # Every place where a line lies closer than a rule's space to a line wider than its width, over more than its run
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
 
@@ -90,8 +84,8 @@ def findings(path, cell_name, rules):
         half = units(rule.width / 2)
         wide = metal.sized(-half).sized(half)
 
-        # Measure with shielding off. With it on, as the kit's deck runs the rule, the wide copy of a line hides
-        # the space between two lines that are both wide.
+        # Measure with shielding off. With it on, as the kit's deck runs the rule, the check finds nothing between
+        # two lines that are both wide.
         pairs = metal.separation_check(wide, units(rule.space), False, db.Metrics.Euclidian, None,
                                        units(rule.run) + 1, None, False)
 
