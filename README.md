@@ -209,7 +209,7 @@ The top cell places `sc_cmfb` to the left of `fc_core`, 6 um apart and level at 
 | area of the top cell | 162,020 um2 | 79,833 um2 |
 | lef | all four cells | all four cells |
 
-The drc row comes from the kit's KLayout deck, which does not see two lines closer than the rules M1.e, M1.f, Mn.e and Mn.f allow when both lines are wider than the rule's width. `make spacing-check` measures those rules itself and passed all four cells of both designs on the same drawings. `signoff/pending` keeps the row `lerk:tool:wide_metal_space` open for as long as sign-off's drc can't see such a pair.
+The drc row comes from the kit's KLayout deck, which passes two lines that break M1.e, M1.f, Mn.e or Mn.f when both lines are wider than the rule's width and no closer than M1.b or Mn.b allow. `make spacing-check` measures those rules itself and passed all four cells of both designs on the same drawings. `signoff/pending` keeps the row `lerk:tool:wide_metal_space` open for as long as sign-off's drc can't see such a pair.
 
 The area row of `fc_ota`'s specification allows 40,000 um2 and that of `fc_ota_lp` 30,000 um2, so the drawn block of `fc_ota` is 4.05 times too large and that of `fc_ota_lp` 2.66 times. The core takes 114,469 um2 and 54,384 um2 of it and the CMFB 9,726 um2 and 6,083 um2. The sizing before the wider phase aim gave `fc_ota` a block of 136,031 um2 with a core of 86,403 um2. Its lower pair current turned the sink row into one-finger units and gave the source row units of 141 um, which fold into a core 317 um wide, as the section Unit order says. Most of the rest is the space beside the shorter of the two cells and the channel below them. `signoff/pending` keeps both stretch rows open with these figures.
 
@@ -778,7 +778,7 @@ The first cut sizes the PMOS input pair of each design for the gm that puts the 
 
 ## The wide-spacing check
 
-The kit's rules M1.e and Mn.e widen the least space beside a wide line wherever two lines run side by side for more than 1 um, to 0.22 um beside a Metal1 line wider than 0.3 um and to 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um. M1.f and Mn.f ask 0.6 um beside a line wider than 10 um over more than 10 um. The kit's KLayout deck measures each of these rules from every line to the wide lines with shielding on, and run that way the check finds nothing between two lines that are both wide, however close they lie. `make spacing-check` measures the same rules with klayout.db with shielding off, on all four cells of every design, and prints each place in the cell's own um with the space it found. It reads the spaces, widths and runs from the kit's rule file `sg13g2_tech_default.json`, so it holds no figure of its own. A missing or unreadable GDS, a missing cell, a cell with no metal and a rule file without a usable value all fail. `tests/test_wide_space.py` holds it to lines 0.01 um inside and at the spaces of M1.e, M5.e and M5.f and the width and run of M5.e, with the wide line on either side of a narrow one, and `tests/test_cmfb_sides.py` runs it on every drawing of the CMFB it makes.
+The kit's rules M1.e and Mn.e widen the least space beside a wide line wherever two lines run side by side for more than 1 um, to 0.22 um beside a Metal1 line wider than 0.3 um and to 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um. M1.f and Mn.f ask 0.6 um beside a line wider than 10 um over more than 10 um. The kit's KLayout deck measures each of these rules from every line to the wide lines with shielding on, and run that way the check finds nothing between two lines that are both wide, however close they lie. The deck's rules M1.b and Mn.b still fail such a pair below the least space, so a space between that and the wider one passes unseen. `make spacing-check` measures the same rules with klayout.db with shielding off, on all four cells of every design, and prints each place in the cell's own um with the space it found. It reads the spaces, widths and runs from the kit's rule file `sg13g2_tech_default.json`, so it holds no figure of its own. A missing or unreadable GDS, a missing cell, a cell with no metal and a rule file without a usable value all fail. `tests/test_wide_space.py` holds it to lines 0.01 um inside and at the spaces of M1.e, M5.e and M5.f and the width and run of M5.e, with the wide line on either side of a narrow one, and `tests/test_cmfb_sides.py` runs it on every drawing of the CMFB it makes.
 
 ## The kit's LVS deck
 
@@ -821,7 +821,7 @@ A planted fault is a patch in `tests/faults/` that sign-off applies to a copy of
 
 The times below come from `scripts/time_stages.sh` on all cores, run on 2026-12-27 under `env -i` with an empty HOME and only the system's folders on PATH, and from `scripts/time_stages.sh "taskset -c 2,3"`, run on 2026-12-26. Each run clones the repository into a new folder with an empty HOME and times every stage on its own. The install row of the all-core column creates `.venv/` and installs every package into it. The two-core column predates the venv, so its install row is pip's check alone. The tables row builds all 30 device tables from nothing. The build row includes the sizing and prediction of both designs and the layout of all four cells. The ring check, the label check, the spacing check, the kit's LVS step, the operating check and the bench check belong to the build's budget, since the architecture gives them none of their own. The bench check runs after the reduction, since it runs the offset samples of the unit form on the reduced netlist. The reduction row extracts and reduces both drawn top cells, and belongs to the second simulation's budget with the `make reduction-check` row. The sign-off row judges the rows on the schematic, with the top cell left undrawn, as CI does.
 
-The all-core column is of the commit that widened the sizing's phase aim to 5 degrees, and its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, passed. The commits after it changed only the README, `signoff/pending` and `docs/review.md`. The device tables, whose code that commit did not touch, took 55.5 s against 104.7 s in the run of the commit before on the same day, so the machine's own speed accounts for part of every difference between the two runs. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
+The all-core column is of the commit that widened the sizing's phase aim to 5 degrees, and its last stage, a whole `.ci/run` after the clone's `build/` folder was removed, passed. The commits after it changed the README, `signoff/pending` and `docs/review.md`, moved the CMFB's top-plate islands 0.03 um and added the spacing check, and none of that is timed here. The device tables, whose code that commit did not touch, took 55.5 s against 104.7 s in the run of the commit before on the same day, so the machine's own speed accounts for part of every difference between the two runs. The two-core column is of the commit that first brought in the reduction, whose bench check ran only at the typical corner and on the schematic. On two cores the whole run was stopped, and the row gives the sum of the stages instead.
 
 | Stage | All 8 cores | Budget on 8 cores | `taskset -c 2,3` | Budget on 2 cores |
 |---|---|---|---|---|
